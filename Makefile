@@ -1,0 +1,36 @@
+# huncasc build
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+TABLES ?= tables
+
+.PHONY: all rtl stim tables test system clean
+
+all: rtl stim
+
+rtl: build/rtl/huncasc_ctrl.vvp
+
+build/rtl/huncasc_ctrl.vvp: rtl/huncasc_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+stim: build/stim/.done
+
+build/stim/.done: benches/stimulus.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/stimulus.py build/stim
+	touch $@
+
+# gm/ID and inverter delay tables, committed with this generator
+tables:
+	$(PYTHON) tables/generate.py $(TABLES)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole circuit calibrating and amplifying at one corner
+system: all
+	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER)
+
+clean:
+	rm -rf build

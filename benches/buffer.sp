@@ -1,0 +1,164 @@
+huncasc buffer: loop gain at unity gain on the cascode gates, envelope delay, steps and power
+
+* supplies, with a VDDH source of its own for the buffer's power
+vdd vdd 0 {vdd}
+vdrain vdrain 0 {vdrain}
+vddh vddh 0 {vddh}
+vddhb vddhb 0 {vddh}
+vrefh vrefh_s 0 2.45
+rrefh vrefh_s vrefh 20
+ibias ibias 0 10u
+
+* VB trim: replica of the cascode at 1 uA/um, copied to the VB source before the runs
+.param vbset=0.9
+irep vddh vrep 10u
+xrep vrep vrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vvb vb_s 0 {vbset}
+rvb vb_s vb 20
+
+* VENV at VB + 1.0 V, then from 110 ns a 10 MHz tone between VB + 0.2 V and VB + 1.0 V
+vspan span_s vb_s pwl(0 1.0 100n 1.0 110n 0.6)
+vtone venv_s span_s sin(0 0.4 10meg 110n)
+rvenv venv_s venv 20
+
+* logic levels through 1 kohm, 50 ps edges
+* SLAVE rises at 40 ns. CODE is 0, then 32 at 60 ns, 0 at 80 ns and 48 from 100 ns
+vslave slave_s 0 pwl(0 0 40n 0 40.05n {vdd})
+rslave slave_s slave 1k
+vcode5 code5_s 0 pwl(0 0 60n 0 60.05n {vdd} 80n {vdd} 80.05n 0 100n 0 100.05n {vdd})
+rcode5 code5_s code5 1k
+vcode4 code4_s 0 pwl(0 0 100n 0 100.05n {vdd})
+rcode4 code4_s code4 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+
+xdac venv vb vrefh code5 code4 code3 code2 code1 code0 slave vdac vdd vddh 0 huncasc_dac
+
+* buffer at unity gain on both cascode gates, switches held off, drains at VDRAIN
+xbuf vdac ibias vg vddhb 0 huncasc_buf
+xcore vdd vdd vg xp xn vdd 0 huncasc_core
+vxp xp 0 {vdrain}
+vxn xn 0 {vdrain}
+
+* a second copy with its loop opened for .ac by lbreak and cbreak, input held at a VG level
+* rclose shuts that loop again for the transient, since an open copy left in it makes the steps crawl.
+ibias2 ibias2 0 10u
+vloopin loopin 0 2.45
+xamp loopin inm ibias2 vgl vddh 0 huncasc_buf_amp
+lbreak vgl inm 1k
+rclose vgl inm 1e12
+cbreak inm inj 1
+vinj inj 0 dc 0 ac 1
+xcorel vdd vdd vgl xp xn vdd 0 huncasc_core
+
+.control
+save v(vrep)
+op
+let vbtrim = v(vrep)
+alterparam vbset = $&vbtrim
+set vbtrim = "$&vbtrim"
+reset
+
+* loop gain at VG = 1.3 V (slave) and at VREFH (master), the lower margin counts
+save v(vgl) v(inm)
+set pmw = 360
+set ugw = 1e12
+foreach level 1.3 2.45
+  alter vloopin dc = $level
+  ac dec 40 1k 10g
+  let loop = -v(vgl)/v(inm)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  let ugf = -1
+  let phu = 0
+  meas ac ugf when loopdb=0 fall=1
+  meas ac phu find loopph at=ugf
+  if ugf < 0
+    echo "buffer: no unity-gain crossing"
+    quit 1
+  end
+  let pm = 180 + phu
+  let pmw = $pmw
+  let ugw = $ugw
+  if pm < pmw
+    let pmw = pm
+  end
+  if ugf < ugw
+    let ugw = ugf
+  end
+  set pmw = "$&pmw"
+  set ugw = "$&ugw"
+end
+alter rclose = 1
+alter cbreak = 1e-12
+
+save v(vg) v(venv) v(vddhb) i(vddhb)
+tran 20p 270n 0 50p
+let ok = 1
+
+* quiescent power, master mode
+let pwin = (time ge 30e-9) * (time le 39e-9)
+let pbuf = mean(-i(vddhb)*v(vddhb)*pwin)/mean(pwin)
+
+* half-scale steps, code 0 to 32 at 60 ns and back at 80 ns
+let half = 1/128
+let slew_worst = 1e12
+let settle_worst = 0
+foreach edge 60 80
+  let t0 = $edge*1e-9 + 25e-12
+  let vi = -1
+  let vf = -1
+  let ta = t0 - 100e-12
+  let tb = t0 + 19.8e-9
+  meas tran vi find v(vg) at=$&ta
+  meas tran vf find v(vg) at=$&tb
+  let v20 = vi + 0.2*(vf - vi)
+  let v80 = vi + 0.8*(vf - vi)
+  let t20 = -1
+  let t80 = -1
+  meas tran t20 when v(vg)=$&v20 cross=1 from=$&t0
+  meas tran t80 when v(vg)=$&v80 cross=1 from=$&t0
+  if (vi < 0) | (vf < 0) | (t20 < 0) | (t80 < 0) | (abs(vf - vi) < 0.3)
+    let ok = 0
+  else
+    let window = (time gt t0) * (time lt t0 + 19.8e-9)
+    let slew = vecmax(abs(deriv(v(vg)))*window)
+    if slew < slew_worst
+      let slew_worst = slew
+    end
+    let late = window * (abs(v(vg) - vf) gt half)
+    let settle = vecmax(late*time) - t0
+    if settle > settle_worst
+      let settle_worst = settle
+    end
+  end
+end
+
+* VENV-to-VG delay, 10 MHz tone at code 48, second period of the tone
+let twin = (time ge 160e-9) * (time le 260e-9)
+let vgmid = (vecmax(v(vg)*twin) + (-vecmax(-v(vg)*twin - 10*(1 - twin))))/2
+let envmid = (vecmax(v(venv)*twin) + (-vecmax(-v(venv)*twin - 10*(1 - twin))))/2
+let tenv = -1
+let tvg = -1
+meas tran tenv when v(venv)=$&envmid rise=1 from=160e-9
+meas tran tvg when v(vg)=$&vgmid rise=1 from=$&tenv
+if (tenv < 0) | (tvg < 0)
+  let ok = 0
+end
+
+if ok = 0
+  echo "buffer: a transient measure failed"
+  quit 1
+end
+let pbuf_mw = pbuf*1e3
+let slew_v_per_ns = slew_worst*1e-9
+let settle_ns = settle_worst*1e9
+let venv_vg_delay_ns = (tvg - tenv)*1e9
+let pm_deg = $pmw
+let ugf_mhz = $ugw/1e6
+print pm_deg ugf_mhz pbuf_mw slew_v_per_ns settle_ns venv_vg_delay_ns
+echo "vb_v = $vbtrim"
+.endc
+.end

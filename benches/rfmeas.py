@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit decks, from the rf.txt that each deck writes with wrdata."""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+R_LOAD = 50.0
+POINTS_PER_CYCLE = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"column {name} is missing")
+    return data[name]
+
+
+def uniform(data, name, start, stop, points):
+    time = data["time"]
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return np.interp(grid, time, column(data, name)), grid
+
+
+def fundamental(data, name, start, f0, cycles):
+    """Amplitude of the f0 component over whole cycles from start."""
+    stop = start + cycles / f0
+    points = cycles * POINTS_PER_CYCLE
+    values, grid = uniform(data, name, start, stop, points)
+    phase = 2 * math.pi * f0 * grid
+    a = 2.0 / points * np.sum(values * np.cos(phase))
+    b = 2.0 / points * np.sum(values * np.sin(phase))
+    return math.hypot(a, b)
+
+
+def dbm(amplitude):
+    if amplitude <= 0:
+        raise MeasureError("no output at the fundamental")
+    return 10 * math.log10(amplitude ** 2 / (2 * R_LOAD) / 1e-3)
+
+
+def mean(data, name, start, stop):
+    values, _ = uniform(data, name, start, stop, 4096)
+    return float(np.mean(values))
+
+
+def largest(data, prefix, start, stop):
+    """Largest value over every column whose name starts with prefix."""
+    names = [name for name in data if name.startswith(prefix)]
+    if not names:
+        raise MeasureError(f"no column starts with {prefix}")
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample of {prefix} in the window")
+    return max(float(np.max(data[name][inside])) for name in names)
+
+
+def crossings(data, name, level, rising=True):
+    time = data["time"]
+    values = column(data, name) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] >= 0) & (values[1:] < 0))[0]
+    fraction = -values[index] / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def peak(data, f0, cycles):
+    stop = data["time"][-1]
+    start = stop - cycles / f0
+    pout_w = 10 ** (dbm(fundamental(data, "vout", start, f0, cycles)) / 10) * 1e-3
+    pdc_w = mean(data, "pdc", start, stop)
+    pin_w = mean(data, "pin", start, stop)
+    if pdc_w <= 0:
+        raise MeasureError(f"DC power {pdc_w:.4g} W is not positive: a supply's sign is swapped")
+    return {
+        "pout_dbm": 10 * math.log10(pout_w / 1e-3),
+        "pae_pct": 100 * (pout_w - pin_w) / pdc_w,
+        "pdc_mw": pdc_w * 1e3,
+        "vdg_cas_max_v": largest(data, "vdg_", start, stop),
+        "vds_sw_max_v": largest(data, "vds_", start, stop),
+    }
+
+
+def levels(data, schedule):
+    f0 = schedule["f_rf_hz"]
+    result = {}
+    for window in schedule["windows"]:
+        start = window["start_ns"] * 1e-9
+        result[window["name"]] = dbm(fundamental(data, "vout", start, f0, schedule["cycles"]))
+    return result
+
+
+def calibration(data, schedule):
+    """DONE, CAL_SAT, the found code and the time from release to DONE."""
+    high = float(np.max(column(data, "rst_n")))
+    if high <= 0:
+        raise MeasureError("RST_N never rises")
+    threshold = high / 2
+    release = crossings(data, "rst_n", threshold)
+    done = crossings(data, "done", threshold)
+    figures = {"done": 1.0 if len(done) else 0.0}
+    figures["cal_sat"] = 1.0 if np.max(column(data, "cal_sat")) > threshold else 0.0
+    figures["t_cal_ns"] = (done[0] - release[0]) * 1e9 if len(done) and len(release) else float("nan")
+    code = 0
+    for bit in range(5, -1, -1):
+        code = 2 * code + (1 if column(data, f"code{bit}")[-1] > threshold else 0)
+    figures["code"] = float(code)
+
+    # strobes of the six decisions: the CLK rising edges before DONE
+    if len(done):
+        rises = crossings(data, "clk", threshold)
+        strobes = rises[rises < done[0]][-6:]
+        time = data["time"]
+        for k, strobe in enumerate(strobes):
+            vdet = np.interp(strobe, time, column(data, "vdet"))
+            vhold = np.interp(strobe, time, column(data, "vhold"))
+            before = np.interp(strobe - 1e-9, time, column(data, "vdet"))
+            figures[f"strobe{5 - k}_vdet_vhold_mv"] = (vdet - vhold) * 1e3
+            figures[f"strobe{5 - k}_vdet_move_mv"] = (vdet - before) * 1e3
+    return figures
+
+
+def system(data, schedule):
+    figures = calibration(data, schedule)
+    level = levels(data, schedule)
+    for name, value in level.items():
+        figures[f"p_{name}_dbm"] = value
+    figures["step_db"] = level["ab_slave"] - level["ab_master"]
+    falls = (level["a1_master"] > max(level["ab_master"], level["ab_slave"])
+             and min(level["ab_master"], level["ab_slave"]) > level["ab4_slave"] > level["ab16_slave"])
+    figures["ok"] = 1.0 if figures["done"] and not figures["cal_sat"] and falls else 0.0
+    return figures
+
+
+def amam(data, schedule):
+    figures = calibration(data, schedule)
+    level = levels(data, schedule)
+    by_amplitude = sorted((w["amplitude"], level[w["name"]]) for w in schedule["windows"])
+    outputs = [p for _, p in by_amplitude]
+    for k, (amplitude, p) in enumerate(by_amplitude):
+        figures[f"p{k:02d}_dbm"] = p
+    rising = all(b > a for a, b in zip(outputs, outputs[1:]))
+    figures["monotonic"] = 1.0 if rising and figures["done"] and not figures["cal_sat"] else 0.0
+    figures["span_db"] = outputs[-1] - outputs[0]
+    return figures
+
+
+def slowclk(data, schedule):
+    return calibration(data, schedule)
+
+
+MODES = {"system": system, "amam": amam, "slowclk": slowclk}
+
+
+def measure(mode, folder, stim_folder):
+    data = read_wrdata(Path(folder) / "rf.txt")
+    if mode == "peak":
+        return peak(data, 2.4e9, 16)
+    if mode not in MODES:
+        raise MeasureError(f"unknown mode {mode}")
+    path = Path(stim_folder) / f"{mode}.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no schedule; run make stim")
+    return MODES[mode](data, json.loads(path.read_text()))
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: rfmeas.py peak|system|amam|slowclk", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    stim = Path(os.environ.get("HUNCASC_STIM", "build/stim"))
+    try:
+        figures = measure(argv[1], folder, stim)
+    except MeasureError as error:
+        print(f"rfmeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"rfmeas: {name} was not measured", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

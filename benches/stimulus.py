@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Baseband stimulus for the whole-circuit decks: PWL pulse streams, envelope, mode, reset and clock.
+
+Writes DECK.inc (ngspice sources, each through its source resistance) and DECK.json (the schedule
+that benches/rfmeas.py measures against) for every schedule below.
+"""
+import json
+import math
+import sys
+from pathlib import Path
+
+F_RF = 2.4e9
+T_RF = 1.0 / F_RF
+A_B = 0.5
+PW_S = 185e-12
+V_SPAN = 1.0
+EDGE = 25e-12
+CYCLES = 16
+
+R_STREAM = 100.0
+R_CLOCK = 100.0
+R_LOGIC = 1000.0
+R_ENV = 20.0
+CLK_EDGE = 100e-12
+CLK_FIRST_FALL = 1.0e-9
+# RST_N rises just after a CLK falling edge, the slowest case: the synchroniser then waits almost a
+# whole period for its first edge.
+ASSERT = 0.1e-9
+RELEASE = 1.2e-9
+
+
+def pulse_width(amplitude):
+    """Master-mode width, PW = A T / 2."""
+    return amplitude * T_RF / 2.0
+
+
+def envelope_offset(amplitude):
+    """VENV above VB: (A / A_b) V_SPAN below the boundary, V_SPAN at and above it."""
+    return min(amplitude / A_B, 1.0) * V_SPAN
+
+
+class Schedule:
+    """Segments of constant amplitude and mode after a calibration at A_b."""
+
+    def __init__(self, name, clk_divide, segments, t_first):
+        self.name = name
+        self.clk_period = clk_divide * T_RF
+        self.t_done = self.falling_edge_after(RELEASE, 10)
+        self.segments = []
+        t = t_first
+        for label, amplitude, mode, length in segments:
+            self.segments.append((label, amplitude, mode, t, t + length))
+            t += length
+        self.t_stop = t
+
+    def falling_edge_after(self, t, count):
+        first_fall = CLK_FIRST_FALL + CLK_EDGE / 2
+        k = math.floor((t - first_fall) / self.clk_period) + 1
+        return first_fall + (k + count - 1) * self.clk_period
+
+    def state_at(self, t):
+        """Amplitude and MODE at time t. Calibration runs at A_b; MODE is already set for the
+        first level after it, since ctrl ignores MODE until DONE."""
+        if not self.segments or t < self.segments[0][3]:
+            first_mode = self.segments[0][2] if self.segments else 0
+            return A_B, first_mode
+        for _, amplitude, mode, start, stop in self.segments:
+            if start <= t < stop:
+                return amplitude, mode
+        return self.segments[-1][1], self.segments[-1][2]
+
+    def windows(self):
+        rows = []
+        for label, amplitude, mode, start, stop in self.segments:
+            rows.append({
+                "name": label,
+                "amplitude": amplitude,
+                "mode": "slave" if mode else "master",
+                "start_ns": (stop - CYCLES * T_RF) * 1e9,
+                "stop_ns": stop * 1e9,
+            })
+        return rows
+
+
+def stream_points(widths, offset, t_stop):
+    """PWL points of one pulse stream; pulses narrower than an edge vanish, as in the baseband."""
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        centre = k * T_RF + offset
+        if centre + T_RF / 2 > t_stop:
+            break
+        width = widths(centre)
+        if width > EDGE:
+            start = centre - width / 2 - EDGE / 2
+            stop = centre + width / 2 - EDGE / 2
+            points += [(start, 0.0), (start + EDGE, 1.0), (stop, 1.0), (stop + EDGE, 0.0)]
+        k += 1
+    points.append((t_stop, 0.0))
+    return points
+
+
+def staircase_points(values, t_stop, edge):
+    """PWL points of a piecewise-constant level list [(t, value), ...]."""
+    points = [(0.0, values[0][1])]
+    for t, value in values[1:]:
+        points += [(t, points[-1][1]), (t + edge, value)]
+    points.append((t_stop, points[-1][1]))
+    return points
+
+
+def pwl(name, plus, minus, points, logic):
+    """A PWL source; logic levels 0 and 1 become 0 and {vdd}, other values are volts."""
+    body = []
+    for t, v in points:
+        level = ("{vdd}" if v else "0") if logic else f"{v:.6g}"
+        body.append(f"{t * 1e12:.3f}p {level}")
+    lines = [f"{name} {plus} {minus} PWL("]
+    for i in range(0, len(body), 6):
+        lines.append("+ " + " ".join(body[i:i + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def write(schedule, folder):
+    sched = schedule
+    mode_changes = [(0.0, sched.state_at(0.0)[1])]
+    envelope = [(0.0, envelope_offset(A_B))]
+    for label, amplitude, mode, start, stop in sched.segments:
+        mode_changes.append((start, mode))
+        envelope.append((start, envelope_offset(amplitude)))
+
+    # After calibration only the stream that the mux selects is driven; the other is held low,
+    # which removes half the source breakpoints of a long run.
+    calibrating = lambda t: not sched.segments or t < sched.segments[0][3]
+
+    def master(t):
+        amplitude, mode = sched.state_at(t)
+        return pulse_width(amplitude) if calibrating(t) or not mode else 0.0
+
+    def slave(t):
+        return PW_S if calibrating(t) or sched.state_at(t)[1] else 0.0
+
+    low = 0.75 * sched.clk_period - CLK_EDGE
+    text = [f"* {sched.name} stimulus, written by benches/stimulus.py; do not edit"]
+    for label, widths, offset in (("pwm_p", master, T_RF / 4), ("pwm_n", master, 3 * T_RF / 4),
+                                  ("pws_p", slave, T_RF / 4), ("pws_n", slave, 3 * T_RF / 4)):
+        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(widths, offset, sched.t_stop), True))
+        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text.append("* CLK starts in its high phase")
+    text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
+                f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {sched.clk_period * 1e9:.4f}n)")
+    text.append(f"rclk clk_s clk {R_CLOCK:g}")
+    # Reset is asserted with an edge: Icarus runs an asynchronous reset branch on the falling edge
+    # only, so RST_N low from the first instant would leave every flop unknown.
+    reset = [(0.0, 1), (ASSERT, 0), (RELEASE, 1)]
+    text.append(pwl("vrst", "rst_n_s", "0", staircase_points(reset, sched.t_stop, 100e-12), True))
+    text.append(f"rrst rst_n_s rst_n {R_LOGIC:g}")
+    text.append(pwl("vmode", "mode_s", "0", staircase_points(mode_changes, sched.t_stop, 100e-12), True))
+    text.append(f"rmode mode_s mode {R_LOGIC:g}")
+    text.append("* envelope, stacked on the VB source so that it follows the trim")
+    text.append(pwl("venvofs", "venv_s", "vbsrc", staircase_points(envelope, sched.t_stop, 100e-12), False))
+    text.append(f"renv venv_s venv {R_ENV:g}")
+    text.append(f".param t_stop={sched.t_stop * 1e9:.4f}n")
+    (folder / f"{sched.name}.inc").write_text("\n".join(text) + "\n")
+
+    info = {
+        "generator": "benches/stimulus.py",
+        "f_rf_hz": F_RF,
+        "cycles": CYCLES,
+        "release_ns": RELEASE * 1e9,
+        "done_expected_ns": sched.t_done * 1e9,
+        "t_stop_ns": sched.t_stop * 1e9,
+        "clk_period_ns": sched.clk_period * 1e9,
+        "windows": sched.windows(),
+    }
+    (folder / f"{sched.name}.json").write_text(json.dumps(info, indent=1) + "\n")
+
+
+def amam_amplitudes(count=12, floor=0.02):
+    return [floor ** (k / (count - 1)) for k in range(count)]
+
+
+def schedules():
+    # The slave levels come straight after calibration, so VG moves to VREFH only once.
+    system_first = Schedule("system", 32, [], 0).t_done + 0.4e-9
+    system = Schedule("system", 32, [
+        ("ab_slave", A_B, 1, 10e-9),
+        ("ab4_slave", A_B / 4, 1, 13e-9),
+        ("ab16_slave", A_B / 16, 1, 13e-9),
+        ("a1_master", 1.0, 0, 14e-9),
+        ("ab_master", A_B, 0, 11e-9),
+    ], system_first)
+
+    levels = amam_amplitudes()
+    slave_levels = sorted((a for a in levels if a < A_B), reverse=True)
+    master_levels = sorted(a for a in levels if a >= A_B)
+    amam_first = Schedule("amam", 32, [], 0).t_done + 0.4e-9
+    # The first master level waits for VG to slew up to VREFH; the last one only for the PA.
+    master_lengths = [15e-9] + [10e-9] * (len(master_levels) - 1)
+    amam = Schedule("amam", 32,
+                    [(f"a{a:.4f}", a, 1, 12e-9) for a in slave_levels]
+                    + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)],
+                    amam_first)
+
+    slow_first = Schedule("slowclk", 256, [], 0).t_done + 0.4e-9
+    slowclk = Schedule("slowclk", 256, [("ab_slave", A_B, 1, 10e-9)], slow_first)
+    return [system, amam, slowclk]
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: stimulus.py OUTPUT_FOLDER")
+    folder = Path(argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for schedule in schedules():
+        write(schedule, folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

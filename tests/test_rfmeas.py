@@ -1,0 +1,204 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import rfmeas  # noqa: E402
+
+F0 = 2.4e9
+
+
+def write(folder, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[n] for n in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows)
+    (folder / "rf.txt").write_text(text + "\n")
+
+
+def peak_columns(amplitude=1.0, pdc=0.05, pin=0.001, vdg=(4.0, 4.5), vds=(1.2, 1.5)):
+    time = np.arange(0, 20e-9, 2e-12)
+    return {
+        "time": time,
+        "vout": amplitude * np.cos(2 * np.pi * F0 * time) + 0.3 * np.cos(2 * np.pi * 2 * F0 * time),
+        "pdc": np.full_like(time, pdc),
+        "pin": np.full_like(time, pin),
+        "vdg_p": vdg[0] * (0.5 + 0.5 * np.sin(2 * np.pi * F0 * time)),
+        "vdg_n": vdg[1] * (0.5 - 0.5 * np.sin(2 * np.pi * F0 * time)),
+        "vds_p": np.full_like(time, vds[0]),
+        "vds_n": np.full_like(time, vds[1]),
+    }
+
+
+def test_peak_known_answer(tmp_path):
+    # 1 V peak differential into 50 ohm is 10 mW, 10 dBm; the second harmonic must not count
+    write(tmp_path, peak_columns())
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.02)
+    assert figures["pdc_mw"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["pae_pct"] == pytest.approx(100 * (0.010 - 0.001) / 0.05, abs=0.1)
+
+
+def test_peak_twice_the_swing_is_6_db_more(tmp_path):
+    write(tmp_path, peak_columns(amplitude=2.0))
+    assert rfmeas.measure("peak", tmp_path, tmp_path)["pout_dbm"] == pytest.approx(16.02, abs=0.02)
+
+
+@pytest.mark.parametrize("vdg,vds", [((4.0, 4.5), (1.2, 1.5)), ((4.5, 4.0), (1.5, 1.2))])
+def test_peak_stress_takes_the_worse_half_in_either_order(tmp_path, vdg, vds):
+    write(tmp_path, peak_columns(vdg=vdg, vds=vds))
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["vdg_cas_max_v"] == pytest.approx(4.5, abs=0.01)
+    assert figures["vds_sw_max_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_peak_swapped_supply_sign_fails(tmp_path):
+    write(tmp_path, peak_columns(pdc=-0.05))
+    with pytest.raises(rfmeas.MeasureError, match="sign"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(rfmeas.MeasureError, match="no such file"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_garbled_line_fails(tmp_path):
+    write(tmp_path, peak_columns())
+    text = (tmp_path / "rf.txt").read_text().split("\n")
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "rf.txt").write_text("\n".join(text))
+    with pytest.raises(rfmeas.MeasureError, match="not a number"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_short_line_fails(tmp_path):
+    write(tmp_path, peak_columns())
+    text = (tmp_path / "rf.txt").read_text().split("\n")
+    text[50] = " ".join(text[50].split()[:-1])
+    (tmp_path / "rf.txt").write_text("\n".join(text))
+    with pytest.raises(rfmeas.MeasureError, match="fields"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = peak_columns()
+    del columns["pin"]
+    write(tmp_path, columns)
+    with pytest.raises(rfmeas.MeasureError, match="pin"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def schedule(windows):
+    return {"f_rf_hz": F0, "cycles": 16, "windows": windows}
+
+
+def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
+    """Output amplitude piecewise constant over windows of 10 ns from 110 ns on."""
+    time = np.arange(0, 110e-9 + 10e-9 * len(amplitudes), 5e-12)
+    envelope = np.zeros_like(time)
+    windows = []
+    for k, (name, amplitude) in enumerate(amplitudes):
+        start = 110e-9 + 10e-9 * k
+        envelope[(time >= start) & (time < start + 10e-9)] = amplitude
+        windows.append({"name": name, "amplitude": amplitude, "start_ns": (start + 3e-9) * 1e9,
+                        "stop_ns": (start + 3e-9 + 16 / F0) * 1e9})
+    vdd = 1.8
+    clk_phase = np.mod(time, 13.333e-9)
+    columns = {
+        "time": time,
+        "vout": envelope * np.sin(2 * np.pi * F0 * time),
+        "rst_n": np.where(time > 16e-9, vdd, 0.0),
+        "done": np.where(time > done_at, vdd, 0.0),
+        "cal_sat": np.full_like(time, vdd if sat else 0.0),
+        "clk": np.where(clk_phase < 3.333e-9, vdd, 0.0),
+        "vdet": np.full_like(time, 1.0),
+        "vhold": np.full_like(time, 0.99),
+    }
+    for bit in range(6):
+        columns[f"code{bit}"] = np.full_like(time, vdd if (code >> bit) & 1 else 0.0)
+    write(tmp_path, columns)
+    return windows
+
+
+def system_levels(ab_master=0.5, ab_slave=0.5):
+    return [("ab_slave", ab_slave), ("ab4_slave", 0.15), ("ab16_slave", 0.04),
+            ("a1_master", 1.0), ("ab_master", ab_master)]
+
+
+def run_system(tmp_path, windows):
+    (tmp_path / "system.json").write_text(json.dumps(schedule(windows)))
+    return rfmeas.measure("system", tmp_path, tmp_path)
+
+
+def test_system_known_answer(tmp_path):
+    windows = staircase(tmp_path, system_levels(ab_master=0.5, ab_slave=0.5 * 10 ** (0.5 / 20)))
+    figures = run_system(tmp_path, windows)
+    assert figures["ok"] == 1.0
+    assert figures["step_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["t_cal_ns"] == pytest.approx(84.0, abs=0.1)
+    assert figures["code"] == 45
+    assert figures["strobe0_vdet_vhold_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_system_step_sign_follows_the_slave(tmp_path):
+    windows = staircase(tmp_path, system_levels(ab_master=0.5 * 10 ** (0.5 / 20), ab_slave=0.5))
+    assert run_system(tmp_path, windows)["step_db"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_system_staircase_that_rises_is_not_ok(tmp_path):
+    levels = system_levels()
+    levels[2] = ("ab16_slave", 0.2)
+    windows = staircase(tmp_path, levels)
+    assert run_system(tmp_path, windows)["ok"] == 0.0
+
+
+def test_system_saturated_calibration_is_not_ok(tmp_path):
+    windows = staircase(tmp_path, system_levels(), code=63, sat=True)
+    figures = run_system(tmp_path, windows)
+    assert figures["ok"] == 0.0 and figures["cal_sat"] == 1.0
+
+
+def test_system_without_done_is_not_ok(tmp_path):
+    windows = staircase(tmp_path, system_levels(), done_at=1.0)
+    figures = run_system(tmp_path, windows)
+    assert figures["ok"] == 0.0 and math.isnan(figures["t_cal_ns"])
+
+
+def test_system_missing_schedule_fails(tmp_path):
+    staircase(tmp_path, system_levels())
+    with pytest.raises(rfmeas.MeasureError, match="schedule"):
+        rfmeas.measure("system", tmp_path, tmp_path)
+
+
+def run_amam(tmp_path, amplitudes):
+    windows = staircase(tmp_path, [(f"a{a}", a) for a in amplitudes])
+    (tmp_path / "amam.json").write_text(json.dumps(schedule(windows)))
+    return rfmeas.measure("amam", tmp_path, tmp_path)
+
+
+def test_amam_span_and_monotonic(tmp_path):
+    # the windows run in any order in time; the figure sorts by amplitude
+    figures = run_amam(tmp_path, [0.3, 0.1, 0.01, 1.0])
+    assert figures["monotonic"] == 1.0
+    assert figures["span_db"] == pytest.approx(40.0, abs=0.02)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.3, 0.1, 0.2, 1.0], [0.1, 0.3, 0.2, 1.0]])
+def test_amam_fold_is_not_monotonic(tmp_path, amplitudes):
+    outputs = {0.1: 0.1, 0.2: 0.05, 0.3: 0.3, 1.0: 1.0}
+    windows = staircase(tmp_path, [(f"a{a}", outputs[a]) for a in amplitudes])
+    for window, a in zip(windows, amplitudes):
+        window["amplitude"] = a
+    (tmp_path / "amam.json").write_text(json.dumps(schedule(windows)))
+    assert rfmeas.measure("amam", tmp_path, tmp_path)["monotonic"] == 0.0
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    windows = staircase(tmp_path, system_levels())
+    windows[-1]["start_ns"] += 50
+    with pytest.raises(rfmeas.MeasureError, match="outside"):
+        run_system(tmp_path, windows)
