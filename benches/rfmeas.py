@@ -148,15 +148,16 @@ def calibration(data, schedule):
         code = 2 * code + (1 if column(data, f"code{bit}")[-1] > threshold else 0)
     figures["code"] = float(code)
 
-    # strobes of the six decisions: the CLK rising edges before DONE
+    # Strobes of the six decisions are the CLK rising edges before DONE. Levels are averaged over
+    # the RF period before the strobe, which takes out the detector's ripple.
     if len(done):
+        period = 1.0 / schedule["f_rf_hz"]
         rises = crossings(data, "clk", threshold)
         strobes = rises[rises < done[0]][-6:]
-        time = data["time"]
         for k, strobe in enumerate(strobes):
-            vdet = np.interp(strobe, time, column(data, "vdet"))
-            vhold = np.interp(strobe, time, column(data, "vhold"))
-            before = np.interp(strobe - 1e-9, time, column(data, "vdet"))
+            vdet = mean(data, "vdet", strobe - period, strobe)
+            vhold = mean(data, "vhold", strobe - period, strobe)
+            before = mean(data, "vdet", strobe - 1e-9 - period, strobe - 1e-9)
             figures[f"strobe{5 - k}_vdet_vhold_mv"] = (vdet - vhold) * 1e3
             figures[f"strobe{5 - k}_vdet_move_mv"] = (vdet - before) * 1e3
     return figures

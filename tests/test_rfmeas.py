@@ -115,8 +115,8 @@ def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
         "done": np.where(time > done_at, vdd, 0.0),
         "cal_sat": np.full_like(time, vdd if sat else 0.0),
         "clk": np.where(clk_phase < 3.333e-9, vdd, 0.0),
-        "vdet": np.full_like(time, 1.0),
-        "vhold": np.full_like(time, 0.99),
+        "vdet": 1.0 + 5e6 * time + 0.011 * np.sin(2 * np.pi * F0 * time),
+        "vhold": 0.99 + 5e6 * time,
     }
     for bit in range(6):
         columns[f"code{bit}"] = np.full_like(time, vdd if (code >> bit) & 1 else 0.0)
@@ -141,7 +141,9 @@ def test_system_known_answer(tmp_path):
     assert figures["step_db"] == pytest.approx(0.5, abs=0.01)
     assert figures["t_cal_ns"] == pytest.approx(84.0, abs=0.1)
     assert figures["code"] == 45
-    assert figures["strobe0_vdet_vhold_mv"] == pytest.approx(10.0, abs=0.01)
+    # VDET rides 5 mV/ns with 22 mV of RF ripple on it; the ripple must not show
+    assert figures["strobe0_vdet_vhold_mv"] == pytest.approx(10.0, abs=0.3)
+    assert figures["strobe0_vdet_move_mv"] == pytest.approx(5.0, abs=0.3)
 
 
 def test_system_step_sign_follows_the_slave(tmp_path):
