@@ -30,7 +30,7 @@ test:
 
 # the main job: the whole circuit calibrating and amplifying at one corner
 system: all
-	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER)
+	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build

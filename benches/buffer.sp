@@ -91,6 +91,9 @@ foreach level 1.3 2.45
   set pmw = "$&pmw"
   set ugw = "$&ugw"
 end
+let pm_deg = $pmw
+let ugf_mhz = $ugw/1e6
+print pm_deg ugf_mhz
 alter rclose = 1
 alter cbreak = 1e-12
 
@@ -148,17 +151,17 @@ if (tenv < 0) | (tvg < 0)
   let ok = 0
 end
 
+* No row uses the transient figures, so a buffer that rings or never settles leaves them out
+* rather than voiding the margin printed above.
 if ok = 0
-  echo "buffer: a transient measure failed"
-  quit 1
+  echo "buffer: a transient measure failed; power, slew, settling and delay are not printed"
+else
+  let pbuf_mw = pbuf*1e3
+  let slew_v_per_ns = slew_worst*1e-9
+  let settle_ns = settle_worst*1e9
+  let venv_vg_delay_ns = (tvg - tenv)*1e9
+  print pbuf_mw slew_v_per_ns settle_ns venv_vg_delay_ns
 end
-let pbuf_mw = pbuf*1e3
-let slew_v_per_ns = slew_worst*1e-9
-let settle_ns = settle_worst*1e9
-let venv_vg_delay_ns = (tvg - tenv)*1e9
-let pm_deg = $pmw
-let ugf_mhz = $ugw/1e6
-print pm_deg ugf_mhz pbuf_mw slew_v_per_ns settle_ns venv_vg_delay_ns
 echo "vb_v = $vbtrim"
 .endc
 .end

@@ -36,7 +36,8 @@ the case, and the figures it gave are in the design notes.
      - PW_s = 135 ps (about 1.3 PW_b) and V_SPAN = 1.0 V, so the crossing lies at code 31 to 59
        with 0.1 to 0.3 dB per LSB. Truncation is budgeted as one full LSB.
      - codesweep deck prints the crossing code and dB per LSB at each corner; system deck prints
-       CODE at every corner and in the mismatch run
+       CODE at every corner and in the mismatch run. The taper widens narrow pulses more than wide
+       ones, so PW_s became 185 ps to keep the crossing at code 44 to 57
    * - DR-3
      - The detector window of 0.4 to 1.4 V did not fit a comparator. An NMOS-input StrongARM at
        ss_cold is in weak inversion at 0.4 V and needs over 100 ns; a PMOS-input one fails at

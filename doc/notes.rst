@@ -8,8 +8,8 @@ Failures
 --------
 
 The VB trim broke the calibration logic
-   The plan trims VB with an operating-point run of the replica, then ``alterparam`` and ``reset``
-   before the transient. In a deck with the logic this left ctrl with no ports ("mismatched
+   VB was to be trimmed with an operating-point run of the replica, then ``alterparam`` and
+   ``reset`` before the transient. In a deck with the logic this left ctrl with no ports ("mismatched
    XSPICE/co-simulator input counts: 4/0"), because ngspice's d_cosim cannot start Icarus a second
    time in one process: any analysis after the first one of a run loses the logic. Its outputs then
    stay low, which in the peak bench looks like a working reset. We now copy the replica's voltage
@@ -29,6 +29,28 @@ The detector saw 0.5 V a side, not 0.35 V
    there (0.46 to 0.52 V a side), which put VDET at 1.26 V, outside its 1.0 +- 0.2 V window. Each
    coupler is now a capacitive divider (0.6 pF into 0.27 pF at the rectifier gate), and the det
    deck drives 0.5 V a side.
+
+The detector ranked the modes by their common-mode harmonics
+   In the whole circuit the calibration ended at code 39 at ss_cold, 45 at ss_hot and 63 at ff_hot
+   (CAL_SAT), although the code sweep puts the crossing of the fundamentals at 44, 57 and 55. The
+   step was -1.74, -3.07 and +0.99 dB, and 0.33 dB at tt. Each output carries a large common-mode
+   second harmonic, because the two halves run half a period apart and the 50 ohm load is
+   differential only: at tt in master mode at A_b it is 0.50 V against 1.03 V of differential
+   fundamental, and in slave mode about 0.37 V against 0.98 V. The full-wave rectifier follows the
+   single-ended peaks, so the master reads high against the slave, by a share that moves with the
+   corner. At ff_hot the slave at code 63 is 1 dB above the master in fundamental yet reads 49 mV
+   lower. The figures come from a scratch copy of the codesweep deck with the detector added and
+   both outputs written out, run with signoff sim at tt and ff_hot.
+
+   This is the first recorded attempt at boundary_step, function and amam_monotonic at those
+   corners. Two second-harmonic traps at the rectifier gates were tried in the same scratch
+   deck, each a series LC at 4.8 GHz that stands in for the divider's shunt capacitor at 2.4 GHz.
+   With the 0.6 pF coupler (5.5 nH, 0.2 pF) the detector placed the master within about two codes
+   of the fundamental's crossing at tt, but the trap loaded the outputs' second harmonic enough to
+   raise the master output at A_b at ff_hot above the slave at code 63. With a 0.2 pF coupler
+   (20.9 nH, 52 fF) the PA was undisturbed, but the detector was still about 5 codes off at tt
+   (-1.2 dB) and ff_hot (+1 dB). Neither is in the design. The next attempt should sense the
+   differential signal itself rather than filter the single-ended one.
 
 Comparator decisions followed the previous one
    The NAND latch gate whose other input is low adds Miller load to one side of the StrongARM only,
@@ -65,7 +87,7 @@ The first matching network gave 5.5 dBm
 
 The device capacitance filled the class-E C at R = 250 to 290 ohm
    The off-state drain capacitance of a 200 to 250 um cascode is 150 to 240 fF, already the whole
-   class-E capacitance at the plan's R. Each half now works at R = 152 ohm, where about 300 fF is
+   class-E capacitance at the first R of 290 ohm. Each half now works at R = 152 ohm, where about 300 fF is
    allowed, and the network is tuned by transient with the junction capacitance's voltage
    dependence.
 
@@ -88,10 +110,126 @@ The modes did not meet at PW_s = 135 ps
    stayed below the master output at A_b at tt, ss_hot and ff_hot, and calibration would have
    ended at code 63 with CAL_SAT set. A wider cascode raised both curves together, and a higher VB
    would have cut the AM-AM floor to about 20 dB. PW_s is now 185 ps; the codesweep deck places the
-   crossing at code 44 to 57 at every corner with 0.18 to 0.25 dB per LSB. The plan's argument is
+   crossing at code 44 to 57 at every corner with 0.18 to 0.25 dB per LSB. The argument is
    unchanged: the slave pulse is wider than the boundary pulse, so the modes meet at the cascode's
    current knee.
 
 The drv bench read the wrong pulse
    The driver's 250 to 400 ps latency put the previous pulse in the measuring window. The deck now
    measures the latency first and windows each pulse relative to it.
+
+Block figures
+-------------
+
+Each figure below was printed by ``signoff sim signoff/huncasc.toml BENCH --corner CORNER`` on the
+schematic, on 2026-12-21. The codesweep and det figures come from the committed decks and blocks.
+The others were run while the blocks were being sized, before the detector's coupler became a
+divider and before PW_s moved to 185 ps; neither change touches those decks' paths, except that the
+drv deck's slave column then used 135 ps and is left out.
+
+Code sweep (DR-2), slave mode at A_b with PW_s = 185 ps against master mode at A_b:
+
+========  =============  ===================  ==============  ==========  =========
+Corner    VB (V)         master at A_b (dBm)  crossing code   dB/LSB      floor (dB)
+========  =============  ===================  ==============  ==========  =========
+tt        0.744          9.93                 47.9            0.25        31.4
+ss_cold   0.860          10.29                44.1            0.23        31.5
+ss_hot    0.714          9.81                 56.9            0.18        32.3
+ff_hot    0.613          9.36                 54.6            0.20        30.9
+========  =============  ===================  ==============  ==========  =========
+
+The floor is the slave output at code 0 below the master output at A_b.
+
+Detector (DR-3), 0.5 V a side at A_b, VDET at A_b - 3 dB, A_b and A_b + 3 dB:
+
+========  =====================  ===========  ===========  ============  =========
+Corner    VDET (V)               slope mV/dB  settle (ns)  droop (mV)    loss (dB)
+========  =====================  ===========  ===========  ============  =========
+tt        0.919 / 0.991 / 1.097  29.7         3.33         0.09          0.025
+ss_cold   0.890 / 0.965 / 1.076  31.0         4.69         0.15          0.025
+ss_hot    0.869 / 0.942 / 1.049  30.0         4.58         0.06          0.024
+ff_hot    0.959 / 1.025 / 1.123  27.5         2.40         0.68          0.026
+========  =====================  ===========  ===========  ============  =========
+
+Settling is to 1 % of a 3 dB step with the comparator sampling VDET, against a budget of 2 ns. The
+detector alone settles in 1.25 ns at ss_cold; the comparator's 0.3 pF sampling capacitors make up
+the rest. A trial has 10 ns, so the miss costs no accuracy (the system deck's strobe figures below).
+
+Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V:
+
+========  ============  ============  =======  ===========
+Corner    0.8 V (ns)    1.2 V (ns)    correct  kick (mV)
+========  ============  ============  =======  ===========
+tt        0.679         0.482         1        1.18
+ss_cold   0.903         0.629         1        0.92
+ss_hot    0.833         0.621         1        0.93
+ff_hot    0.573         0.413         1        1.48
+========  ============  ============  =======  ===========
+
+The input pair is nfet_01v8_lvt, so at 0.8 V and ss_cold it has 0.22 V of overdrive, short of the
+0.3 V budgeted; no 1.8 V NMOS in the kit has a lower threshold. The 1 mV decision within 1 ns, which
+the overdrive was for, is met. A 30-sample mismatch run of the pair device gave 1.7 mV of threshold
+sigma a device, about 2.4 mV for the pair, against a budget of 3 mV.
+
+DAC (DR-8), ss_cold at VDDH = 3.0 V, every code: worst settling 2.52 ns against a budget of 1.5 ns,
+monotonic over all 64 taps, string current 0.22 mA. About 0.7 ns of the settling is decoder and
+level-shifter delay; the rest is the tree (about 1 kohm a level) recovering from gate charge.
+
+Buffer, unity gain on both cascode gates and the 13 pF bypass:
+
+========  =======  ========  =========  ===========  ==========  ==============
+Corner    PM (deg) UGF (MHz) power (mW) slew (V/ns)  settle (ns) VENV-VG (ns)
+========  =======  ========  =========  ===========  ==========  ==============
+tt        60.4     95.5      7.0        0.19         7.10        2.15
+ss_cold   59.1     93.0      4.9        0.20         7.06        2.22
+ss_hot    62.9     70.8      5.7        0.15         8.70        2.86
+ff_hot    59.1     93.7      8.8        0.19         7.49        2.14
+========  =======  ========  =========  ===========  ==========  ==============
+
+Slew is 0.15 to 0.20 V/ns against a budget of 0.3 V/ns, and half-scale settling to 1/2 LSB is 7.1 to
+8.7 ns against 7 ns. The slowest step, VREFH to the first trial tap when SLAVE rises, has a whole
+CLK cycle with no decision after it, so the search does not see it. The VENV-to-VG delay is 2.1 to
+2.9 ns rather than the 1.5 ns first assumed; the baseband's lead must use this figure.
+
+VG ripple (DR-6), tt, switches running at A_b: 83.7 mV peak to peak in master mode (DC shift
+-3.5 mV) and 49.0 mV in slave mode at code 48, against 100 mV. The bypass is 13 pF rather than
+about 10 pF because the cascode is 410 um a half.
+
+Power-up (DR-7), tt, VDDH first and IBIAS late: VG peaks at 2.514 V, 0.064 V above VREFH against
+0.2 V, and the switch drain-source voltage at 1.514 V.
+
+Driver, width at the switch gate for a pulse at its input (ps):
+
+========  ====  ====  ====  ====  ==========
+Corner    80    104   135   208   skew (ps)
+========  ====  ====  ====  ====  ==========
+tt        124   155   188   262   0.18
+ss_cold   118   161   200   279   0.22
+ss_hot    101   160   199   280   0.28
+ff_hot    123   150   182   255   0.10
+========  ====  ====  ====  ====  ==========
+
+Its input capacitance is 13 to 16 fF against a budget of 10 fF, and the switch gate rises in 53 to
+55 ps at ss_cold against 40 ps. Neither moves a row: peak meets every limit at every corner.
+
+Whole circuit
+-------------
+
+These figures come from the CI run named in the datasheet (commit bb40b14).
+
+Strobe settling (DR-1, DR-10): at every corner VDET moved by at most 2.0 mV in the nanosecond
+before each of the six strobes, averaged over one RF period to take out the detector's ripple.
+That is 0.07 dB at 30 mV/dB, so each trial had settled when the comparator sampled it, the first
+one included. The slowclk deck, which repeats the calibration with CLK eight times slower and
+must find the same code, takes about 95 minutes on one core. Its first run hit signoff's
+30-minute limit, and its second run had not finished when this was written, so the comparison is
+still open.
+
+Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls
+just after a CLK edge, the slowest case). The found code was 52 at tt, 39 at ss_cold, 45 at
+ss_hot and 63 at ff_hot (CAL_SAT), against crossings of the fundamental at 48, 44, 57 and 55. In
+the eight mismatch samples at tt it was 51 to 53, with steps of +0.23 to +0.66 dB.
+
+CPU time (DR-9): a system run took 912 to 1063 s, an amam run 1223 to 1463 s, a peak run
+150 to 165 s and a buffer run 40 to 55 s, 310 CPU-minutes in all by the decks' log times, against
+a budget of 240. The whole signoff run took 42.7 minutes on 8 cores.

@@ -1,0 +1,277 @@
+huncasc datasheet
+=================
+
+huncasc is a 2.4 GHz differential class-E power amplifier on SKY130 for a wireless sensor radio. It
+carries an OFDM envelope without a supply modulator. Above the boundary amplitude A_b = 0.5, the
+switches are driven by pulse-width pulse-position modulation (master mode, PW = A T / 2). Below it,
+the pulse width is held at PW_s = 185 ps and the cascode gate follows the envelope,
+V_G = aA + b (slave mode). At reset a successive-approximation search through the PA's own envelope
+detector and comparator sets a, so that the two modes meet at A_b.
+
+Operation
+---------
+
+After RST_N rises, the two-stage synchroniser takes two falling CLK edges. On the next rising edge
+the detector's hold switch opens, keeping the master-mode output at A_b on the hold capacitor, and
+on the third falling edge SLAVE rises with the trial code 32. One CLK cycle passes with no decision
+while VG slews from VREFH to the trial tap, then one decision is made on each falling edge, bit 5
+first. CMP = 1 (the slave output above the held master output) clears the trial bit. DONE rises on
+the tenth falling edge after the release, at most 133.3 ns later, and CAL_SAT rises with it if the
+search ended at code 0 or 63. From then on SLAVE follows MODE through gates only.
+
+The baseband keeps A = A_b during reset and calibration, with both pulse streams running and
+VENV = VB + 1.0 V. In slave mode it sets VENV = VB + (A / A_b) 1.0 V and leads VENV by the VENV-to-VG
+delay, 2.1 to 2.9 ns (buffer bench).
+
+Ports
+-----
+
+============  ====  =======  ==========================================================
+Port          Dir   Domain   Function
+============  ====  =======  ==========================================================
+PWM_P, PWM_N  in    VDD      master streams, PW = A T / 2, the N half half a period later
+PWS_P, PWS_N  in    VDD      slave streams at PW_s = 185 ps, the same pulse positions
+VENV          in    VDDH     envelope, VB + (A / A_b) 1.0 V below A_b, VB + 1.0 V above
+VB            in    VDDH     b, trimmed near the cascode threshold; sinks the string current
+VREFH         in    VDDH     cascode gate in master mode, 2.45 V
+IBIAS         in    VDDH     10 uA drawn out of the pin by a current sink
+CLK           in    VDD      75 MHz (f_RF / 32), high for 25 % of the period
+RST_N         in    VDD      asynchronous reset; calibration runs at its release
+MODE          in    VDD      after calibration, 1 selects slave mode and 0 master mode
+OUTP, OUTN    out   RF       into 50 ohm differential
+DONE          out   VDD      calibration finished
+CAL_SAT       out   VDD      calibration ended at code 0 or 63
+CODE[5:0]     out   VDD      calibrated code
+VDD           pwr            1.71 to 1.89 V, logic, driver and detector
+VDRAIN        pwr            1.7 to 1.9 V, PA drains through the matching network
+VDDH          pwr            3.0 to 3.6 V, DAC and cascode-gate buffer
+VSS           pwr            ground
+============  ====  =======  ==========================================================
+
+The operating temperature range is -20 to 85 C.
+
+Results
+-------
+
+These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of commit bb40b14, on 2026-12-21. Every row was judged on the schematic: rows that the specification judges on the extracted core wait for the drawn core. Rows not met, and parts not built yet, are in the pending list with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Peak differential output power into 50 ohm, extracted core
+     - at least 12
+     - 13.236
+     - dBm
+     - ss_hot
+     - 13.236
+     - 14.428
+     - met on the schematic
+   * - Power-added efficiency at peak, extracted core
+     - at least 20
+     - 24.894
+     - %
+     - ss_hot
+     - 24.894
+     - 29.864
+     - met on the schematic
+   * - Total DC power at peak, all supplies, typical
+     - at most 100
+     - 93.358
+     - mW
+     - tt
+     - 93.358
+     - 93.358
+     - met on the schematic
+   * - Largest cascode drain-to-gate voltage at peak, extracted core
+     - at most 5
+     - 4.205
+     - V
+     - ff_hot
+     - 2.6958
+     - 4.205
+     - met on the schematic
+   * - Largest switch drain-source voltage at peak, extracted core
+     - at most 1.98
+     - 1.6385
+     - V
+     - ff_hot
+     - 1.4078
+     - 1.6385
+     - met on the schematic
+   * - AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes)
+     - at least 1
+     - 0
+     -  
+     - ff_hot
+     - 0
+     - 1
+     - missed on the schematic
+   * - Output span of that monotonic AM-AM, peak over lowest amplitude
+     - at least 30
+     - 34.604
+     - dB
+     - ff_hot
+     - 34.604
+     - 34.987
+     - met on the schematic
+   * - Calibration finished, from the release of reset
+     - at most 150
+     - 133.16
+     - ns
+     - ff_hot
+     - 133.16
+     - 133.16
+     - met on the schematic
+   * - Output step across the mode boundary after calibration
+     - at least -1, at most 1
+     - -3.0675
+     - dB
+     - ss_hot
+     - -3.0675
+     - 0.98828
+     - missed on the schematic
+   * - The same step over a fixed-seed mismatch run, comparator and detector included
+     - at least -1, at most 1
+     - 0.66291
+     - dB
+     - tt sample 4
+     - 0.23078
+     - 0.66291
+     - met on the schematic
+   * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
+     - at most 3
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Stretch: average output power with EVM under 5 %, on the model
+     - at least 6
+     -  
+     - dBm
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - Model AM-AM against the transistors at eight amplitudes
+     - at most 0.5
+     -  
+     - dB
+     -  
+     -  
+     -  
+     - not measured
+   * - Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical
+     - at least 1
+     - 1
+     -  
+     - tt
+     - 1
+     - 1
+     - met on the schematic
+   * - Whole circuit calibrates after reset, then amplifies in order (1 = yes)
+     - at least 1
+     - 0
+     -  
+     - ff_hot
+     - 0
+     - 1
+     - missed on the schematic
+   * - Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates
+     - at least 45
+     - 59.09
+     - deg
+     - ss_cold
+     - 59.09
+     - 62.905
+     - met on the schematic
+   * - Failures of the calibration logic's self-checking bench
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Routing and DRC violations left by the flow
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup slack, slow corner, 5 % derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst hold slack, slow corner, 5 % derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup slack, fast corner, 5 % derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst hold slack, fast corner, 5 % derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+
+Blocks
+------
+
+============  ==============================================================================
+Block         Content
+============  ==============================================================================
+drv           per half a transmission-gate mux on SLAVE and a seven-stage taper at fan-out
+              1.75, its first two stages skewed so that 80 ps passes at ss_cold
+core          per half a 52/130 um final inverter, a 200 um nfet_01v8 switch and a 410 um
+              nfet_g5v0d10v5 cascode; one VG for both halves
+match         per half a finite DC-feed class E at R = 152 ohm (8.2 nH feed, MIM top-up, series
+              resonator, L-section to 25 ohm); coils are L with series R for Q = 15
+dac           64-segment poly string from VB to VENV, 8 by 8 nfet_05v0_nvt tap tree, 1.8-to-3.3 V
+              level shifters, VREFH through a pfet_g5v0d10v5 in master mode
+buf           folded native-NMOS input, class-AB Miller output, 13 pF VG bypass, held off until
+              IBIAS flows
+det           replica-biased source-follower full-wave rectifier behind capacitive-divider
+              couplers, a second pole, and a low-threshold hold switch onto 1.8 pF
+cmp           StrongARM on nfet_01v8_lvt inputs with sampling capacitors and a NAND latch
+ctrl          SystemVerilog, synchroniser, search and mode gating, run in ngspice through Icarus
+============  ==============================================================================
+
+The figures of each block's own deck, and every design failure met while building it, are in the
+design notes.
