@@ -72,10 +72,15 @@ def fundamental(data, name, start, f0, cycles):
     return math.hypot(a, b)
 
 
-def dbm(amplitude):
+def power_w(amplitude):
+    """Power of a differential sine of this amplitude into the load."""
     if amplitude <= 0:
         raise MeasureError("no output at the fundamental")
-    return 10 * math.log10(amplitude ** 2 / (2 * R_LOAD) / 1e-3)
+    return amplitude ** 2 / (2 * R_LOAD)
+
+
+def dbm(amplitude):
+    return 10 * math.log10(power_w(amplitude) / 1e-3)
 
 
 def mean(data, name, start, stop):
@@ -109,7 +114,7 @@ def crossings(data, name, level, rising=True):
 def peak(data, f0, cycles):
     stop = data["time"][-1]
     start = stop - cycles / f0
-    pout_w = 10 ** (dbm(fundamental(data, "vout", start, f0, cycles)) / 10) * 1e-3
+    pout_w = power_w(fundamental(data, "vout", start, f0, cycles))
     pdc_w = mean(data, "pdc", start, stop)
     pin_w = mean(data, "pin", start, stop)
     if pdc_w <= 0:

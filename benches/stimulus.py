@@ -23,10 +23,12 @@ R_LOGIC = 1000.0
 R_ENV = 20.0
 CLK_EDGE = 100e-12
 CLK_FIRST_FALL = 1.0e-9
+ASSERT = 0.1e-9
 # RST_N rises just after a CLK falling edge, the slowest case: the synchroniser then waits almost a
 # whole period for its first edge.
-ASSERT = 0.1e-9
 RELEASE = 1.2e-9
+# the first level starts this long after the expected DONE
+AFTER_DONE = 0.4e-9
 
 
 def pulse_width(amplitude):
@@ -42,12 +44,12 @@ def envelope_offset(amplitude):
 class Schedule:
     """Segments of constant amplitude and mode after a calibration at A_b."""
 
-    def __init__(self, name, clk_divide, segments, t_first):
+    def __init__(self, name, clk_divide, segments):
         self.name = name
         self.clk_period = clk_divide * T_RF
         self.t_done = self.falling_edge_after(RELEASE, 10)
         self.segments = []
-        t = t_first
+        t = self.t_done + AFTER_DONE
         for label, amplitude, mode, length in segments:
             self.segments.append((label, amplitude, mode, t, t + length))
             t += length
@@ -183,28 +185,24 @@ def amam_amplitudes(count=12, floor=0.02):
 
 def schedules():
     # The slave levels come straight after calibration, so VG moves to VREFH only once.
-    system_first = Schedule("system", 32, [], 0).t_done + 0.4e-9
     system = Schedule("system", 32, [
         ("ab_slave", A_B, 1, 10e-9),
         ("ab4_slave", A_B / 4, 1, 13e-9),
         ("ab16_slave", A_B / 16, 1, 13e-9),
         ("a1_master", 1.0, 0, 14e-9),
         ("ab_master", A_B, 0, 11e-9),
-    ], system_first)
+    ])
 
     levels = amam_amplitudes()
     slave_levels = sorted((a for a in levels if a < A_B), reverse=True)
     master_levels = sorted(a for a in levels if a >= A_B)
-    amam_first = Schedule("amam", 32, [], 0).t_done + 0.4e-9
     # The first master level waits for VG to slew up to VREFH; the last one only for the PA.
     master_lengths = [15e-9] + [10e-9] * (len(master_levels) - 1)
     amam = Schedule("amam", 32,
                     [(f"a{a:.4f}", a, 1, 12e-9) for a in slave_levels]
-                    + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)],
-                    amam_first)
+                    + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)])
 
-    slow_first = Schedule("slowclk", 256, [], 0).t_done + 0.4e-9
-    slowclk = Schedule("slowclk", 256, [("ab_slave", A_B, 1, 10e-9)], slow_first)
+    slowclk = Schedule("slowclk", 256, [("ab_slave", A_B, 1, 10e-9)])
     return [system, amam, slowclk]
 
 

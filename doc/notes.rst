@@ -81,6 +81,51 @@ The rectifier gate bias settled slowly
    A 5 kohm gate bias against about 0.8 pF of coupler and gate took about 4 ns to settle after each
    amplitude step. The bias resistor is now 2.5 kohm and the rectifier devices are 30/0.15 um.
 
+Decoder outputs sat at mid-level
+   An internal node ``y`` and the port ``Y`` of a decoder gate were one node, because SPICE
+   ignores case. The internal node is now ``nand``.
+
+VDAC rose slowly behind the column lines
+   The pass devices acted as source followers of weakly driven gate lines. The decoder's output
+   inverters are now 16/8 um, for a column line of about 0.2 pF.
+
+Code changes kicked the string below VB
+   The 5 V level shifter had one fast and one slow edge, so a new row and column turned on about
+   0.5 ns before the old ones turned off. Native pull-downs against cross-coupled PMOS make both
+   edges alike, which cut the kicks several-fold.
+
+The DAC's monotonicity check read the buffer's kickback
+   Reading each code at the end of a 3 ns slot caught the buffer's input still settling. The dac
+   deck now checks monotonicity from an operating point at each of the 64 codes, and measures
+   settling separately.
+
+mult= did nothing on the kit's transistors
+   In the sky130_fd_pr transistor subcircuits ``mult`` appears only in the mismatch expression, so
+   the buffer's output stage carried about 1/25 of its intended current. Every block uses nf= with
+   W as the total width.
+
+The class-AB quiescent current was off by about 2x
+   The class-AB replicas fell in a different model bin from the output devices. Each replica is
+   now one finger of the device it mirrors.
+
+The buffer had 44 to 50 deg of margin
+   The output pole was low and the Miller capacitor made a right-half-plane zero. More output
+   current and 2.7 kohm of poly in series with each Miller capacitor give 59 to 63 deg.
+
+VG ripple was 114 mV with 9.5 pF of bypass
+   The cascode is 410 um a half, wider than first estimated. 13 pF of bypass gives 84 mV.
+
+The buffer deck crawled under signoff
+   signoff runs ngspice in its hsa compatibility mode, in which the loop-opened copy of the buffer
+   crawled through the transient. The deck now closes the loop (a 1 ohm resistor) after the .ac
+   runs, and the transient takes about 35 s.
+
+The planted Miller fault crashed the buffer deck instead of failing its row
+   With the Miller capacitors shrunk, the loop rings and the deck's transient measures failed, so
+   the deck quit with an error at three corners and signoff saw no margin at all. The deck now
+   prints the phase margin before the transient, and a failed transient measure leaves out only
+   the transient figures.
+
 The first matching network gave 5.5 dBm
    The series resonator's capacitor had been sized for resonance near 3.7 GHz. It is now computed
    from Cs = 1/(w^2 L) and the series branch's impedance is checked numerically.
