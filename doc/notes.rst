@@ -222,14 +222,14 @@ level-shifter delay; the rest is the tree (about 1 kohm a level) recovering from
 
 Buffer, unity gain on both cascode gates and the 13 pF bypass:
 
-========  =======  ========  =========  ===========  ==========  ==============
-Corner    PM (deg) UGF (MHz) power (mW) slew (V/ns)  settle (ns) VENV-VG (ns)
-========  =======  ========  =========  ===========  ==========  ==============
-tt        60.4     95.5      7.0        0.19         7.10        2.15
-ss_cold   59.1     93.0      4.9        0.20         7.06        2.22
-ss_hot    62.9     70.8      5.7        0.15         8.70        2.86
-ff_hot    59.1     93.7      8.8        0.19         7.49        2.14
-========  =======  ========  =========  ===========  ==========  ==============
+=======  ========  =========  ==========  ===========  ===========  =============
+Corner   PM (deg)  UGF (MHz)  power (mW)  slew (V/ns)  settle (ns)  VENV-VG (ns)
+=======  ========  =========  ==========  ===========  ===========  =============
+tt       60.4      95.5       7.0         0.19         7.10         2.15
+ss_cold  59.1      93.0       4.9         0.20         7.06         2.22
+ss_hot   62.9      70.8       5.7         0.15         8.70         2.86
+ff_hot   59.1      93.7       8.8         0.19         7.49         2.14
+=======  ========  =========  ==========  ===========  ===========  =============
 
 Slew is 0.15 to 0.20 V/ns against a budget of 0.3 V/ns, and half-scale settling to 1/2 LSB is 7.1 to
 8.7 ns against 7 ns. The slowest step, VREFH to the first trial tap when SLAVE rises, has a whole
