@@ -277,4 +277,6 @@ the eight mismatch samples at tt it was 51 to 53, with steps of +0.23 to +0.66 d
 
 CPU time (DR-9): a system run took 912 to 1063 s, an amam run 1223 to 1463 s, a peak run
 150 to 165 s and a buffer run 40 to 55 s, 310 CPU-minutes in all by the decks' log times, against
-a budget of 240. The whole signoff run took 42.7 minutes on 8 cores.
+a budget of 240. The whole signoff run took 42.7 minutes on 8 cores. A second CI run (commit
+95b0729), after the buffer deck learned to keep its margin, gave the same figures, caught the planted
+buffer fault, and took 321 CPU-minutes and 45.7 minutes.
