@@ -142,8 +142,8 @@ def test_system_known_answer(tmp_path):
     assert figures["t_cal_ns"] == pytest.approx(84.0, abs=0.1)
     assert figures["code"] == 45
     # VDET rides 5 mV/ns with 22 mV of RF ripple on it; the ripple must not show
-    assert figures["strobe0_vdet_vhold_mv"] == pytest.approx(10.0, abs=0.3)
-    assert figures["strobe0_vdet_move_mv"] == pytest.approx(5.0, abs=0.3)
+    assert figures["strobe0_vdet_vhold_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["strobe0_vdet_move_mv"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_system_step_sign_follows_the_slave(tmp_path):
