@@ -33,7 +33,12 @@ save outp outn vdd vdrain vddh vrefh_s vbsrc venv_s ibias pwm_p pwm_n pws_p pws_
 + i(vvdd) i(vvdrain) i(vvddh) i(vvrefh) i(evb) i(vvenv) i(vpwmp) i(vpwmn) i(vpwsp) i(vpwsn)
 * KLU runs the whole circuit about 20 % faster than the default solver
 option klu
+* benches/rfmeas.py measures the 16 cycles before 24 ns
 tran 1p 24n 0 2p
+if time[length(time) - 1] < 23.999e-9
+  echo "peak: transient stopped early"
+  quit 1
+end
 
 * DC power into huncasc from every source; the IBIAS sink takes 10 uA out of its pin
 let vout = v(outp)-v(outn)

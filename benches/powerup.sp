@@ -1,69 +1,105 @@
-huncasc powerup: VDDH first, VDD and VDRAIN later, IBIAS last, with the PA switching
+huncasc powerup: supplies in order, RF from rest at A = 1, then a calibration cut short by reset
+* The stimulus and its times come from benches/stimulus.py (make stim).
+
+.include $ROOT/spice/huncasc.spice
+.include $ROOT/benches/vb_replica.inc
+.include $ROOT/build/stim/powerup.inc
 
 * VDDH ramps over 0 to 100 ns, VDD and VDRAIN over 120 to 220 ns
-vdd vdd 0 pwl(0 0 120n 0 220n {vdd})
-vdrain vdrain 0 pwl(0 0 120n 0 220n {vdrain})
-vddh vddh 0 pwl(0 0 100n {vddh})
+vvdd vdd 0 pwl(0 0 120n 0 220n {vdd})
+vvdrain vdrain 0 pwl(0 0 120n 0 220n {vdrain})
+vvddh vddh 0 pwl(0 0 100n {vddh})
 
-* VREFH follows VDDH up to 2.45 V
-vrefh vrefh_s 0 pwl(0 0 {100n*2.45/vddh} 2.45)
-rrefh vrefh_s vrefh 20
-
-* IBIAS switched on at 230 ns
+* VREFH follows VDDH up to 2.45 V, and IBIAS comes last
+vvrefh vrefh_s 0 pwl(0 0 {100n*2.45/vddh} 2.45)
+rvrefh vrefh_s vrefh 20
 ibias ibias 0 pwl(0 0 230n 0 240n 10u)
 
-* VB from a replica fed from VDDH, VENV 1.0 V above it, both through 20 ohm
-irep vddh vrep 10u
-xrep vrep vrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-evb vb_s 0 vrep 0 1
-rvb vb_s vb 20
-vspan venv_s vb_s pwl(0 0 100n 1.0)
-rvenv venv_s venv 20
-
-* master mode at code 32, logic levels following VDD
-rslave slave 0 1k
-rcode5 vdd code5 1k
-rcode4 code4 0 1k
-rcode3 code3 0 1k
-rcode2 code2 0 1k
-rcode1 code1 0 1k
-rcode0 code0 0 1k
-
-* pulse streams at A = 1 from 240 ns, 30 ps edges
-.param trf=30p per=416.67p
-vpwmp pwmp_s 0 pulse(0 {vdd} {240n} {trf} {trf} {208p-trf} {per})
-vpwmn pwmn_s 0 pulse(0 {vdd} {240n+per/2} {trf} {trf} {208p-trf} {per})
-rpwmp pwmp_s pwm_p 100
-rpwmn pwmn_s pwm_n 100
-rpws_p pws_p 0 100
-rpws_n pws_n 0 100
-
-* cascode-gate driver and PA
-xdac venv vb vrefh code5 code4 code3 code2 code1 code0 slave vdac vdd vddh 0 huncasc_dac
-xbuf vdac ibias vg vddh 0 huncasc_buf
-xdrv pwm_p pwm_n pws_p pws_n slave dp dn vdd 0 huncasc_drv
-xcore dp dn vg xp xn vdd 0 huncasc_core
-xmatch xp xn outp outn vdrain 0 huncasc_match
+* VB trim, as in the whole-circuit fixture
+evb vbsrc 0 vbrep 0 1
+rvb vbsrc vb 20
 
 * load: 50 ohm differential, 20 fF of pad and wire a side
 rload outp outn 50
 cpadp outp 0 20f
 cpadn outn 0 20f
 
+xdut pwm_p pwm_n pws_p pws_n venv vb vrefh ibias clk rst_n mode outp outn done cal_sat
++ code5 code4 code3 code2 code1 code0 vdd vdrain vddh 0 huncasc
+
+* The stimulus times reach the control script as the voltages of these unconnected sources.
+vtrf trf 0 {t_rf}
+vtab tab 0 {t_ab}
+vtrel trel 0 {t_release}
+vtabort tabort 0 {t_abort}
+vtstop tstop 0 {t_stop}
+
 .control
-save v(vg) v(vrefh) v(xcore.sdp) v(xcore.sdn)
-tran 5p 300n 0 20p uic
-if time[length(time) - 1] < 299.9e-9
+save xdut.vg vrefh xdut.xp xdut.xn xdut.xcore.sdp xdut.xcore.sdn xdut.slave trf tab trel tabort tstop
+* KLU runs the whole circuit about 20 % faster than the default solver
+option klu
+* 450 ns covers the stimulus's t_stop, which is checked below
+tran 4p 450n 0 8p
+let t_rf = v(trf)[0]
+let t_ab = v(tab)[0]
+let t_release = v(trel)[0]
+let t_abort = v(tabort)[0]
+let t_stop = v(tstop)[0]
+if t_stop > 450e-9
+  echo "powerup: the stimulus runs past the transient"
+  quit 1
+end
+if time[length(time) - 1] < t_stop - 1e-12
   echo "powerup: transient stopped early"
   quit 1
 end
-let vg_max_v = vecmax(v(vg))
-let vg_over_vrefh_v = vecmax(v(vg) - v(vrefh))
-let vds_sw_max_v = vecmax(v(xcore.sdp))
-let vds_sdn = vecmax(v(xcore.sdn))
-if vds_sdn > vds_sw_max_v
-  let vds_sw_max_v = vds_sdn
+
+* worse half of each stress, sample by sample
+let vdg_p = v(xdut.xp) - v(xdut.vg)
+let vdg_n = v(xdut.xn) - v(xdut.vg)
+let vdg = vdg_p + (vdg_n - vdg_p) * (vdg_n gt vdg_p)
+let vds_p = v(xdut.xcore.sdp)
+let vds_n = v(xdut.xcore.sdn)
+let vds = vds_p + (vds_n - vds_p) * (vds_n gt vds_p)
+
+* supplies and bias only, before any pulse
+let before = time lt t_rf
+let vg_max_v = vecmax(v(xdut.vg) * before)
+let vg_over_vrefh_v = vecmax((v(xdut.vg) - v(vrefh)) * before)
+let last_ns = (time ge t_rf - 1e-9) * (time lt t_rf)
+let vg_rf_start_v = mean(v(xdut.vg) * last_ns) / mean(last_ns)
+
+* the first 2 ns of RF from rest at A = 1, then the rest of that burst
+let first = (time ge t_rf) * (time lt t_rf + 2e-9)
+let settled = (time ge t_rf + 2e-9) * (time lt t_ab)
+let vdg_cas_start_v = vecmax(vdg * first)
+let vds_sw_start_v = vecmax(vds * first)
+let vdg_cas_burst_v = vecmax(vdg * settled)
+let vds_sw_burst_v = vecmax(vds * settled)
+
+* calibration start (SLAVE rising with VG at VREFH) and the reset in the middle of the search
+let calibration = time ge t_release
+let vdg_cas_cal_v = vecmax(vdg * calibration)
+let vds_sw_cal_v = vecmax(vds * calibration)
+let vg_over_vrefh_cal_v = vecmax((v(xdut.vg) - v(vrefh)) * calibration)
+
+* whole run
+let vdg_cas_max_v = vecmax(vdg)
+let vds_sw_max_v = vecmax(vds)
+
+* SLAVE must have risen for the search and fallen again with the reset
+* 0.85 V lies below half of the lowest VDD
+meas tran t_slave_rise when v(xdut.slave)=0.85 rise=1
+meas tran t_slave_fall when v(xdut.slave)=0.85 fall=1
+if t_slave_fall < t_abort
+  echo "powerup: SLAVE fell before the reset"
+  quit 1
 end
-print vg_max_v vg_over_vrefh_v vds_sw_max_v
+let slave_rise_ns = (t_slave_rise - t_release) * 1e9
+let slave_fall_ns = (t_slave_fall - t_abort) * 1e9
+
+print vg_max_v vg_over_vrefh_v vg_rf_start_v vdg_cas_start_v vds_sw_start_v vdg_cas_burst_v vds_sw_burst_v
+print vdg_cas_cal_v vds_sw_cal_v vg_over_vrefh_cal_v vdg_cas_max_v vds_sw_max_v
+print slave_rise_ns slave_fall_ns
 .endc
 .end

@@ -111,8 +111,11 @@ def crossings(data, name, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def peak(data, f0, cycles):
-    stop = data["time"][-1]
+def peak(data, f0, cycles, t_stop):
+    """Figures of the last cycles before t_stop, which the run must have reached."""
+    if data["time"][-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {data['time'][-1]:.4g} s, before {t_stop:.4g} s")
+    stop = t_stop
     start = stop - cycles / f0
     pout_w = power_w(fundamental(data, "vout", start, f0, cycles))
     pdc_w = mean(data, "pdc", start, stop)
@@ -125,6 +128,9 @@ def peak(data, f0, cycles):
         "pdc_mw": pdc_w * 1e3,
         "vdg_cas_max_v": largest(data, "vdg_", start, stop),
         "vds_sw_max_v": largest(data, "vds_", start, stop),
+        # the first pulses from rest, which the rows do not judge
+        "vdg_cas_start_v": largest(data, "vdg_", 0.0, START_WINDOW),
+        "vds_sw_start_v": largest(data, "vds_", 0.0, START_WINDOW),
     }
 
 
@@ -200,10 +206,14 @@ def slowclk(data, schedule):
 MODES = {"system": system, "amam": amam, "slowclk": slowclk}
 
 
+PEAK_STOP = 24e-9
+START_WINDOW = 2e-9
+
+
 def measure(mode, folder, stim_folder):
     data = read_wrdata(Path(folder) / "rf.txt")
     if mode == "peak":
-        return peak(data, 2.4e9, 16)
+        return peak(data, 2.4e9, 16, PEAK_STOP)
     if mode not in MODES:
         raise MeasureError(f"unknown mode {mode}")
     path = Path(stim_folder) / f"{mode}.json"

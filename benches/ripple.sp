@@ -8,22 +8,20 @@ vrefh vrefh_s 0 2.45
 rrefh vrefh_s vrefh 20
 ibias ibias 0 10u
 
-* VB trim: replica of the cascode at 1 uA/um, copied to the VB source before the run
-.param vbset=0.9
-irep vddh vrep 10u
-xrep vrep vrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vvb vb_s 0 {vbset}
+* VB trim, as in the whole-circuit fixture: the replica's voltage copied onto the VB source
+.include $ROOT/benches/vb_replica.inc
+evb vb_s 0 vbrep 0 1
 rvb vb_s vb 20
 vspan venv_s vb_s 1.0
 rvenv venv_s venv 20
 
 * pulse streams at A_b from 15 ns, 30 ps edges, N half T/2 after P
-* PWM is 104 ps wide and PWS 135 ps at half height, on the same centres
+* PWM is 104 ps wide and PWS 185 ps at half height, on the same centres
 .param trf=30p per=416.67p
 vpwmp pwmp_s 0 pulse(0 {vdd} {15n+52p} {trf} {trf} {104p-trf} {per})
 vpwmn pwmn_s 0 pulse(0 {vdd} {15n+52p+per/2} {trf} {trf} {104p-trf} {per})
-vpwsp pwsp_s 0 pulse(0 {vdd} {15n+52p-15.5p} {trf} {trf} {135p-trf} {per})
-vpwsn pwsn_s 0 pulse(0 {vdd} {15n+52p-15.5p+per/2} {trf} {trf} {135p-trf} {per})
+vpwsp pwsp_s 0 pulse(0 {vdd} {15n+52p-40.5p} {trf} {trf} {185p-trf} {per})
+vpwsn pwsn_s 0 pulse(0 {vdd} {15n+52p-40.5p+per/2} {trf} {trf} {185p-trf} {per})
 rpwmp pwmp_s pwm_p 100
 rpwmn pwmn_s pwm_n 100
 rpwsp pwsp_s pws_p 100
@@ -54,12 +52,6 @@ cpadp outp 0 20f
 cpadn outn 0 20f
 
 .control
-save v(vrep)
-op
-let vbtrim = v(vrep)
-alterparam vbset = $&vbtrim
-reset
-
 save v(vg) v(vdac) v(outp) v(outn)
 tran 2p 95n 0 5p
 if time[length(time) - 1] < 94.9e-9

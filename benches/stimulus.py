@@ -179,6 +179,54 @@ def write(schedule, folder):
     (folder / f"{sched.name}.json").write_text(json.dumps(info, indent=1) + "\n")
 
 
+# power-up: supplies ramp, then RF from rest at A = 1 with reset held, a drop to A_b, the start of a
+# calibration and a reset in the middle of its search
+POWERUP_CLK_START = 290e-9
+POWERUP_RF_START = 300e-9
+POWERUP_AB_START = 322.5e-9
+POWERUP_CYCLE_OFFSET = 3
+
+
+def write_powerup(folder):
+    clk_period = 32 * T_RF
+    first_fall = POWERUP_CLK_START + 0.25 * clk_period + CLK_EDGE / 2
+    release = first_fall + POWERUP_CYCLE_OFFSET * clk_period + 0.2e-9
+    # The third decision has been taken when reset is asserted again: SLAVE at the third falling
+    # edge, a settle cycle, then three decisions.
+    abort = release + 7 * clk_period - 2e-9
+    t_stop = abort + 25e-9
+
+    def master(t):
+        if t < POWERUP_RF_START:
+            return 0.0
+        return pulse_width(1.0 if t < POWERUP_AB_START else A_B)
+
+    def slave(t):
+        return PW_S if t >= POWERUP_RF_START else 0.0
+
+    low = 0.75 * clk_period - CLK_EDGE
+    text = ["* powerup stimulus, written by benches/stimulus.py; do not edit"]
+    for label, widths, offset in (("pwm_p", master, T_RF / 4), ("pwm_n", master, 3 * T_RF / 4),
+                                  ("pws_p", slave, T_RF / 4), ("pws_n", slave, 3 * T_RF / 4)):
+        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(widths, offset, t_stop), True))
+        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text.append("* CLK starts in its high phase once VDD is up")
+    text.append(f"vclk clk_s 0 PULSE(0 {{vdd}} {POWERUP_CLK_START * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
+                f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {clk_period * 1e9:.4f}n)")
+    text.append(f"rclk clk_s clk {R_CLOCK:g}")
+    reset = [(0.0, 1), (ASSERT, 0), (release, 1), (abort, 0)]
+    text.append(pwl("vrst", "rst_n_s", "0", staircase_points(reset, t_stop, 100e-12), True))
+    text.append(f"rrst rst_n_s rst_n {R_LOGIC:g}")
+    text.append(f"vmode mode_s 0 0")
+    text.append(f"rmode mode_s mode {R_LOGIC:g}")
+    envelope = [(0.0, 0.0), (POWERUP_RF_START - 5e-9, envelope_offset(1.0))]
+    text.append(pwl("venvofs", "venv_s", "vbsrc", staircase_points(envelope, t_stop, 1e-9), False))
+    text.append(f"renv venv_s venv {R_ENV:g}")
+    text.append(f".param t_rf={POWERUP_RF_START * 1e9:.4f}n t_ab={POWERUP_AB_START * 1e9:.4f}n")
+    text.append(f".param t_release={release * 1e9:.4f}n t_abort={abort * 1e9:.4f}n t_stop={t_stop * 1e9:.4f}n")
+    (folder / "powerup.inc").write_text("\n".join(text) + "\n")
+
+
 def amam_amplitudes(count=12, floor=0.02):
     return [floor ** (k / (count - 1)) for k in range(count)]
 
@@ -213,6 +261,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for schedule in schedules():
         write(schedule, folder)
+    write_powerup(folder)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,12 @@ xfi_p gate D VDD VDD sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 
 xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=41 ad=118.9 as=118.9 pd=843.8 ps=843.8
 
+* idle bleeder
+* With no pulses the cascode leaks more than the off switch, so the switch drain drifts up to
+* 1.88 V at ff_hot, and the first gate edge of a burst then kicks it to 2.0 V. A weak always-on
+* device holds it near 1.6 V at rest and takes nothing measurable at peak.
+xbl SD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire
 cwgate gate VSS 20f
 cwsd SD VSS 15f

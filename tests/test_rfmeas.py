@@ -20,7 +20,7 @@ def write(folder, columns):
 
 
 def peak_columns(amplitude=1.0, pdc=0.05, pin=0.001, vdg=(4.0, 4.5), vds=(1.2, 1.5)):
-    time = np.arange(0, 20e-9, 2e-12)
+    time = np.arange(0, 24e-9 + 1e-15, 2e-12)
     return {
         "time": time,
         "vout": amplitude * np.cos(2 * np.pi * F0 * time) + 0.3 * np.cos(2 * np.pi * 2 * F0 * time),
@@ -55,10 +55,44 @@ def test_peak_stress_takes_the_worse_half_in_either_order(tmp_path, vdg, vds):
     assert figures["vds_sw_max_v"] == pytest.approx(1.5, abs=1e-6)
 
 
+@pytest.mark.parametrize("side", ["vds_p", "vds_n"])
+def test_peak_start_stress_is_the_first_2_ns_only(tmp_path, side):
+    # a 2.1 V spike at 1 ns counts for the start, one at 3 ns for neither figure
+    columns = peak_columns()
+    time = columns["time"]
+    columns[side] = np.where(np.abs(time - 1e-9) < 3e-12, 2.1, columns[side])
+    columns[side] = np.where(np.abs(time - 3e-9) < 3e-12, 2.5, columns[side])
+    write(tmp_path, columns)
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["vds_sw_start_v"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["vds_sw_max_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["vdg_cas_start_v"] == pytest.approx(4.5, abs=0.01)
+
+
 def test_peak_swapped_supply_sign_fails(tmp_path):
     write(tmp_path, peak_columns(pdc=-0.05))
     with pytest.raises(rfmeas.MeasureError, match="sign"):
         rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_peak_truncated_run_fails():
+    # a run that stopped at 15 ns must not be measured over its last cycles
+    case = Path(__file__).parent / "cases" / "peak_truncated"
+    with pytest.raises(rfmeas.MeasureError, match="stopped"):
+        rfmeas.measure("peak", case, case)
+
+
+def test_peak_measures_the_cycles_before_24_ns(tmp_path):
+    # The run goes on to 26 ns, but the tone stands only in the 16 cycles before 24 ns. It reads
+    # 10 dBm there, and a window taken at the end of the run would read far less.
+    columns = peak_columns()
+    time = np.arange(0, 26e-9 + 1e-15, 2e-12)
+    columns = {name: np.resize(values, time.size) for name, values in columns.items()}
+    columns["time"] = time
+    inside = (time >= 24e-9 - 16 / F0) & (time < 24e-9)
+    columns["vout"] = np.where(inside, np.cos(2 * np.pi * F0 * time), 0.0)
+    write(tmp_path, columns)
+    assert rfmeas.measure("peak", tmp_path, tmp_path)["pout_dbm"] == pytest.approx(10.0, abs=0.05)
 
 
 def test_missing_file_fails(tmp_path):
