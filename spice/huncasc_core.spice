@@ -5,20 +5,27 @@ xp DP VG XP sdp VDD VSS huncasc_core_half
 xn DN VG XN sdn VDD VSS huncasc_core_half
 .ends huncasc_core
 
+* Each device is drawn as two units of an even finger count, placed A B B A with the other
+* half's units. A unit has its source at both ends and its drains inside, and every source and
+* drain stripe is 0.29 um wide. Per stripe the area is 0.29 Wf and the perimeter 2 Wf + 0.58,
+* so a half with k drain stripes has ad = 0.29 Wf k and pd = (2 Wf + 0.58) k.
 .subckt huncasc_core_half D VG X SD VDD VSS
 
 * final inverter
 * Wp is 2.5 Wn so the gate rises in about 40 ps at tt. The driver widens every pulse, so at
 * A = 1 the gate is high for about 60 % of the period, and the network is tuned for that.
-xfi_n gate D VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=10 ad=15.08 as=15.08 pd=109.8 ps=109.8
-xfi_p gate D VDD VDD sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd=275.1 ps=275.1
+* Both use 6.5 um fingers: the n side 2 x 4 (4 drain, 6 source stripes), the p side 2 x 10
+* (10 drain, 12 source stripes).
+xfi_n gate D VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=8 ad=7.54 as=11.31 pd=54.32 ps=81.48
+xfi_p gate D VDD VDD sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=20 ad=18.85 as=22.62 pd=135.8 ps=162.96
 
 * switch and cascode
 * On-resistance at tt is 4.0 ohm for the switch and 6.8 ohm for the cascode at VG = 2.45 V
 * (7.9 and 27.9 ohm per 100 um), 7 % of the 152 ohm class-E load. Wider devices buy less
 * on-resistance loss than their drain and gate capacitance cost.
-xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
-xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=41 ad=118.9 as=118.9 pd=843.8 ps=843.8
+* Switch 2 x 20 fingers of 5 um, cascode 2 x 20 of 10.25 um (20 drain, 22 source stripes each).
+xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=31.9 pd=211.6 ps=232.76
+xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=40 ad=59.45 as=65.395 pd=421.6 ps=463.76
 
 * wire
 cwgate gate VSS 20f

@@ -12,8 +12,8 @@ xn XN OUTN VDRAIN VSS huncasc_match_half
 rfeed VDRAIN feed 8.24
 lfeed feed X 8.2n
 
-* shunt top-up, 34 fF
-xcsh X VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* shunt top-up
+xcsh X VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * series resonator
 lres X res1 7.3n
