@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system clean
+.PHONY: all rtl stim tables test system layout clean
 
 all: rtl stim
 
@@ -20,6 +20,11 @@ build/stim/.done: benches/stimulus.py
 	mkdir -p $(@D)
 	$(PYTHON) benches/stimulus.py build/stim
 	touch $@
+
+layout: build/gds/huncasc_core.gds
+
+build/gds/huncasc_core.gds: layout/huncasc_core.py
+	$(PYTHON) layout/huncasc_core.py --out $@
 
 # gm/ID and inverter delay tables, committed with this generator
 tables:

@@ -26,9 +26,4 @@ xfi_p gate D VDD VDD sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=20 ad=18.85 as=22.6
 * Switch 2 x 20 fingers of 5 um, cascode 2 x 20 of 10.25 um (20 drain, 22 source stripes each).
 xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=31.9 pd=211.6 ps=232.76
 xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=40 ad=59.45 as=65.395 pd=421.6 ps=463.76
-
-* wire
-cwgate gate VSS 20f
-cwsd SD VSS 15f
-cwx X VSS 25f
 .ends huncasc_core_half
