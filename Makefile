@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system layout clean
+.PHONY: all rtl stim tables test system layout extracted clean
 
 all: rtl stim
 
@@ -25,6 +25,13 @@ layout: build/gds/huncasc_core.gds
 
 build/gds/huncasc_core.gds: layout/huncasc_core.py
 	$(PYTHON) layout/huncasc_core.py --out $@
+
+# Magic lists every finger as a device; the merged netlist keeps its capacitors
+extracted: build/extracted/huncasc_core_merged.spice
+
+build/extracted/huncasc_core_merged.spice: build/gds/huncasc_core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml huncasc_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/huncasc_core.spice $@
 
 # gm/ID and inverter delay tables, committed with this generator
 tables:
