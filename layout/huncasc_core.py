@@ -104,7 +104,7 @@ class Unit:
     and one along the bottom the sources; the gates are joined by a poly bar below.
     """
 
-    def __init__(self, draw, x0, y0, fingers, width, length, gate_contacts=True):
+    def __init__(self, draw, x0, y0, fingers, width, length):
         assert fingers % 2 == 0
         self.x0, self.y0 = x0, y0
         self.fingers, self.width, self.length = fingers, width, length
@@ -139,23 +139,18 @@ class Unit:
         for i in range(fingers):
             left = snap(gate_left + i * pitch)
             draw.rect(POLY, left, bar_top, left + length, self.y1 + 0.13)
-        draw.poly_contact(gate_left, bar_bottom, gate_right, bar_top, metal=False)
-        if gate_contacts:
-            draw.cuts(MCON, gate_left + 0.06, bar_bottom + 0.06, gate_right - 0.06, bar_top - 0.06, CUT, 0.19)
         self.gate_bar = (gate_left, bar_bottom, gate_right, bar_top)
-        draw.rect(M1, *self.gate_bar)
+        draw.poly_contact(*self.gate_bar)
 
 
 class Row:
     """Four units A B B A about x = 0, a field-poly dummy at each end, and a tap ring."""
 
-    def __init__(self, draw, y0, fingers, width, length, gap, kind, gate_contacts=None):
+    def __init__(self, draw, y0, fingers, width, length, gap, kind):
         pitch = length + STRIPE
         unit_width = fingers * pitch + STRIPE
         starts = [-2 * unit_width - 1.5 * gap, -unit_width - 0.5 * gap, 0.5 * gap, unit_width + 1.5 * gap]
-        gate_contacts = gate_contacts or [True] * 4
-        self.units = [Unit(draw, snap(x), y0, fingers, width, length, contact)
-                      for x, contact in zip(starts, gate_contacts)]
+        self.units = [Unit(draw, snap(x), y0, fingers, width, length) for x in starts]
         self.halves = {"P": [self.units[0], self.units[3]], "N": [self.units[1], self.units[2]]}
         self.x0 = self.units[0].x0
         self.x1 = self.units[3].x1
@@ -264,14 +259,13 @@ RISERS = {
 }
 
 
-def draw_core(gate_contacts=None):
+def draw_core():
     draw = Drawing("huncasc_core")
-    gate_contacts = gate_contacts or {}
     rows = {}
     top = 0.0
     for name, fingers, width, length, gap, kind in PLAN:
         y0 = snap(top + ROW_SPACING[kind] + RING_BELOW)
-        rows[name] = Row(draw, y0, fingers, width, length, gap, kind, gate_contacts.get(name))
+        rows[name] = Row(draw, y0, fingers, width, length, gap, kind)
         top = rows[name].outer[3]
     route(draw, rows)
     return draw
