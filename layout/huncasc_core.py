@@ -248,7 +248,7 @@ PLAN = [
 RING_BELOW = 0.3 + 0.41 + 1.6 + 0.41
 ROW_SPACING = {"p": 0.0, "n": 1.6, "hv": 2.0}
 
-# met4 risers: net, |x| of the pair, width
+# met4 risers: |x| and width of each net's pair
 RISERS = {
     "DN": (1.4, 1.0),
     "GN": (4.5, 1.0),
