@@ -13,7 +13,7 @@ rfeed VDRAIN feed 8.24
 lfeed feed X 8.2n
 
 * shunt top-up
-xcsh X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsh X VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * series resonator
 lres X res1 7.3n
