@@ -12,7 +12,7 @@ xn XN OUTN VDRAIN VSS huncasc_match_half
 rfeed VDRAIN feed 8.24
 lfeed feed X 8.2n
 
-* shunt top-up
+* shunt top-up, 89 fF
 xcsh X VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * series resonator
