@@ -1,8 +1,9 @@
 // huncasc calibration and mode control.
 // At the release of reset we hold the master-mode detector level, switch the PA to slave mode and
 // run a six-step successive-approximation search over the DAC code, one decision per CLK cycle,
-// so that the slave output at the boundary meets the held master output. After the search SLAVE
-// follows MODE through gates only, so mode changes stay aligned with the pulse streams.
+// so that the slave output at the boundary meets the held master output. Every output the analog
+// blocks see during calibration is a flop of its own, and after the search SLAVE follows MODE
+// through one gate, so mode changes stay aligned with the pulse streams.
 `timescale 1ps/1ps
 
 module huncasc_ctrl (
@@ -17,11 +18,11 @@ module huncasc_ctrl (
     output logic [5:0] code
 );
 
-    typedef enum logic [1:0] {WAIT, SETTLE, SEARCH, RUN} state_t;
-
-    state_t     state;
     logic [1:0] sync;
-    logic [2:0] bit_index;
+    logic       slave_q;
+    logic       start;
+    // step[6] is the settling cycle, step[5:0] the bit under trial
+    logic [6:0] step;
 
     // reset synchroniser
     always_ff @(negedge clk or negedge rst_n)
@@ -34,46 +35,40 @@ module huncasc_ctrl (
         if (!rst_n)       hold <= 1'b1;
         else if (sync[1]) hold <= 1'b0;
 
+    assign start = sync[1] && !slave_q && !done;
+
+    // sequencer
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)     step <= 7'b0;
+        else if (start) step <= 7'b1000000;
+        else            step <= step >> 1;
+
+    // slave_q falls one cycle after DONE rises, so DONE AND MODE has taken over by then and only
+    // one input of the SLAVE gate changes on any edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)     slave_q <= 1'b0;
+        else if (start) slave_q <= 1'b1;
+        else if (done)  slave_q <= 1'b0;
+
     // search
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
-            state     <= WAIT;
-            bit_index <= 3'd5;
-            code      <= 6'd32;
-            done      <= 1'b0;
-            cal_sat   <= 1'b0;
+            code    <= 6'd32;
+            done    <= 1'b0;
+            cal_sat <= 1'b0;
         end else begin
-            case (state)
-                WAIT:
-                    if (sync[1]) state <= SETTLE;
-
-                // One CLK cycle with no decision: VG slews from VREFH to the first trial tap, and
-                // the first strobe would see it still moving.
-                SETTLE:
-                    state <= SEARCH;
-
-                SEARCH: begin
-                    if (cmp) code[bit_index] <= 1'b0;
-                    if (bit_index != 3'd0) begin
-                        code[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
-                    end else begin
-                        state   <= RUN;
-                        done    <= 1'b1;
-                        cal_sat <= (code[5:1] == 5'b00000 && cmp) || (code[5:1] == 5'b11111 && !cmp);
-                    end
+            for (int i = 5; i >= 0; i--)
+                if (step[i]) begin
+                    code[i] <= !cmp;
+                    if (i > 0) code[i - 1] <= 1'b1;
                 end
-
-                default: ;
-            endcase
+            if (step[0]) begin
+                done    <= 1'b1;
+                cal_sat <= (code[5:1] == 5'b00000 && cmp) || (code[5:1] == 5'b11111 && !cmp);
+            end
         end
 
     // mode gating
-    always_comb
-        case (state)
-            SETTLE, SEARCH: slave = 1'b1;
-            RUN:            slave = mode;
-            default:        slave = 1'b0;
-        endcase
+    assign slave = slave_q || (done && mode);
 
 endmodule
