@@ -193,11 +193,92 @@ def amam(data, schedule):
     return figures
 
 
+def period_average(data, name, start, stop, period):
+    """Moving average over one RF period, on a grid of 32 points a period from start to stop."""
+    step = period / 32
+    points = int(round((stop - start) / step))
+    values, grid = uniform(data, name, start - period, stop, points + 32)
+    total = np.concatenate(([0.0], np.cumsum(values)))
+    return grid[32:], (total[33:] - total[1:-32]) / 32
+
+
+def settled_at(data, name, start, stop, period, tolerance):
+    """Time from start after which the period average stays within tolerance of its value at stop."""
+    grid, average = period_average(data, name, start, stop, period)
+    outside = np.nonzero(np.abs(average - average[-1]) > tolerance)[0]
+    return 0.0 if not len(outside) else grid[outside[-1]] + (grid[1] - grid[0]) - start
+
+
+def settle(data, schedule):
+    """VDET difference between the two strobes of every held trial code, in mV and in LSB."""
+    period = 1.0 / schedule["f_rf_hz"]
+    threshold = float(np.max(column(data, "clk"))) / 2
+    if threshold <= 0:
+        raise MeasureError("CLK never rises")
+    rises = crossings(data, "clk", threshold)
+    half_tap = schedule["v_span_v"] / 64 / 2
+
+    rows = []
+    for trial in schedule["trials"]:
+        start = trial["start_ns"] * 1e-9
+        stop = trial["stop_ns"] * 1e-9
+        strobes = rises[(rises > start) & (rises < stop)]
+        if len(strobes) < 2:
+            raise MeasureError(f"trial code {trial['code']} has {len(strobes)} strobes, not two")
+        first, second = strobes[-2:]
+        row = {"code": trial["code"], "kind": trial["kind"], "start": start, "second": second}
+        for name in ("vdet", "vdac", "vg"):
+            row[name] = mean(data, name, second - period, second)
+            row[f"{name}_residual"] = row[name] - mean(data, name, first - period, first)
+        row["dac_settle"] = settled_at(data, "vdac", start, second, period, half_tap)
+        row["vg_settle"] = settled_at(data, "vg", start, second, period, half_tap)
+        rows.append(row)
+
+    # the LSB at the crossing as VDET sees it, from the settled levels of two trial codes
+    low, high = schedule["lsb_codes"]
+    by_code = {row["code"]: row for row in rows}
+    if low not in by_code or high not in by_code:
+        raise MeasureError(f"no trials at codes {low} and {high} for the LSB")
+    lsb = (by_code[high]["vdet"] - by_code[low]["vdet"]) / (high - low)
+    if lsb <= 0:
+        raise MeasureError(f"VDET falls with the code ({lsb * 1e3:.4g} mV per code)")
+    cycles = schedule["cycles"]
+    level = {}
+    for code in (low, high):
+        second = by_code[code]["second"]
+        level[code] = dbm(fundamental(data, "vout", second - cycles * period, 1 / period, cycles))
+    db_per_lsb = (level[high] - level[low]) / (high - low)
+
+    # VG's own step a code, so that the residuals before the PA read in LSB as well
+    vg_per_code = (by_code[high]["vg"] - by_code[low]["vg"]) / (high - low)
+    if vg_per_code <= 0:
+        raise MeasureError(f"VG falls with the code ({vg_per_code * 1e3:.4g} mV per code)")
+
+    figures = {"lsb_mv": lsb * 1e3, "db_per_lsb": db_per_lsb, "vg_per_code_mv": vg_per_code * 1e3}
+    if db_per_lsb > 0:
+        figures["det_mv_per_db"] = lsb * 1e3 / db_per_lsb
+    for row in rows:
+        label = f"code{row['code']:02d}"
+        figures[f"{label}_vdet_v"] = row["vdet"]
+        figures[f"{label}_residual_mv"] = row["vdet_residual"] * 1e3
+        figures[f"{label}_residual_lsb"] = row["vdet_residual"] / lsb
+        figures[f"{label}_vdac_residual_lsb"] = row["vdac_residual"] / vg_per_code
+        figures[f"{label}_vg_residual_lsb"] = row["vg_residual"] / vg_per_code
+        figures[f"{label}_dac_settle_ns"] = row["dac_settle"] * 1e9
+        figures[f"{label}_vg_settle_ns"] = row["vg_settle"] * 1e9
+    for kind, chosen in (("search", [r for r in rows if r["kind"] == "search"]), ("all", rows)):
+        worst = max(chosen, key=lambda r: abs(r["vdet_residual"]))
+        figures[f"worst_{kind}_residual_mv"] = abs(worst["vdet_residual"]) * 1e3
+        figures[f"worst_{kind}_residual_lsb"] = abs(worst["vdet_residual"]) / lsb
+        figures[f"worst_{kind}_code"] = float(worst["code"])
+    return figures
+
+
 def slowclk(data, schedule):
     return calibration(data, schedule)
 
 
-MODES = {"system": system, "amam": amam, "slowclk": slowclk}
+MODES = {"system": system, "amam": amam, "slowclk": slowclk, "settle": settle}
 
 
 def measure(mode, folder, stim_folder):
@@ -214,7 +295,7 @@ def measure(mode, folder, stim_folder):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: rfmeas.py peak|system|amam|slowclk", file=sys.stderr)
+        print("usage: rfmeas.py peak|system|amam|slowclk|settle", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     stim = Path(os.environ.get("HUNCASC_STIM", "build/stim"))

@@ -179,6 +179,78 @@ def write(schedule, folder):
     (folder / f"{sched.name}.json").write_text(json.dumps(info, indent=1) + "\n")
 
 
+# Settling deck: ctrl's schedule without ctrl. The bench drives CODE, SLAVE and HOLD itself and holds
+# every trial code for two strobes. The first trial waits one more cycle after SLAVE rises, as
+# in the search. The codes are a search toward code 52, where the system deck finds the crossing
+# at tt, then a 10 and a 63 LSB step.
+SETTLE_CODES = [32, 48, 56, 52, 54, 53, 63, 0]
+SETTLE_SEARCH = 6
+SETTLE_LSB_CODES = (52, 56)
+R_CTRL = 500.0
+CTRL_EDGE = 50e-12
+# a ctrl output moves this long after the middle of the CLK edge (bridges and logic)
+CTRL_DELAY = 15e-12
+
+
+def write_settle(folder):
+    sched = Schedule("settle", 32, [])
+    period = sched.clk_period
+    fall = lambda count: sched.falling_edge_after(RELEASE, count) + CTRL_DELAY
+    t_hold = fall(2) + 0.75 * period
+    t_slave = fall(3)
+    trials = []
+    t = t_slave
+    for index, code in enumerate(SETTLE_CODES):
+        cycles = 3 if index == 0 else 2
+        trials.append({"code": code, "kind": "search" if index < SETTLE_SEARCH else "stress",
+                       "start_ns": t * 1e9, "stop_ns": (t + cycles * period) * 1e9})
+        t += cycles * period
+    t_stop = t - CTRL_DELAY - 0.5e-9
+
+    text = ["* settle stimulus, written by benches/stimulus.py; do not edit"]
+    for label, width, offset in (("pwm_p", pulse_width(A_B), T_RF / 4), ("pwm_n", pulse_width(A_B), 3 * T_RF / 4),
+                                 ("pws_p", PW_S, T_RF / 4), ("pws_n", PW_S, 3 * T_RF / 4)):
+        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(lambda t: width, offset, t_stop), True))
+        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text.append("* CLK starts in its high phase")
+    low = 0.75 * period - CLK_EDGE
+    text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
+                f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {period * 1e9:.4f}n)")
+    text.append(f"rclk clk_s clk {R_CLOCK:g}")
+    text.append("* ctrl outputs")
+    hold = [(0.0, 1), (t_hold, 0)]
+    slave = [(0.0, 0), (t_slave, 1)]
+    text.append(pwl("vhold", "hold_s", "0", staircase_points(hold, t_stop, CTRL_EDGE), True))
+    text.append(f"rhold hold_s hold {R_CTRL:g}")
+    text.append(pwl("vslave", "slave_s", "0", staircase_points(slave, t_stop, CTRL_EDGE), True))
+    text.append(f"rslave slave_s slave {R_CTRL:g}")
+    for bit in range(5, -1, -1):
+        levels = [(0.0, (32 >> bit) & 1)]
+        for trial in trials[1:]:
+            levels.append((trial["start_ns"] * 1e-9, (trial["code"] >> bit) & 1))
+        text.append(pwl(f"vcode{bit}", f"code{bit}_s", "0", staircase_points(levels, t_stop, CTRL_EDGE), True))
+        text.append(f"rcode{bit} code{bit}_s code{bit} {R_CTRL:g}")
+    text.append("* envelope at A_b, stacked on the VB source so that it follows the trim")
+    text.append(f"venvofs venv_s vbsrc {envelope_offset(A_B):g}")
+    text.append(f"renv venv_s venv {R_ENV:g}")
+    text.append(f".param t_stop={t_stop * 1e9:.4f}n")
+    (folder / "settle.inc").write_text("\n".join(text) + "\n")
+
+    info = {
+        "generator": "benches/stimulus.py",
+        "f_rf_hz": F_RF,
+        "cycles": CYCLES,
+        "clk_period_ns": period * 1e9,
+        "hold_open_ns": t_hold * 1e9,
+        "slave_rise_ns": t_slave * 1e9,
+        "t_stop_ns": t_stop * 1e9,
+        "v_span_v": envelope_offset(A_B),
+        "lsb_codes": list(SETTLE_LSB_CODES),
+        "trials": trials,
+    }
+    (folder / "settle.json").write_text(json.dumps(info, indent=1) + "\n")
+
+
 def amam_amplitudes(count=12, floor=0.02):
     return [floor ** (k / (count - 1)) for k in range(count)]
 
@@ -213,6 +285,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for schedule in schedules():
         write(schedule, folder)
+    write_settle(folder)
 
 
 if __name__ == "__main__":

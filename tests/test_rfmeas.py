@@ -204,3 +204,117 @@ def test_window_outside_the_run_fails(tmp_path):
     windows[-1]["start_ns"] += 50
     with pytest.raises(rfmeas.MeasureError, match="outside"):
         run_system(tmp_path, windows)
+
+
+CLK_PERIOD = 13.3333e-9
+FIRST_FALL = 1.05e-9
+T_RF = 1 / F0
+VDET = {40: 0.93, 52: 1.0, 56: 1.024, 63: 1.06}
+TAP = 1.0 / 64
+
+
+def period_mean_of_decay(t0, tau, strobe):
+    """Mean of exp(-(t - t0)/tau) over the RF period before the strobe."""
+    return tau / T_RF * (math.exp(-(strobe - T_RF - t0) / tau) - math.exp(-(strobe - t0) / tau))
+
+
+def settle_run(tmp_path, trials, stop_early=0.0):
+    """Trials (code, cycles, tau, kind) from the third falling edge on. VDET, VDAC and VG settle
+    exponentially from wherever the previous trial left them; VDET and VG carry RF ripple.
+    Returns the expected VDET residual of each trial, that of VG in LSB and VG's settling time."""
+    fall = lambda k: FIRST_FALL + k * CLK_PERIOD
+    starts, k = [], 3
+    for _, cycles, _, _ in trials:
+        starts.append(fall(k))
+        k += cycles
+    t_end = fall(k) - 0.5e-9 - stop_early
+    time = np.arange(0, t_end, 4e-12)
+    vdd = 1.8
+    clk = np.where(np.mod(time - FIRST_FALL, CLK_PERIOD) >= 0.75 * CLK_PERIOD, vdd, 0.0)
+
+    vdet = np.full_like(time, 0.98)
+    vdac = np.full_like(time, 0.75)
+    vg = np.full_like(time, 0.75)
+    vout = np.zeros_like(time)
+    expected, expected_vg, vg_settle = {}, {}, {}
+    level = {"vdet": 0.98, "vdac": 0.75, "vg": 0.75}
+    for (code, cycles, tau, _), start in zip(trials, starts):
+        stop = start + cycles * CLK_PERIOD
+        inside = time >= start
+        final = {"vdet": VDET[code], "vdac": 0.75 + code * TAP, "vg": 0.75 + code * TAP}
+        taus = {"vdet": tau, "vdac": 0.3e-9, "vg": 2e-9}
+        for name, trace in (("vdet", vdet), ("vdac", vdac), ("vg", vg)):
+            trace[inside] = final[name] + (level[name] - final[name]) * np.exp(-(time[inside] - start) / taus[name])
+            level[name] = final[name] + (level[name] - final[name]) * math.exp(-(stop - start) / taus[name])
+        vout[inside] = 0.5 * 10 ** (0.2 * (code - 52) / 20)
+        first, second = stop - CLK_PERIOD - 0.25 * CLK_PERIOD, stop - 0.25 * CLK_PERIOD
+        delta = VDET[code] - vdet[np.searchsorted(time, start) - 1]
+        expected[code] = -delta * (period_mean_of_decay(start, tau, second) - period_mean_of_decay(start, tau, first))
+        step = final["vg"] - vg[np.searchsorted(time, start) - 1]
+        expected_vg[code] = -step * (period_mean_of_decay(start, 2e-9, second)
+                                     - period_mean_of_decay(start, 2e-9, first)) / TAP
+        gain = 2e-9 / T_RF * (math.exp(T_RF / 2e-9) - 1)
+        vg_settle[code] = 2e-9 * math.log(abs(step) * gain / (TAP / 2))
+    vdet += 0.010 * np.sin(2 * np.pi * F0 * time) + 0.005 * np.cos(4 * np.pi * F0 * time)
+    vg += 0.040 * np.sin(2 * np.pi * F0 * time)
+    write(tmp_path, {"time": time, "vout": vout * np.sin(2 * np.pi * F0 * time), "clk": clk,
+                     "vdet": vdet, "vdac": vdac, "vg": vg})
+    info = {"f_rf_hz": F0, "cycles": 16, "v_span_v": 1.0, "lsb_codes": [52, 56],
+            "trials": [{"code": code, "kind": kind, "start_ns": start * 1e9,
+                        "stop_ns": (start + cycles * CLK_PERIOD) * 1e9}
+                       for (code, cycles, _, kind), start in zip(trials, starts)]}
+    (tmp_path / "settle.json").write_text(json.dumps(info))
+    return expected, expected_vg, vg_settle
+
+
+def test_settle_known_answer(tmp_path):
+    # VDET settles with 3 ns: 0.03 of a step is left at the first strobe, 10 ns after the code,
+    # and 0.0004 at the second. Strobing on the falling edges would leave a third of that.
+    expected, expected_vg, vg_settle = settle_run(tmp_path, [(52, 3, 3e-9, "search"), (56, 2, 3e-9, "search"),
+                                                (40, 2, 3e-9, "search")])
+    figures = rfmeas.measure("settle", tmp_path, tmp_path)
+    lsb = (VDET[56] - VDET[52]) / 4
+    assert figures["lsb_mv"] == pytest.approx(lsb * 1e3, abs=0.01)
+    assert figures["db_per_lsb"] == pytest.approx(0.2, abs=0.001)
+    assert figures["det_mv_per_db"] == pytest.approx(lsb * 1e3 / 0.2, rel=0.01)
+    for code in (52, 56, 40):
+        assert figures[f"code{code}_residual_mv"] == pytest.approx(expected[code] * 1e3, abs=0.01)
+        assert figures[f"code{code}_residual_lsb"] == pytest.approx(expected[code] / lsb, abs=0.005)
+        assert figures[f"code{code}_vg_settle_ns"] == pytest.approx(vg_settle[code] * 1e9, abs=0.05)
+        assert figures[f"code{code}_vg_residual_lsb"] == pytest.approx(expected_vg[code], abs=0.002)
+    assert abs(expected[56]) > 0.5e-3 and abs(expected_vg[40]) > 0.02
+    assert figures["vg_per_code_mv"] == pytest.approx(TAP * 1e3, abs=0.001)
+    assert figures["worst_search_residual_mv"] == pytest.approx(abs(expected[40]) * 1e3, abs=0.01)
+    assert figures["worst_search_code"] == 40
+
+
+@pytest.mark.parametrize("order", [[(52, 3, 1e-9), (56, 2, 3e-9), (40, 2, 1e-9)],
+                                   [(52, 3, 1e-9), (40, 2, 1e-9), (56, 2, 3e-9)]])
+def test_settle_worst_is_the_slow_trial_in_either_order(tmp_path, order):
+    trials = [(code, cycles, tau, "search") for code, cycles, tau in order] + [(63, 2, 6e-9, "stress")]
+    expected, _, _ = settle_run(tmp_path, trials)
+    figures = rfmeas.measure("settle", tmp_path, tmp_path)
+    assert figures["worst_search_code"] == 56
+    assert figures["worst_search_residual_mv"] == pytest.approx(abs(expected[56]) * 1e3, abs=0.01)
+    assert figures["worst_all_code"] == 63
+    assert figures["worst_all_residual_mv"] == pytest.approx(abs(expected[63]) * 1e3, abs=0.01)
+
+
+def test_settle_short_run_fails(tmp_path):
+    settle_run(tmp_path, [(52, 3, 3e-9, "search"), (56, 2, 3e-9, "search")], stop_early=8e-9)
+    with pytest.raises(rfmeas.MeasureError, match="strobes"):
+        rfmeas.measure("settle", tmp_path, tmp_path)
+
+
+def test_settle_missing_vdet_fails(tmp_path):
+    settle_run(tmp_path, [(52, 3, 3e-9, "search"), (56, 2, 3e-9, "search")])
+    text = (tmp_path / "rf.txt").read_text().replace("vdet", "vdet_x", 1)
+    (tmp_path / "rf.txt").write_text(text)
+    with pytest.raises(rfmeas.MeasureError, match="vdet"):
+        rfmeas.measure("settle", tmp_path, tmp_path)
+
+
+def test_settle_without_the_lsb_codes_fails(tmp_path):
+    settle_run(tmp_path, [(52, 3, 3e-9, "search"), (40, 2, 3e-9, "search")])
+    with pytest.raises(rfmeas.MeasureError, match="LSB"):
+        rfmeas.measure("settle", tmp_path, tmp_path)

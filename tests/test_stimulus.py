@@ -89,3 +89,27 @@ def test_idle_stream_is_held_low_after_calibration(folder):
     assert [p for p in pulses(source_points(text, "vpws_p")) if within(slave)(p)]
     assert [p for p in pulses(source_points(text, "vpws_p")) if p[0] < info["done_expected_ns"] * 1e-9]
     assert [p for p in pulses(source_points(text, "vpwm_p")) if p[0] < info["done_expected_ns"] * 1e-9]
+
+
+def level_at(points, t):
+    return [v for u, v in points if u <= t][-1]
+
+
+def test_settle_holds_each_code_for_two_strobes(folder):
+    text = (folder / "settle.inc").read_text()
+    info = json.loads((folder / "settle.json").read_text())
+    period = info["clk_period_ns"] * 1e-9
+    assert info["slave_rise_ns"] - info["hold_open_ns"] == pytest.approx(period / 4 * 1e9, abs=1e-3)
+    trials = info["trials"]
+    assert trials[0]["code"] == 32
+    assert trials[0]["start_ns"] == pytest.approx(info["slave_rise_ns"])
+    assert {t["kind"] for t in trials} == {"search", "stress"}
+    bits = {bit: source_points(text, f"vcode{bit}") for bit in range(6)}
+    for index, trial in enumerate(trials):
+        length = (trial["stop_ns"] - trial["start_ns"]) * 1e-9
+        assert length == pytest.approx((3 if index == 0 else 2) * period)
+        middle = (trial["start_ns"] + 5) * 1e-9
+        code = sum(1 << bit for bit in range(6) if level_at(bits[bit], middle) == "{vdd}")
+        assert code == trial["code"]
+    assert info["t_stop_ns"] > trials[-1]["stop_ns"] - 3.33
+    assert {info["lsb_codes"][0], info["lsb_codes"][1]} <= {t["code"] for t in trials}
