@@ -101,10 +101,11 @@ class Unit:
     """An even number of fingers with the source at both ends and the drains inside.
 
     Every stripe carries licon, li1, mcon and met1. A met2 bus along the top joins the drains
-    and one along the bottom the sources; the gates are joined by a poly bar below.
+    and one along the bottom the sources, unless buses is off; the gates are joined by a poly
+    bar below.
     """
 
-    def __init__(self, draw, x0, y0, fingers, width, length):
+    def __init__(self, draw, x0, y0, fingers, width, length, buses=True):
         assert fingers % 2 == 0
         self.x0, self.y0 = x0, y0
         self.fingers, self.width, self.length = fingers, width, length
@@ -114,11 +115,12 @@ class Unit:
         draw.rect(DIFF, x0, y0, self.x1, self.y1)
 
         # buses no taller than needed, to keep drain-to-source wiring capacitance down
-        height = snap(min(width / 2 - 0.15, BUS_HEIGHT))
-        self.drain_bus = (x0, snap(self.y1 - height), self.x1, self.y1)
-        self.source_bus = (x0, y0, self.x1, snap(y0 + height))
-        for m in (self.drain_bus, self.source_bus):
-            draw.rect(M2, *m)
+        if buses:
+            height = snap(min(width / 2 - 0.15, BUS_HEIGHT))
+            self.drain_bus = (x0, snap(self.y1 - height), self.x1, self.y1)
+            self.source_bus = (x0, y0, self.x1, snap(y0 + height))
+            for m in (self.drain_bus, self.source_bus):
+                draw.rect(M2, *m)
 
         # stripes
         for i in range(fingers + 1):
@@ -128,8 +130,9 @@ class Unit:
             draw.rect(LI, centre - CUT / 2, y0 - 0.04, centre + CUT / 2, self.y1 + 0.04)
             draw.cuts(MCON, centre - CUT / 2, y0 + 0.06, centre + CUT / 2, self.y1 - 0.06, CUT, 0.19)
             draw.rect(M1, centre - 0.13, y0 - 0.04, centre + 0.13, self.y1 + 0.04)
-            bus = self.drain_bus if i % 2 else self.source_bus
-            draw.cuts(VIA1, centre - 0.075, bus[1] + 0.1, centre + 0.075, bus[3] - 0.1, 0.15, 0.17)
+            if buses:
+                bus = self.drain_bus if i % 2 else self.source_bus
+                draw.cuts(VIA1, centre - 0.075, bus[1] + 0.1, centre + 0.075, bus[3] - 0.1, 0.15, 0.17)
 
         # gates joined by a contacted poly bar
         gate_left = snap(x0 + STRIPE)
@@ -141,6 +144,21 @@ class Unit:
             draw.rect(POLY, left, bar_top, left + length, self.y1 + 0.13)
         self.gate_bar = (gate_left, bar_bottom, gate_right, bar_top)
         draw.poly_contact(*self.gate_bar)
+
+
+def tap_ring(draw, inner, implant, ring=0.41):
+    """A contacted tap ring around a box, returning its outer edge."""
+    x0, y0, x1, y1 = inner
+    for box in ((x0 - ring, y0 - ring, x1 + ring, y0), (x0 - ring, y1, x1 + ring, y1 + ring),
+                (x0 - ring, y0, x0, y1), (x1, y0, x1 + ring, y1)):
+        draw.rect(TAP, *box)
+        draw.rect(LI, *box)
+        draw.rect(M1, *box)
+        bx0, by0, bx1, by1 = box
+        draw.cuts(LICON, bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, CUT, CUT)
+        draw.cuts(MCON, bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, CUT, 0.19)
+        draw.rect(implant, bx0 - 0.13, by0 - 0.13, bx1 + 0.13, by1 + 0.13)
+    return (x0 - ring, y0 - ring, x1 + ring, y1 + ring)
 
 
 class Row:
@@ -175,23 +193,11 @@ class Row:
         # tap ring
         margin = 1.2
         self.ring_inner = (self.x0 - margin, self.units[0].gate_bar[1] - 1.6, self.x1 + margin, self.y1 + 1.6)
-        x0, y0r, x1, y1r = self.ring_inner
-        ring = 0.41
-        tap_implant = NSDM if kind == "p" else PSDM
-        for box in ((x0 - ring, y0r - ring, x1 + ring, y0r), (x0 - ring, y1r, x1 + ring, y1r + ring),
-                    (x0 - ring, y0r, x0, y1r), (x1, y0r, x1 + ring, y1r)):
-            draw.rect(TAP, *box)
-            draw.rect(LI, *box)
-            draw.rect(M1, *box)
-            bx0, by0, bx1, by1 = box
-            draw.cuts(LICON, bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, CUT, CUT)
-            draw.cuts(MCON, bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, CUT, 0.19)
-            draw.rect(tap_implant, bx0 - 0.13, by0 - 0.13, bx1 + 0.13, by1 + 0.13)
-        self.outer = (x0 - ring, y0r - ring, x1 + ring, y1r + ring)
+        self.outer = tap_ring(draw, self.ring_inner, NSDM if kind == "p" else PSDM)
 
         # dummy ties to the ring top
         for pad in self.dummies:
-            draw.rect(LI, pad[0], pad[1], pad[2], y1r + 0.1)
+            draw.rect(LI, pad[0], pad[1], pad[2], self.ring_inner[3] + 0.1)
 
         if kind == "p":
             draw.rect(NWELL, self.outer[0] - 0.2, self.outer[1] - 0.2, self.outer[2] + 0.2, self.outer[3] + 0.2)
@@ -227,6 +233,29 @@ class Row:
         return straps
 
 
+class Bleeder:
+    """An idle bleeder of two fingers in its own p-tap ring, the drain brought up to met3."""
+
+    def __init__(self, draw, x0, y0, fingers, width, length):
+        assert fingers == 2
+        unit = Unit(draw, x0, y0, fingers, width, length, buses=False)
+        self.gate_bar = unit.gate_bar
+        draw.rect(NSDM, unit.x0 - 0.13, y0 - 0.13, unit.x1 + 0.13, unit.y1 + 0.13)
+        self.ring_inner = (unit.x0 - 1.2, unit.gate_bar[1] - 1.6, unit.x1 + 1.2, unit.y1 + 1.6)
+        self.outer = tap_ring(draw, self.ring_inner, PSDM)
+
+        # sources up into the ring, drains up to a met3 pad
+        pitch = length + STRIPE
+        for i in range(fingers + 1):
+            centre = snap(x0 + i * pitch + STRIPE / 2)
+            if i % 2 == 0:
+                draw.rect(M1, centre - 0.13, unit.y1, centre + 0.13, self.ring_inner[3] + 0.2)
+            else:
+                self.drain = (centre - 0.25, unit.y1 + 0.4, centre + 0.25, unit.y1 + 1.2)
+                draw.rect(M1, centre - 0.13, unit.y1, centre + 0.13, self.drain[1])
+                draw.stack(*self.drain, M1, M3)
+
+
 def riser(draw, x, width, y0, y1):
     draw.rect(M4, x - width / 2, y0, x + width / 2, y1)
 
@@ -235,6 +264,9 @@ def land(draw, x, width, box, bottom):
     """A riser's via stack onto a box from the given metal."""
     draw.stack(x - width / 2, box[1], x + width / 2, box[3], bottom, M4)
 
+
+# idle bleeders: fingers, finger width, length
+BLEEDER = (2, 0.42, 8.0)
 
 # rows from the bottom: name, fingers a unit, finger width, length, unit gap, kind
 PLAN = [
@@ -256,6 +288,7 @@ RISERS = {
     "SDN": (11.5, 2.0),
     "GP": (14.85, 1.0),
     "SDP": (17.5, 2.0),
+    "VDD": (32.5, 1.0),
 }
 
 
@@ -267,7 +300,15 @@ def draw_core():
         y0 = snap(top + ROW_SPACING[kind] + RING_BELOW)
         rows[name] = Row(draw, y0, fingers, width, length, gap, kind)
         top = rows[name].outer[3]
-    route(draw, rows)
+
+    # bleeders in the free corners under the switch row, P mirrored to the left
+    fingers, width, length = BLEEDER
+    unit_width = fingers * (length + STRIPE) + STRIPE
+    x1 = rows["cascode"].x1
+    y1 = snap(rows["switch"].outer[1] - ROW_SPACING["n"] - 0.41 - 1.6)
+    bleeders = {half: Bleeder(draw, snap(x), snap(y1 - width), fingers, width, length)
+                for half, x in (("P", -x1), ("N", x1 - unit_width))}
+    route(draw, rows, bleeders)
     return draw
 
 
@@ -288,7 +329,7 @@ def widen(draw, box, layer, nets):
     return wide
 
 
-def route(draw, rows):
+def route(draw, rows, bleeders):
     cascode, switch = rows["cascode"], rows["switch"]
     inv_n, inv_p = rows["inv_n"], rows["inv_p"]
 
@@ -333,13 +374,27 @@ def route(draw, rows):
             for box, metal in landings:
                 land(draw, side * x, width, box, metal)
 
+    # bleeder drains on met3, each reaching under both switch-drain risers of its side
+    inner = RISERS["SDN"][0] - RISERS["SDN"][1] / 2
+    drains = {}
+    for half, net in (("P", "SDP"), ("N", "SDN")):
+        pad = bleeders[half].drain
+        side = 1 if pad[0] > 0 else -1
+        drains[net] = (side * inner, pad[1], (pad[0] + pad[2]) / 2, pad[3])
+        draw.rect(M3, *drains[net])
+        land(draw, side * RISERS[net][0], RISERS[net][1], drains[net], M3)
+
     for net in ("SDP", "SDN"):
         low, high = trunks["switch"][net], trunks["cascode"][net]
-        pair(net, low[1], high[3], [(low, M3), (high, M3)])
+        pair(net, drains[net][1], high[3], [(low, M3), (high, M3)])
     for net in ("GP", "GN"):
         strap = straps["switch"][net][0]
         landings = [(strap, M2), (trunks["inv_n"][net], M3), (trunks["inv_p"][net], M3)]
         pair(net, trunks["inv_p"][net][1], strap[3], landings)
+
+    # bleeder gates from the p row's source trunk
+    supply, bar = trunks["inv_p"]["VDD"], bleeders["N"].gate_bar
+    pair("VDD", supply[1], bar[3], [(supply, M3), (bar, M1)])
 
     # inputs tied below the p row on met3
     below = inv_p.outer[1]
@@ -367,6 +422,13 @@ def route(draw, rows):
             x = lower.outer[side]
             x0, x1 = (x, x + 0.41) if side == 0 else (x - 0.41, x)
             draw.rect(M1, x0, lower.outer[3] - 0.41, x1, upper.outer[1] + 0.41)
+
+    # bleeder rings up to the switch ring
+    for bleeder in bleeders.values():
+        side = 2 if bleeder.outer[0] > 0 else 0
+        x = switch.outer[side]
+        x0, x1 = (x, x + 0.41) if side == 0 else (x - 0.41, x)
+        draw.rect(M1, x0, bleeder.outer[3] - 0.41, x1, switch.outer[1] + 0.41)
     draw.label(M1, "VSS", 0.0, cascode.outer[3] - 0.2)
     draw.label(M1, "VDD", 0.0, inv_p.outer[1] + 0.2)
 
