@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system layout extracted clean
+.PHONY: all rtl stim tables test system layout extracted crossing clean
 
 all: rtl stim
 
@@ -43,6 +43,11 @@ test:
 # the main job: the whole circuit calibrating and amplifying at one corner
 system: all
 	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER) --samples 0
+
+# block decks at the crossings of the operating range, outside CI
+CROSSING_BENCHES ?= drv pa dac buffer det cmp
+crossing: all extracted
+	$(SIGNOFF) sim benches/crossing/huncasc_crossing.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_rc_low,ff_rc_high --samples 0
 
 clean:
 	rm -rf build
