@@ -1,14 +1,23 @@
-* det: level, slope, settling and hold of huncasc_det at the boundary amplitude
+* det: level, slope, settling, hold, common-mode rejection and strobe ripple of huncasc_det
 
 .param frf=2.4g trf={1/frf}
 .param aside=0.5
 .param alo={aside/1.41254} ahi={aside*1.41254}
 .param tclk=13.3333n thigh=3.3333n tclk0=4n
 .param thold={tclk0+3*tclk+30p}
+.param tstop=134n
 .func tfall(n) {tclk0+thigh+n*tclk}
+
+* second-harmonic common mode a side: master and slave at A_b
+.param cmmaster=0.50 cmslave=0.37
+.param tramp=3n
 
 * supply
 vvdd vdd 0 {vdd}
+
+* corner sense, for the dB per LSB of each corner
+btemp tsense 0 v=temper
+rtemp tsense 0 1meg
 
 * Envelope per side. A_b while HOLD is high, then with the held value standing: A_b - 3 dB,
 * A_b, A_b + 3 dB, A_b, A_b - 3 dB, A_b. Steps fall on CLK's falling edges, where the logic
@@ -19,16 +28,20 @@ venv env 0 pwl(0 {aside} {tfall(4)} {aside} {tfall(4)+50p} {alo}
 + {tfall(9)} {alo} {tfall(9)+50p} {aside})
 renv env 0 1meg
 
-* Antiphase RF behind 25 ohm each side, into the 25 ohm half of the load. The reference
-* pair is the same network without the detector, for the loss figure.
+* Antiphase RF behind 25 ohm a side into the PA's load, 50 ohm differential and 20 fF of pad
+* and wire a side. The reference pair is the same network without the detector.
 bsrcp srcp 0 v = 2*v(env)*sin(2*pi*{frf}*time)
 bsrcn srcn 0 v = -2*v(env)*sin(2*pi*{frf}*time)
 rsrcp srcp outp 25
 rsrcn srcn outn 25
-rloadp outp 0 25
-rloadn outn 0 25
+rload outp outn 50
+cpadp outp 0 20f
+cpadn outn 0 20f
 rsrcpref srcp outpref 25
-rloadpref outpref 0 25
+rsrcnref srcn outnref 25
+rloadref outpref outnref 50
+cpadpref outpref 0 20f
+cpadnref outnref 0 20f
 
 * comparator clock and HOLD as in operation
 vclk clks 0 pulse(0 {vdd} {tclk0} 100p 100p {thigh-100p} {tclk})
@@ -42,13 +55,72 @@ xcmp vdet vhold clk cmp vdd 0 huncasc_cmp
 * estimated load: logic input bridge and wire
 ccmp cmp 0 5f
 
+* Common-mode cases. Each detector sees the A_b signal with a 4.8 GHz common-mode tone of CM
+* volts a side at phase PH against the fundamental. The tone rises over 3 ns from a zero start,
+* since a tone switched on at full amplitude leaves a slowly decaying charge on the couplers.
+* HOLD stays low, so ON is not loaded by the hold capacitor.
+.subckt cmcase clk vdd cm=0 ph=0
+bsp sp 0 v = 2*{aside}*sin(2*pi*{frf}*time)
++ + {cm}*sin(4*pi*{frf}*time + {ph}*pi/180)*(time < {tramp} ? 0.5 - 0.5*cos(pi*time/{tramp}) : 1)
+bsn sn 0 v = -2*{aside}*sin(2*pi*{frf}*time)
++ + {cm}*sin(4*pi*{frf}*time + {ph}*pi/180)*(time < {tramp} ? 0.5 - 0.5*cos(pi*time/{tramp}) : 1)
+rsp sp outp 25
+rsn sn outn 25
+rload outp outn 50
+cpadp outp 0 20f
+cpadn outn 0 20f
+vholdc holdc 0 0
+rholdc holdc hold 100
+xd outp outn hold vdet vhold vdd 0 huncasc_det
+xc vdet vhold clk cmp vdd 0 huncasc_cmp
+ccmp cmp 0 5f
+.ends cmcase
+
+xcmref clk vdd cmcase cm=0
+xcmm0 clk vdd cmcase cm={cmmaster} ph=0
+xcmm90 clk vdd cmcase cm={cmmaster} ph=90
+xcmm180 clk vdd cmcase cm={cmmaster} ph=180
+xcmm270 clk vdd cmcase cm={cmmaster} ph=270
+xcms0 clk vdd cmcase cm={cmslave} ph=0
+xcms90 clk vdd cmcase cm={cmslave} ph=90
+xcms180 clk vdd cmcase cm={cmslave} ph=180
+xcms270 clk vdd cmcase cm={cmslave} ph=270
+
 .csparam tperiod={trf} tholdc={thold} tfirst={tclk0} tperiodclk={tclk} thighc={thigh}
+.csparam tstopc={tstop} vddc={vdd}
 
 .control
-save v(vdet) v(vhold) v(outp) v(outpref)
-tran 2p 134n
+save v(vdet) v(vhold) v(outp) v(outn) v(outpref) v(outnref) v(tsense)
+save xcmref.vdet xcmm0.vdet xcmm90.vdet xcmm180.vdet xcmm270.vdet
+save xcms0.vdet xcms90.vdet xcms180.vdet xcms270.vdet
+tran 2p $&tstopc
 
 let bad = -1e30
+if time[length(time)-1] < tstopc - 10p
+  echo "error: transient ended early"
+  quit 1
+end
+
+* Codesweep's dB per LSB at the crossing for each corner, picked by temperature and supply. The
+* LSB of the moves below is this times the slope measured here.
+let tc = v(tsense)[0]
+let db_per_lsb = 0
+if abs(tc - 27) < 1 and abs(vddc - 1.8) < 0.01
+  let db_per_lsb = 0.2496
+end
+if abs(tc + 20) < 1 and abs(vddc - 1.71) < 0.01
+  let db_per_lsb = 0.2257
+end
+if abs(tc - 85) < 1 and abs(vddc - 1.71) < 0.01
+  let db_per_lsb = 0.1838
+end
+if abs(tc - 85) < 1 and abs(vddc - 1.89) < 0.01
+  let db_per_lsb = 0.2033
+end
+if db_per_lsb = 0
+  echo "error: no dB per LSB for this corner"
+  quit 1
+end
 
 * level at each amplitude, averaged over five RF periods before the next strobe
 let twin = 5*tperiod
@@ -74,10 +146,15 @@ if vdet_lo_v < -1 or vdet_ab_v < -1 or vdet_hi_v < -1 or vfinal < -1
   quit 1
 end
 
-* secant slope over A_b +- 3 dB
+* secant slope over A_b +- 3 dB, and the LSB in mV
 let slope_mv_db = 1e3*(vdet_hi_v - vdet_lo_v)/6
+if slope_mv_db <= 0
+  echo "error: detector slope is not positive"
+  quit 1
+end
+let lsb_mv = slope_mv_db*db_per_lsb
 
-* ripple at A_b
+* ripple at A_b over five RF periods
 let vpp = bad
 meas tran vpp pp v(vdet) from=$&ta1 to=$&tb1
 if vpp < -1
@@ -85,6 +162,18 @@ if vpp < -1
   quit 1
 end
 let ripple_mv = 1e3*vpp
+
+* Ripple at the strobe: peak to peak over the RF period that ends where CLK rises and the
+* comparator's sampling switches open.
+let tstrobe = tfirst + 6*tperiodclk
+let tsa = tstrobe - tperiod
+let vspp = bad
+meas tran vspp pp v(vdet) from=$&tsa to=$&tstrobe
+if vspp < -1
+  echo "error: strobe ripple measure failed"
+  quit 1
+end
+let strobe_ripple_mv = 1e3*vspp
 
 * Settling after each step, on averages over one RF period so that the ripple is left out.
 * The band is 1 % of the 3 dB step.
@@ -129,8 +218,8 @@ let vref = bad
 let vhmax = bad
 let vhmin = bad
 meas tran vref avg v(vhold) from=$&th0 to=$&th1
-meas tran vhmax max v(vhold) from=$&tholdc to=134n
-meas tran vhmin min v(vhold) from=$&tholdc to=134n
+meas tran vhmax max v(vhold) from=$&tholdc to=$&tstopc
+meas tran vhmin min v(vhold) from=$&tholdc to=$&tstopc
 if vref < -1 or vhmax < -1 or vhmin < -1
   echo "error: hold measures failed"
   quit 1
@@ -162,18 +251,59 @@ if vheld < -1
 end
 let hold_offset_mv = 1e3*(vheld - vfinal)
 
-* loss: RMS at OUTP with and without the detector, at A_b
+* loss: differential RMS with and without the detector, at A_b
+let vout = v(outp) - v(outn)
+let voutref = v(outpref) - v(outnref)
 let rms = bad
 let rmsref = bad
 let tl0 = 40n - twin
-meas tran rms rms v(outp) from=$&tl0 to=40n
-meas tran rmsref rms v(outpref) from=$&tl0 to=40n
+meas tran rms rms vout from=$&tl0 to=40n
+meas tran rmsref rms voutref from=$&tl0 to=40n
 if rms < 0 or rmsref < 0
   echo "error: loss measures failed"
   quit 1
 end
 let loss_db = 20*log10(rmsref/rms)
 
-print vdet_lo_v vdet_ab_v vdet_hi_v slope_mv_db ripple_mv settle_ns vhold_v hold_offset_mv droop_mv vhold_peak_mv loss_db
+* Common-mode moves, from the level before the fifth strobe, 70 ns after the tones start. Each
+* move is against the case without the tone; the master-slave move is between the two tones at
+* one phase.
+let tc1 = tfirst + 5*tperiodclk - 0.1n
+let tc0 = tc1 - twin
+let vcmref = bad
+meas tran vcmref avg xcmref.vdet from=$&tc0 to=$&tc1
+if vcmref < -1
+  echo "error: common-mode reference measure failed"
+  quit 1
+end
+let cm_worst_lsb = 0
+let ms_worst_lsb = 0
+foreach ph 0 90 180 270
+  let vm = bad
+  let vs = bad
+  meas tran vm avg xcmm{$ph}.vdet from=$&tc0 to=$&tc1
+  meas tran vs avg xcms{$ph}.vdet from=$&tc0 to=$&tc1
+  if vm < -1 or vs < -1
+    echo "error: common-mode measures failed at $ph degrees"
+    quit 1
+  end
+  let cm_mv = 1e3*(vm - vcmref)
+  let cm_lsb = cm_mv/lsb_mv
+  let ms_mv = 1e3*(vm - vs)
+  let ms_lsb = ms_mv/lsb_mv
+  echo "cm{$ph}_mv = $&cm_mv"
+  echo "cm{$ph}_lsb = $&cm_lsb"
+  echo "ms{$ph}_mv = $&ms_mv"
+  echo "ms{$ph}_lsb = $&ms_lsb"
+  if abs(cm_lsb) > cm_worst_lsb
+    let cm_worst_lsb = abs(cm_lsb)
+  end
+  if abs(ms_lsb) > ms_worst_lsb
+    let ms_worst_lsb = abs(ms_lsb)
+  end
+end
+
+print vdet_lo_v vdet_ab_v vdet_hi_v slope_mv_db db_per_lsb lsb_mv ripple_mv strobe_ripple_mv settle_ns
+print vhold_v hold_offset_mv droop_mv vhold_peak_mv loss_db cm_worst_lsb ms_worst_lsb
 .endc
 .end
