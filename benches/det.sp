@@ -106,16 +106,16 @@ end
 let tc = v(tsense)[0]
 let db_per_lsb = 0
 if abs(tc - 27) < 1 and abs(vddc - 1.8) < 0.01
-  let db_per_lsb = 0.2496
+  let db_per_lsb = 0.2205
 end
 if abs(tc + 20) < 1 and abs(vddc - 1.71) < 0.01
-  let db_per_lsb = 0.2257
+  let db_per_lsb = 0.2592
 end
 if abs(tc - 85) < 1 and abs(vddc - 1.71) < 0.01
-  let db_per_lsb = 0.1838
+  let db_per_lsb = 0.2034
 end
 if abs(tc - 85) < 1 and abs(vddc - 1.89) < 0.01
-  let db_per_lsb = 0.2033
+  let db_per_lsb = 0.2097
 end
 if db_per_lsb = 0
   echo "error: no dB per LSB for this corner"

@@ -5,7 +5,10 @@ The architecture was reviewed before any circuit was drawn, by reviewers who saw
 specification and the plan. They worked concrete cases through it (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading of the plan and the specification added DR-10 and
-DR-11. Every fix below is in the design; no limit of the specification was eased.
+DR-11. After the first whole circuit showed the detector's fault, the changed plan (a differential
+detector, a flop for every calibration output, direct settling evidence and the cost of the
+extracted core) was read by one fresh reviewer with only the specification and that plan, which
+added DR-12 to DR-15. Every fix below is in the design; no limit of the specification was eased.
 
 Severity says what the fault would have blocked. The last column names the test or run that covers
 the case, and the figures it gave are in the design notes.
@@ -27,7 +30,8 @@ the case, and the figures it gave are in the design notes.
      - CLK is high for 25 % of its period. The comparator evaluates while CLK is high, and ctrl
        applies the next trial on the falling edge, so a trial has 10 ns to settle.
      - system deck prints VDET less VHOLD and the last nanosecond's VDET movement at each strobe;
-       slowclk deck (CLK eight times slower) must find the same code
+       the settle deck holds each trial for two strobes (DR-15), which replaced a comparison with
+       an eight times slower CLK
    * - DR-2
      - With PW_s equal to PW_b the modes met in triode, where one LSB moves the output by 0.01 dB
        (below the comparator's offset, so CAL_SAT rose in half the mismatch samples). With
@@ -101,12 +105,130 @@ the case, and the figures it gave are in the design notes.
      - costs up to 0.45 dB of the boundary step budget
      - One CLK cycle with no decision between SLAVE rising and the bit 5 decision. DONE rises at
        the tenth falling edge after release, at most 133.3 ns later.
-     - system deck prints t_cal_ns and the strobe figures; slowclk deck compares the found code
+     - system deck prints t_cal_ns and the strobe figures; settle deck holds the first trial
+       through its settle cycle and two strobes
    * - DR-11
      - The plan's peak and amam benches never said which core netlist they simulate, so every
        row judged on the extracted core would pass on the schematic, while 40 fF of drain wiring
        moves the 155 fF class-E capacitance by 26 %.
      - output power, PAE or drain stress could pass on the table and miss on silicon
-     - Once the core is drawn, its layout key makes peak and amam simulate the netlist extracted
-       from that layout after DRC and LVS pass, and a missing extraction fails the run.
-     - not built yet: the layout and that rule stand in the pending list
+     - The core is drawn, and its layout key makes every bench that holds it simulate the
+       netlist extracted from that layout (finger-merged, DRC and LVS clean); a missing
+       extraction fails the run.
+     - the core's own configuration (drc, lvs, pex, core_ron); every whole-circuit row in CI
+   * - DR-12
+     - A rectifier of each output's single-ended peaks follows the common-mode second harmonic
+       (0.50 V a side in master mode at A_b, 0.37 V in slave mode, against about 1 V of
+       differential fundamental). The search ended at codes 39, 45 and 63 at ss_cold, ss_hot and
+       ff_hot against crossings at 44, 57 and 55. A square-law cell less a common-mode replica
+       can't cure it, because the common mode modulates the cell's own gain.
+     - blocks boundary_step, function and amam_monotonic
+     - The detector squares OUTP - OUTN in a Gilbert cell fed by 5 % MIM couplers. Each pair sees
+       the common mode on both gates alike, its tail current is set by a cascode over a resistor,
+       and a replica node feeds the tail's charging current, so the current split does not
+       follow the common mode. A differential output stage drives VDET.
+     - det deck with a 0.5 V 4.8 GHz common-mode tone at four phases and the master's tone
+       against the slave's, within a quarter LSB at every corner; system deck's found code
+       against the codesweep crossing
+   * - DR-13
+     - With SLAVE decoded from two state bits, and SLAVE = DONE ? MODE : slave_q after the
+       search, a flop skew or MODE = 1 at the DONE edge changes two gate inputs on one edge. The
+       runt reconnects VREFH to VDAC, and Icarus has zero delay, so no bench shows it.
+     - moves a trial or the first slave output after calibration
+     - SLAVE, HOLD, DONE, CAL_SAT and CODE each come from their own flop during calibration.
+       SLAVE = slave_q OR (DONE AND MODE), with slave_q cleared one CLK after DONE, and MODE
+       enters no flop.
+     - an Icarus test (tests/test_ctrl.py) checks that at most one input of that gate changes
+       on any edge, MODE = 1 at the DONE edge included
+   * - DR-14
+     - Magic's flat extraction lists each finger as a device, so the core's 8 devices would
+       become about 230 and every bench that holds the core would run about 1.5 times longer.
+     - CI on a two-core machine could pass its 120 minutes
+     - The project's finger-merged extraction (parallel fingers joined into one device with nf
+       and summed junctions, every capacitor kept) is simulated through signoff's extracted key,
+       which checks that it matches the schematic and keeps Magic's capacitance.
+     - one peak run at tt: 43.8 s on the schematic, 65.3 s on Magic's flat netlist, 46.0 s on
+       the merged one; the CPU-minutes by deck in CI
+   * - DR-15
+     - 2 mV of VDET movement in the last nanosecond before a strobe can hide 4.4 to 5.6 mV of
+       single-pole residual, about one LSB, and a slower CLK can't tell settling from hold droop.
+     - up to 0.19 dB of the boundary step
+     - Hold each trial for two CLK cycles and compare VDET at its two strobes, which cancels the
+       droop and the kickback.
+     - settle deck at every corner
+
+Review cases of the first whole circuit
+---------------------------------------
+
+The first whole circuit was read against the plan case by case. Each case has its fix or its run
+here, and the figures are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The detector ranked the modes by their common-mode harmonics (DR-12).
+     - blocks boundary_step, function and amam_monotonic
+     - Gilbert-cell detector of OUTP - OUTN (DR-12); res_high_po at drawn widths (R7).
+     - det deck at every corner; system deck at every corner and over 8 mismatch seeds
+   * - R2
+     - The last-nanosecond VDET movement did not bound the residual (DR-15). The DAC settles in
+       2.5 ns against 1.5 and the buffer's half-scale step in 7.1 to 8.7 ns against 7.
+     - up to about one LSB of the boundary step
+     - The settle deck holds each trial for two strobes and prints the difference in LSB and the
+       DAC's and VG's share of it.
+     - settle deck at every corner
+   * - R3
+     - SLAVE was decoded from two state bits, and the run-mode gate could change two inputs on
+       one edge (DR-13).
+     - a runt on SLAVE during the search or at DONE
+     - A flop for every calibration output and SLAVE = slave_q OR (DONE AND MODE).
+     - tests/test_ctrl.py in Icarus; system deck at tt gives the same code and timing as before
+   * - R4
+     - The peak deck wrote rf.txt without checking that the transient reached 24 ns, and rfmeas
+       measured the last 16 cycles of whatever it found.
+     - a short run would have printed figures
+     - The deck quits on a short run, and rfmeas measures the 16 cycles before 24 ns and refuses
+       an earlier end.
+     - tests/cases/peak_truncated must fail; tests/test_rfmeas.py
+   * - R5
+     - The ripple deck drove PW_s = 135 ps and trimmed VB from a replica of its own.
+     - its slave ripple described neither the design nor the fixture
+     - It drives 185 ps and copies the fixture's replica.
+     - ripple deck at every corner
+   * - R6
+     - The cascode's 41 fingers could not be split into ABBA units, and one-stripe-a-finger
+       junctions overstated its drain sidewall by about 400 um (about 34 fF).
+     - the extraction would have moved the class-E tuning
+     - Even finger counts in two units a half, junctions from the drawn stripes, and the network
+       retuned on the extracted core.
+     - peak bench at every corner on the extracted core
+   * - R7
+     - The detector used res_high_po at w = 1 um, a width the kit does not draw.
+     - the netlist would not match a drawn detector
+     - Every res_high_po is at 0.35, 1.41 or 5.73 um.
+     - read from every block's netlist
+   * - R8
+     - The CPU time and the system run time in the pending list and README were taken while
+       other simulations shared the machine.
+     - a wrong budget
+     - Both are taken from the decks' logs of a CI run on an idle machine.
+     - walltime.py at the end of CI
+   * - R9
+     - The first 2 ns of a peak run, RF from rest, reached 2.00 V of switch drain-source voltage
+       at ff_hot and 1.92 V at tt, because the idle switch drain leaks up to VDRAIN.
+     - every burst would start over the 1.98 V limit
+     - A weak always-on bleeder on each switch drain holds it near 1.6 V at rest.
+     - peak bench prints the first 2 ns; powerup deck starts RF from rest at A = 1 at every
+       corner and cuts a calibration short with a reset
+   * - R10
+     - Magic's flat extraction would raise the run's cost by about 1.5 times (DR-14).
+     - CI on two cores
+     - The finger-merged extraction through signoff's extracted key.
+     - timed peak runs; the CPU-minutes by deck in CI

@@ -163,6 +163,56 @@ The drv bench read the wrong pulse
    The driver's 250 to 400 ps latency put the previous pulse in the measuring window. The deck now
    measures the latency first and windows each pulse relative to it.
 
+The switch drain idled at VDRAIN
+   With no pulses the cascode leaks more than the off switch, so the switch drain drifted up to
+   1.88 V at ff_hot (the peak deck's operating point). The first gate edge of a burst couples
+   about 0.12 V more onto it through the switch's gate-drain overlap, so the first 2 ns of every
+   peak run reached 2.00 V at ff_hot and 1.92 V at tt, against 1.98 V, while the settled cycles
+   stayed at 1.64 V. Each half now has a weak always-on bleeder (two fingers of 0.42/8 um) from
+   the switch drain to ground. On the extracted core the peak deck's first 2 ns reach 1.61 V at
+   tt and 1.73 V at ff_hot, and the settled figures did not move (14.70 dBm and 4.08 V at ff_hot).
+   The peak deck now prints the first 2 ns as vds_sw_start_v and vdg_cas_start_v.
+
+The powerup deck's first burst ran before VG was up
+   IBIAS reaches the buffer at 230 to 240 ns, and the buffer takes about 40 ns to bring VG from
+   about 1.06 V to VREFH. The first version started the pulses at 240 ns, so its burst ran at
+   VG near 1.2 V and read 2.0 V of drain-to-gate stress. The pulses now start at 300 ns, and the
+   deck prints VG over the nanosecond before them (2.458 to 2.466 V at every corner).
+
+The peak deck measured whatever the run had written
+   rfmeas took the last 16 cycles of rf.txt, so a transient cut short would still have printed
+   figures. The deck now quits on a short run, and rfmeas measures the 16 cycles before 24 ns and
+   refuses a file that stops earlier (tests/cases/peak_truncated).
+
+The ripple deck did not describe the design
+   It still drove PW_s = 135 ps and trimmed VB from a 1 uA/um replica of its own, so its 49 mV of
+   slave ripple at tt belonged to neither. It now drives 185 ps and copies the fixture's replica.
+
+The cascode could not be split into common-centroid units
+   It had 41 fingers, and every core device took its junctions from a one-stripe-a-finger
+   formula, so the cascode's drain sidewall was about 400 um too long (about 34 fF of the 299 fF
+   class-E capacitance). Every core device now has an even finger count in two units a half,
+   with ad, as, pd and ps from the drawn stripes (drains shared between fingers). The cascode is
+   2 x 20 fingers of 10.25 um.
+
+The drawn drains carried five times the estimated wire load
+   The first extraction put about 125 fF on each drain against the 25 fF estimate, mostly 65 fF
+   of coupling between the drain and the switch-to-cascode node and 30 fF between XP and XN.
+   Narrower met2 buses (2.4 um), the XN trunk kept over its own units and no met4 over the drains
+   brought these to 51 fF and 6.6 fF. The shunt MIM of the matching network went from 4 x 4 um
+   to 6.5 x 6.5 um for the rest. The network is now tuned to the extracted core: with the
+   schematic core and no wire loads, the first 2 ns of the peak deck would reach 5.10 V of
+   drain-to-gate stress at ff_hot.
+
+The core's LVS refused the wire loads and missed the bleeders
+   LVS rejects ideal capacitors, so the core schematic lost its wire-load estimates once the
+   layout existed; the extraction now supplies the wiring. When the bleeders entered the
+   schematic, LVS failed until each was drawn in its own tap ring under the switch row.
+
+Via cuts broke their spacing
+   Each via cut had been snapped to the 5 nm grid on its own, so some via1 spacings came out at
+   0.165 um. The script now snaps an array's origin and adds whole pitches.
+
 Block figures
 -------------
 
