@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system layout extracted crossing clean
+.PHONY: all rtl stim tables test system layout extracted picture crossing clean
 
 all: rtl stim
 
@@ -25,6 +25,10 @@ layout: build/gds/huncasc_core.gds
 
 build/gds/huncasc_core.gds: layout/huncasc_core.py
 	$(PYTHON) layout/huncasc_core.py --out $@
+
+# the layout picture of the datasheet, committed with this generator
+picture: build/gds/huncasc_core.gds
+	$(PYTHON) layout/picture.py --gds $< --out doc/huncasc_core_layout.png
 
 # Magic lists every finger as a device; the merged netlist keeps its capacitors
 extracted: build/extracted/huncasc_core_merged.spice

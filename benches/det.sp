@@ -117,6 +117,10 @@ end
 if abs(tc - 85) < 1 and abs(vddc - 1.89) < 0.01
   let db_per_lsb = 0.2097
 end
+* fast devices against high passives, cold, a crossing of the operating range
+if abs(tc + 20) < 1 and abs(vddc - 1.89) < 0.01
+  let db_per_lsb = 0.2085
+end
 if db_per_lsb = 0
   echo "error: no dB per LSB for this corner"
   quit 1

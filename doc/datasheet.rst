@@ -259,19 +259,38 @@ Block         Content
 ============  ==============================================================================
 drv           per half a transmission-gate mux on SLAVE and a seven-stage taper at fan-out
               1.75, its first two stages skewed so that 80 ps passes at ss_cold
-core          per half a 52/130 um final inverter, a 200 um nfet_01v8 switch and a 410 um
-              nfet_g5v0d10v5 cascode; one VG for both halves
+core          per half a 52/130 um final inverter, a 200 um nfet_01v8 switch, a 410 um
+              nfet_g5v0d10v5 cascode and a 0.84/8 um idle bleeder on the switch drain; one VG
+              for both halves; drawn, each device in two units placed A B B A with the other
+              half's
 match         per half a finite DC-feed class E at R = 152 ohm (8.2 nH feed, MIM top-up, series
               resonator, L-section to 25 ohm); coils are L with series R for Q = 15
 dac           64-segment poly string from VB to VENV, 8 by 8 nfet_05v0_nvt tap tree, 1.8-to-3.3 V
               level shifters, VREFH through a pfet_g5v0d10v5 in master mode
 buf           folded native-NMOS input, class-AB Miller output, 13 pF VG bypass, held off until
               IBIAS flows
-det           replica-biased source-follower full-wave rectifier behind capacitive-divider
-              couplers, a second pole, and a low-threshold hold switch onto 1.8 pF
+det           Gilbert-cell squarer of OUTP - OUTN behind 5 % MIM couplers, a common-mode
+              replica feeding its tail, a differential output stage, and a low-threshold hold
+              switch onto 1.8 pF
 cmp           StrongARM on nfet_01v8_lvt inputs with sampling capacitors and a NAND latch
 ctrl          SystemVerilog, synchroniser, search and mode gating, run in ngspice through Icarus
 ============  ==============================================================================
 
 The figures of each block's own deck, and every design failure met while building it, are in the
 design notes.
+
+Layout
+------
+
+The core is drawn by ``layout/huncasc_core.py`` (``make layout``) and is DRC and LVS clean in the
+kit's KLayout and Magic rules. From the bottom, the rows are the final inverters' PMOS and NMOS,
+the switches and the cascodes, each device split in two units and placed A B B A about the centre
+line, with field-poly dummies at the row ends and a tap ring around each row. The bleeders sit in
+their own rings beside the inverter rows. VG, XP and XN run on met3 and the rows are joined by
+met4 risers. The cell measures 71.4 by 56.3 um.
+
+.. image:: huncasc_core_layout.png
+   :width: 480
+
+The picture is written by ``layout/picture.py`` (``make picture``) from the GDS that
+``make layout`` builds.

@@ -17,7 +17,7 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
                                              │ VG                   │ OUTP,OUTN
  VENV,VB ─►┌───────────┐ VDAC ┌───────────┐  │                 ┌────▼────┐ VDET  ┌───────┐
  VREFH   ─►│ dac       ├─────►│ buf       ├──┘                 │ det     ├──────►│ cmp   ├─► CMP
-           │ R-string, │      │ Miller,   │                    │ diode,  ├──────►│Strong-│◄─ CLK
+           │ R-string, │      │ Miller,   │                    │ Gilbert ├──────►│Strong-│◄─ CLK
            │ VG mux    │      │ VG bypass │                    │ hold    │ VHOLD │ ARM   │
            └─────▲─────┘      └───────────┘                    └────▲────┘       └───────┘
                  │ CODE[5:0], SLAVE                                 │ HOLD
@@ -59,9 +59,15 @@ These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a cle
 ## Running it
 
 The main job, the whole circuit calibrating after reset and then amplifying a staircase of
-amplitudes at the typical corner (about 17 minutes on one core):
+amplitudes at the typical corner (4 to 5 minutes on one core of an idle machine):
 
     make system
+
+The core's layout, its finger-merged extraction (which every bench that holds the core
+simulates) and the block decks at the crossings of the operating range:
+
+    make layout extracted
+    make crossing
 
 The tests of the measurement, stimulus and timing scripts:
 
@@ -70,17 +76,18 @@ The tests of the measurement, stimulus and timing scripts:
 The project needs the `signoff` command, which judges every row of the specification at every
 corner (`signoff run signoff/huncasc.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. The other
-tools are ngspice with its d_cosim and Icarus Verilog, on the SKY130 PDK under `$PDK_ROOT`, and
-Python 3 with NumPy and pytest.
+tools are ngspice with its d_cosim and Icarus Verilog, on the SKY130 PDK under `$PDK_ROOT`,
+Magic, Netgen and KLayout for the drawn core, and Python 3 with NumPy, gdstk and pytest.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top `huncasc.spice` |
+| layout/ | the core's gdstk script, the finger merge of its extraction, and its picture |
 | rtl/ | the calibration and mode logic |
 | benches/ | the ngspice decks, the stimulus generator and the measurement script |
 | tables/ | gm/ID and inverter delay tables with their generator (`make tables`) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the whole IP and the drawn core), the locked limits and the pending list |
 | tests/ | tests of the scripts, with tests/cases and tests/faults |
 | doc/ | the datasheet, the design review and the design notes |
