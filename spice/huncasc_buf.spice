@@ -24,9 +24,9 @@ xmna1 na na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 
 * native input pair, folded
 * The native pair keeps its tail out of triode at 0.5 V and its drains out of triode at 2.6 V (VDDH = 3.0 V).
-xmnt tail vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 300 uA, 0.25 V/ns into the 1.2 pF of Miller capacitance
-xmn1 f1 INM tail VSS sky130_fd_pr__nfet_05v0_nvt w=35 l=0.9 nf=5 ad=10.15 as=10.15 pd=72.9 ps=72.9  $ gm sets the unity-gain frequency against the Miller capacitance
-xmn2 f2 INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=35 l=0.9 nf=5 ad=10.15 as=10.15 pd=72.9 ps=72.9
+xmnt tail vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 300 uA, 0.33 V/ns into the 0.9 pF of Miller capacitance
+xmn1 f1 INM tail VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ gm sets the unity-gain frequency against the Miller capacitance
+xmn2 f2 INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmp3 f1 IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 310 uA, above the tail so a slewing side never starves
 xmp4 f2 IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmp5 x1 vcp f1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -44,13 +44,13 @@ xmnf op vabn on VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 p
 xmpo OUT op VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=40 ad=81.2 as=81.2 pd=583.2 ps=583.2  $ about 1.3 mA, gm 12 mS
 xmno OUT on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5  $ with mpo puts the output pole near 200 MHz on 15 pF
 
-* Miller, 0.58 pF a side with 1.37 kohm in series for a zero near 200 MHz
+* Miller, 0.45 pF a side with 1.8 kohm in series for a zero near 200 MHz
 * The Miller capacitors are large against the gates of mpo and mno, so the output pole splits further.
 * A larger resistor would bring the pole it forms with those gates down near the output pole.
-xrz1 OUT z1 sky130_fd_pr__res_generic_po w=1 l=28
-xcc1 z1 op sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xrz2 OUT z2 sky130_fd_pr__res_generic_po w=1 l=28
-xcc2 z2 on sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xrz1 OUT z1 sky130_fd_pr__res_generic_po w=1 l=36
+xcc1 z1 op sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrz2 OUT z2 sky130_fd_pr__res_generic_po w=1 l=36
+xcc2 z2 on sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Until IBIAS flows, bok stays low and both output gates are held off, so VG is never driven to VDDH.
 xmpk1 bok IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
