@@ -45,8 +45,8 @@ xmpo OUT op VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=40 ad=81.2 as=
 xmno OUT on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5  $ with mpo puts the output pole near 200 MHz on 15 pF
 
 * Miller, 0.45 pF a side with 1.8 kohm in series for a zero near 200 MHz
-* The Miller capacitors are large against the gates of mpo and mno, so the output pole splits further.
-* A larger resistor would bring the pole it forms with those gates down near the output pole.
+* The Miller capacitors are kept well above the gate capacitance of mpo and mno, which would otherwise
+* hold the output pole down. A larger resistor would bring the pole it forms with those gates near it.
 xrz1 OUT z1 sky130_fd_pr__res_generic_po w=1 l=36
 xcc1 z1 op sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrz2 OUT z2 sky130_fd_pr__res_generic_po w=1 l=36
