@@ -110,7 +110,8 @@ The class-AB quiescent current was off by about 2x
 
 The buffer had 44 to 50 deg of margin
    The output pole was low and the Miller capacitor made a right-half-plane zero. More output
-   current and 2.7 kohm of poly in series with each Miller capacitor give 59 to 63 deg.
+   current and poly in series with each Miller capacitor (2.7 kohm then, 1.8 kohm now) give 59 to
+   64 deg.
 
 VG ripple was 114 mV with 9.5 pF of bypass
    The cascode is 410 um a half, wider than first estimated. 13 pF of bypass gives 84 mV.
@@ -213,42 +214,113 @@ Via cuts broke their spacing
    Each via cut had been snapped to the 5 nm grid on its own, so some via1 spacings came out at
    0.165 um. The script now snaps an array's origin and adds whole pitches.
 
+The first differential squarer rectified its own tail
+   A squarer of OUTP - OUTN with a transistor tail and couplers of 0.1 to 0.15 moved VDET by 20 to
+   50 mV under the 4.8 GHz common-mode tone at 90 and 270 degrees, because the tail and the lower
+   pair sat at or near triode and the tone's swing on the source node was rectified. The couplers
+   now pass 5 % of each output (29 fF into 0.5 pF). A larger share raises the slope, but the
+   common-mode error grows faster than the signal (0.2 to 0.5 dB at about 7 %).
+
+A transistor tail let the common mode move the total current
+   With a cascoded transistor tail the total current moved by 0.05 % with the common mode, which a
+   single-ended output reads as 0.6 to 1 mV (0.07 to 0.1 dB). Longer or wider tail devices made it
+   worse. The tail is now a cascode over a 390 ohm resistor, a common-mode replica node (both
+   outputs summed on one MIM node) feeds the tail's charging current through 27 fF, and a
+   differential output stage turns ON - OP into VDET, so a shift of the total current cancels.
+   A PMOS mirror folding OP into ON (8 to 13 mV of move), the replica fed into the lower drains
+   and a wider pair in weaker inversion were tried and not kept.
+
+The det deck's tone left charge on the couplers
+   A tone switched on at full amplitude at t = 0 left charge on the couplers that decayed over
+   tens of nanoseconds and read as several mV of move at 90 and 270 degrees. The deck now ramps
+   the tone over 3 ns and measures about 70 ns later.
+
+The detector settles in 2.6 to 4.8 ns and its slope is half the plan's
+   Two of the plan's detector budgets are missed. At CLK fall the comparator's sampling
+   capacitors reconnect and kick VDET by about 16 mV, which decays through the 860 ohm output, so
+   a 3 dB step settles in 2.6 to 4.8 ns against 2 ns (1.7 ns at tt with a plain 0.3 pF load). A
+   trial has 10 ns, and the settle deck shows the residual at the strobes. The slope is 12 to
+   16 mV/dB against about 30, because a larger coupler share costs more in common-mode error than
+   it gains and there is no headroom for more gain at 1.71 V. With the comparator's 2.4 mV offset
+   sigma that is about 0.15 dB a sigma, and the eight mismatch samples stay within 0.32 dB.
+
+SLAVE was decoded from two state bits
+   ctrl's state was binary and SLAVE was decoded from both bits, so a skew between the flops at
+   the SETTLE to SEARCH edge could make a runt, and after DONE the gate could change two inputs on
+   one edge. A one-hot step register now runs the search, every calibration output has its own
+   flop, and SLAVE = slave_q OR (DONE AND MODE) with slave_q cleared one CLK after DONE. The
+   system deck at tt gives the same code, step and timing as before. SLAVE now stays high for one
+   more CLK cycle after DONE when MODE = 0.
+
+A trial's residual hid in the detector's gate bias
+   The settle deck showed 0.22 to 0.25 LSB between the two strobes of a trial with the first
+   detector, most of it from the rectifier's gate bias (39 kohm and 0.8 pF, about 30 ns), which
+   each amplitude step kicked. The Gilbert-cell detector's gate bias settles in about 6 ns.
+
+A lower Miller-zero resistor made the buffer faster but settle later
+   Replacing the buffer's two 2.7 kohm zero resistors with 1.9 to 6 kohm of res_high_po raised
+   the unity-gain frequency from 93 to 137 MHz at tt, but the half-scale step settled in 7.7 to
+   13.4 ns against 7.1, and at 6 kohm the margin fell to 47 deg. Not kept.
+
+The buffer was still in its undershoot one strobe after a trial
+   At ss_hot the settle deck left 0.30 LSB between a trial's two strobes, 0.15 LSB of it on VG:
+   the buffer overshot its half-scale step by about 3 % and was still recovering 10 ns later.
+   The gate capacitance of the output devices, close to the 0.29 pF Miller capacitors, held the
+   output pole down. The Miller capacitors are now 0.45 pF, their series resistors 1.8 kohm and
+   the native pair 20 um. The half-scale step settles in 5.5 to 6.6 ns, and the worst search
+   residual at ss_hot fell to 0.03 LSB. The large-signal slew of a full-scale step fell from
+   0.26 to 0.19 V/ns at ss_hot. Tried and not kept, at ss_hot: the series resistor alone (1.7 to
+   3.9 kohm; above 2.7 kohm the pole it forms with the output gates rings near 180 MHz), larger
+   Miller capacitors alone (49 to 62 MHz, 12 to 16 ns), bypass capacitors on the bias lines (no
+   change), 0.58 pF with a 35 um pair (full-scale slew 0.15 V/ns, 56 deg at ff_hot) and a larger
+   tail current.
+
+VG ripple stays over its budget at ff_hot
+   With the switches running at A_b in master mode, VG carries 137 mV peak to peak at ff_hot on
+   the extracted core (116 mV on the schematic core) against the 100 mV budgeted; slave mode and
+   the other corners stay within it. A 16.7 pF bypass in place of 13 pF took the schematic figure
+   only from 116 to 109 mV and cut the margin to 54 deg, so the ripple is not set by the bypass
+   alone. No row moves with it, since every whole-circuit bench simulates it, and it is left as
+   a missed budget.
+
 Block figures
 -------------
 
-Each figure below was printed by ``signoff sim signoff/huncasc.toml BENCH --corner CORNER`` on the
-schematic, on 2026-12-21. The codesweep and det figures come from the committed decks and blocks.
-The others were run while the blocks were being sized, before the detector's coupler became a
-divider and before PW_s moved to 185 ps; neither change touches those decks' paths, except that the
-drv deck's slave column then used 135 ps and is left out.
+Each figure below was printed by ``signoff sim signoff/huncasc.toml BENCH --corner CORNER
+--samples 0`` on 2026-12-22, with the core simulated from its finger-merged extraction and the
+Gilbert-cell detector, unless a paragraph names another run.
 
 Code sweep (DR-2), slave mode at A_b with PW_s = 185 ps against master mode at A_b:
 
 ========  =============  ===================  ==============  ==========  =========
 Corner    VB (V)         master at A_b (dBm)  crossing code   dB/LSB      floor (dB)
 ========  =============  ===================  ==============  ==========  =========
-tt        0.744          9.93                 47.9            0.25        31.4
-ss_cold   0.860          10.29                44.1            0.23        31.5
-ss_hot    0.714          9.81                 56.9            0.18        32.3
-ff_hot    0.613          9.36                 54.6            0.20        30.9
+tt        0.744          10.65                48.5            0.22        31.6
+ss_cold   0.860          10.79                43.6            0.26        32.0
+ss_hot    0.714          10.18                55.5            0.20        32.4
+ff_hot    0.613          9.71                 53.8            0.21        30.8
 ========  =============  ===================  ==============  ==========  =========
 
 The floor is the slave output at code 0 below the master output at A_b.
 
-Detector (DR-3), 0.5 V a side at A_b, VDET at A_b - 3 dB, A_b and A_b + 3 dB:
+Detector (DR-3, DR-12), 0.5 V a side at A_b through 25 ohm a side into the PA's load. VDET is read at
+A_b - 3 dB, A_b and A_b + 3 dB. The LSB is the deck's slope times the code sweep's dB/LSB, and the
+moves are the largest over the four phases of a 0.5 V common-mode tone at 4.8 GHz, and between the
+master's tone (0.50 V) and the slave's (0.37 V) at each phase:
 
-========  =====================  ===========  ===========  ============  =========
-Corner    VDET (V)               slope mV/dB  settle (ns)  droop (mV)    loss (dB)
-========  =====================  ===========  ===========  ============  =========
-tt        0.919 / 0.991 / 1.097  29.7         3.33         0.09          0.025
-ss_cold   0.890 / 0.965 / 1.076  31.0         4.69         0.15          0.025
-ss_hot    0.869 / 0.942 / 1.049  30.0         4.58         0.06          0.024
-ff_hot    0.959 / 1.025 / 1.123  27.5         2.40         0.68          0.026
-========  =====================  ===========  ===========  ============  =========
+========  =====================  =====  ======  ==========  ===========  =======  ======  ======
+Corner    VDET (V)               mV/dB  LSB mV  tone (LSB)  modes (LSB)  strobe   settle  droop
+                                                                         pp (mV)  (ns)    (mV)
+========  =====================  =====  ======  ==========  ===========  =======  ======  ======
+tt        1.049 / 1.092 / 1.145  16.1   3.54    0.160       0.049        11.5     3.44    0.17
+ss_cold   1.031 / 1.079 / 1.112  13.5   3.49    0.107       0.036        9.0      4.79    0.02
+ss_hot    0.974 / 1.013 / 1.067  15.4   3.14    0.113       0.042        7.9      4.48    0.10
+ff_hot    1.063 / 1.090 / 1.135  12.0   2.53    0.225       0.069        9.7      2.60    0.68
+========  =====================  =====  ======  ==========  ===========  =======  ======  ======
 
-Settling is to 1 % of a 3 dB step with the comparator sampling VDET, against a budget of 2 ns. The
-detector alone settles in 1.25 ns at ss_cold; the comparator's 0.3 pF sampling capacitors make up
-the rest. A trial has 10 ns, so the miss costs no accuracy (the system deck's strobe figures below).
+Every move is within the quarter LSB budgeted (about 0.05 dB). The output loss is 0.002 to
+0.003 dB, and the detector loads each output with about 0.10 pF alike in common mode and
+differential mode (a scratch .ac run at tt). The first detector's strobe ripple was about 40 mV.
 
 Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V:
 
