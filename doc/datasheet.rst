@@ -17,11 +17,14 @@ on the third falling edge SLAVE rises with the trial code 32. One CLK cycle pass
 while VG slews from VREFH to the trial tap, then one decision is made on each falling edge, bit 5
 first. CMP = 1 (the slave output above the held master output) clears the trial bit. DONE rises on
 the tenth falling edge after the release, at most 133.3 ns later, and CAL_SAT rises with it if the
-search ended at code 0 or 63. From then on SLAVE follows MODE through gates only.
+search ended at code 0 or 63. SLAVE, HOLD, DONE, CAL_SAT and CODE each come from a flop of their
+own. After DONE, SLAVE = slave_q OR (DONE AND MODE), and slave_q falls one CLK cycle after DONE, so
+that only one input of that gate changes on any edge and MODE reaches SLAVE through gates only,
+aligned with the pulse streams.
 
 The baseband keeps A = A_b during reset and calibration, with both pulse streams running and
 VENV = VB + 1.0 V. In slave mode it sets VENV = VB + (A / A_b) 1.0 V and leads VENV by the VENV-to-VG
-delay, 2.1 to 2.9 ns (buffer bench).
+delay, 1.8 to 2.5 ns (buffer bench).
 
 Ports
 -----
@@ -53,7 +56,12 @@ The operating temperature range is -20 to 85 C.
 Results
 -------
 
-These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of commit bb40b14, on 2026-12-21. Every row was judged on the schematic: rows that the specification judges on the extracted core wait for the drawn core. Rows not met, and parts not built yet, are in the pending list with their reasons.
+These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of
+commit 23bc97e, on 2026-12-22. The core was simulated from its finger-merged extraction and every
+other block from its schematic. The Status column is signoff's wording: it reads "on the
+schematic", while the run's notes list the cells simulated from schematics and the core is not
+among them. Rows not built yet are in the pending list with their
+reasons.
 
 .. list-table::
    :header-rows: 1
@@ -68,59 +76,59 @@ These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on
      - Status
    * - Peak differential output power into 50 ohm, extracted core
      - at least 12
-     - 13.236
+     - 13.479
      - dBm
      - ss_hot
-     - 13.236
-     - 14.428
+     - 13.479
+     - 14.719
      - met on the schematic
    * - Power-added efficiency at peak, extracted core
      - at least 20
-     - 24.894
+     - 26.713
      - %
      - ss_hot
-     - 24.894
-     - 29.864
+     - 26.713
+     - 31.596
      - met on the schematic
    * - Total DC power at peak, all supplies, typical
      - at most 100
-     - 93.358
+     - 90.441
      - mW
      - tt
-     - 93.358
-     - 93.358
+     - 90.441
+     - 90.441
      - met on the schematic
    * - Largest cascode drain-to-gate voltage at peak, extracted core
      - at most 5
-     - 4.205
+     - 4.1943
      - V
      - ff_hot
-     - 2.6958
-     - 4.205
+     - 2.8103
+     - 4.1943
      - met on the schematic
    * - Largest switch drain-source voltage at peak, extracted core
      - at most 1.98
-     - 1.6385
+     - 1.7222
      - V
      - ff_hot
-     - 1.4078
-     - 1.6385
+     - 1.4776
+     - 1.7222
      - met on the schematic
    * - AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes)
      - at least 1
-     - 0
-     -  
-     - ff_hot
-     - 0
      - 1
-     - missed on the schematic
+     -  
+     - tt
+     - 1
+     - 1
+     - met on the schematic
    * - Output span of that monotonic AM-AM, peak over lowest amplitude
      - at least 30
-     - 34.604
+     - 34.109
      - dB
-     - ff_hot
-     - 34.604
-     - 34.987
+     - ss_hot
+     - 34.109
+     - 34.889
      - met on the schematic
    * - Calibration finished, from the release of reset
      - at most 150
@@ -132,19 +140,19 @@ These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on
      - met on the schematic
    * - Output step across the mode boundary after calibration
      - at least -1, at most 1
-     - -3.0675
+     - -0.19989
      - dB
-     - ss_hot
-     - -3.0675
-     - 0.98828
-     - missed on the schematic
+     - ss_cold
+     - -0.19989
+     - -0.0064886
+     - met on the schematic
    * - The same step over a fixed-seed mismatch run, comparator and detector included
      - at least -1, at most 1
-     - 0.66291
+     - -0.36185
      - dB
-     - tt sample 4
-     - 0.23078
-     - 0.66291
+     - tt sample 6
+     - -0.36185
+     - 0.18398
      - met on the schematic
    * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
      - at most 3
@@ -180,19 +188,19 @@ These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on
      - met on the schematic
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes)
      - at least 1
-     - 0
-     -  
-     - ff_hot
-     - 0
      - 1
-     - missed on the schematic
+     -  
+     - tt
+     - 1
+     - 1
+     - met on the schematic
    * - Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates
      - at least 45
-     - 59.09
+     - 59.022
      - deg
-     - ss_cold
-     - 59.09
-     - 62.905
+     - ff_hot
+     - 59.022
+     - 64.033
      - met on the schematic
    * - Failures of the calibration logic's self-checking bench
      - at most 0
@@ -250,6 +258,11 @@ These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on
      -  
      -  
      - not measured
+
+At the typical corner the found code is 50 and the step -0.02 dB. Over the eight mismatch samples
+the code is 49 to 51 and the step -0.36 to +0.18 dB. The first 2 ns of the peak run, from rest,
+reach 1.74 V of switch drain-source voltage and 4.57 V of cascode drain-to-gate voltage at ff_hot,
+which no row judges.
 
 Blocks
 ------

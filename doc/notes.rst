@@ -322,7 +322,8 @@ Every move is within the quarter LSB budgeted (about 0.05 dB). The output loss i
 0.003 dB, and the detector loads each output with about 0.10 pF alike in common mode and
 differential mode (a scratch .ac run at tt). The first detector's strobe ripple was about 40 mV.
 
-Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V:
+Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V, from
+the first circuit's runs on 2026-12-21 (the comparator has not changed since):
 
 ========  ============  ============  =======  ===========
 Corner    0.8 V (ns)    1.2 V (ns)    correct  kick (mV)
@@ -338,34 +339,81 @@ The input pair is nfet_01v8_lvt, so at 0.8 V and ss_cold it has 0.22 V of overdr
 the overdrive was for, is met. A 30-sample mismatch run of the pair device gave 1.7 mV of threshold
 sigma a device, about 2.4 mV for the pair, against a budget of 3 mV.
 
-DAC (DR-8), ss_cold at VDDH = 3.0 V, every code: worst settling 2.52 ns against a budget of 1.5 ns,
-monotonic over all 64 taps, string current 0.22 mA. About 0.7 ns of the settling is decoder and
-level-shifter delay; the rest is the tree (about 1 kohm a level) recovering from gate charge.
+DAC (DR-8), every code at each corner: worst settling 2.50 ns at tt, 2.52 at ss_cold, 2.59 at
+ss_hot and 2.51 at ff_hot against a budget of 1.5 ns, monotonic over all 64 taps at every corner,
+string current 0.20 to 0.27 mA. About 0.7 ns of the settling is decoder and level-shifter delay,
+and the rest is the tree (about 1 kohm a level) recovering from gate charge. The settle deck shows
+that the DAC has settled well before every strobe (at most 0.006 LSB), so the budget miss costs
+nothing.
 
 Buffer, unity gain on both cascode gates and the 13 pF bypass:
 
 =======  ========  =========  ==========  ===========  ===========  =============
 Corner   PM (deg)  UGF (MHz)  power (mW)  slew (V/ns)  settle (ns)  VENV-VG (ns)
 =======  ========  =========  ==========  ===========  ===========  =============
-tt       60.4      95.5       7.0         0.19         7.10         2.15
-ss_cold  59.1      93.0       4.9         0.20         7.06         2.22
-ss_hot   62.9      70.8       5.7         0.15         8.70         2.86
-ff_hot   59.1      93.7       8.8         0.19         7.49         2.14
+tt       61.0      118.3      7.0         0.20         5.95         1.88
+ss_cold  60.3      114.9      4.9         0.20         5.51         1.97
+ss_hot   64.0      86.9       5.7         0.16         6.32         2.51
+ff_hot   59.0      115.8      8.8         0.20         6.59         1.83
 =======  ========  =========  ==========  ===========  ===========  =============
 
-Slew is 0.15 to 0.20 V/ns against a budget of 0.3 V/ns, and half-scale settling to 1/2 LSB is 7.1 to
-8.7 ns against 7 ns. The slowest step, VREFH to the first trial tap when SLAVE rises, has a whole
-CLK cycle with no decision after it, so the search does not see it. The VENV-to-VG delay is 2.1 to
-2.9 ns rather than the 1.5 ns first assumed; the baseband's lead must use this figure.
+Settling is to 1/2 LSB after a half-scale step, now within the 7 ns budgeted. The unity-gain
+frequency at ss_hot (87 MHz), the margin at ff_hot (59.0 deg) and the slew (0.16 to 0.20 V/ns
+against 0.3) miss the plan's figures; more first-stage current would leave little room under the
+10 mW budget at ff_hot. The slowest step, VREFH to the first trial tap when SLAVE rises, has a
+whole CLK cycle with no decision after it. The baseband's VENV lead must use the VENV-to-VG delay
+of 1.8 to 2.5 ns.
 
-VG ripple (DR-6), tt, switches running at A_b: 83.7 mV peak to peak in master mode (DC shift
--3.5 mV) and 49.0 mV in slave mode at code 48, against 100 mV. The bypass is 13 pF rather than
-about 10 pF because the cascode is 410 um a half.
+Trial settling (DR-15), settle deck: each trial of a search toward the crossing (codes 32, 48, 56,
+52, 54 and 53) is held for two strobes, then a 10 and a 63 LSB step. The LSB is the deck's own
+VDET step between codes 52 and 56, and the figure is the VDET difference between a trial's two
+strobes:
 
-Power-up (DR-7), tt, VDDH first and IBIAS late: VG peaks at 2.514 V, 0.064 V above VREFH against
-0.2 V, and the switch drain-source voltage at 1.514 V.
+========  =======  =================  ==================
+Corner    LSB mV   worst search (LSB)  63 LSB step (LSB)
+========  =======  =================  ==================
+tt        3.31     0.040               0.040 (code 48)
+ss_cold   0.89     0.165               1.10
+ss_hot    3.16     0.026               0.089
+ff_hot    2.42     0.044               0.061
+========  =======  =================  ==================
 
-Driver, width at the switch gate for a pulse at its input (ps):
+Every search trial settles within a quarter LSB. At ss_cold the codes of this deck lie well above
+the crossing at 43.6, where the slave output compresses and the LSB is small, and the detector's
+recovery from the full-scale drop to code 0 leaves 1.1 LSB; no search makes that step.
+
+VG ripple (DR-6), switches running at A_b, master mode and slave mode at code 48:
+
+========  ===============  ================  ===============  ================
+Corner    master (mV pp)   master shift mV   slave (mV pp)    slave shift mV
+========  ===============  ================  ===============  ================
+tt        93.6             -2.8              57.4             8.4
+ss_cold   62.1             3.5               60.7             -0.7
+ss_hot    56.0             3.3               57.0             0.7
+ff_hot    137.1            -8.6              40.3             6.9
+========  ===============  ================  ===============  ================
+
+The ff_hot master figure misses the 100 mV budgeted (see the failures above).
+
+Power-up (DR-7, R9): VDDH first, then VDD and VDRAIN, IBIAS last, RF from rest at A = 1 once VG is
+up, a drop to A_b, a calibration started and cut short by a reset after its third decision:
+
+========  ===========  =============  =============  ============  =============
+Corner    VG over      first 2 ns     first 2 ns     whole run     VG over VREFH
+          VREFH (V)    vdg (V)        vds (V)        vds (V)       in cal. (V)
+========  ===========  =============  =============  ============  =============
+tt        0.010        4.31           1.63           1.63          0.087
+ss_cold   0.012        3.70           1.50           1.50          0.059
+ss_hot    0.005        3.23           1.60           1.60          0.054
+ff_hot    0.027        4.56           1.75           1.75          0.134
+========  ===========  =============  =============  ============  =============
+
+Every figure stays within 5.0 V, 1.98 V and VREFH + 0.2 V. The power-up deck starts from a
+transient operating point, so the idle switch drain has not drifted up as it does over a long
+idle time; the peak deck's operating point covers that case (vds_sw_start_v). Before the buffer
+was recompensated, VG rose 0.27 V above VREFH at ss_cold as the buffer came up.
+
+Driver, width at the switch gate for a pulse at its input (ps), from the first circuit's runs:
 
 ========  ====  ====  ====  ====  ==========
 Corner    80    104   135   208   skew (ps)
@@ -379,26 +427,76 @@ ff_hot    123   150   182   255   0.10
 Its input capacitance is 13 to 16 fF against a budget of 10 fF, and the switch gate rises in 53 to
 55 ps at ss_cold against 40 ps. Neither moves a row: peak meets every limit at every corner.
 
+Crossing runs
+-------------
+
+Each block's shortest deck was run once outside CI (``make crossing``, run with
+``signoff sim benches/crossing/huncasc_crossing.toml``) at three crossings of the operating range:
+fast and hot at the low supplies (ff, 1.71 V, 1.7 V drain, 3.0 V VDDH, 85 C), slow devices against
+low passives (ss, low R and C, low supplies, 85 C) and fast devices against high passives (ff, high
+R and C, high supplies, -20 C). Slow and cold is ss_cold already.
+
+==========  ==========================  ==========================  ==========================
+Block       ff_hot_low                  ss_rc_low                   ff_rc_high
+==========  ==========================  ==========================  ==========================
+drv         80 ps passes, 104 ps as     80 ps passes, 104 ps as     80 ps passes, 104 ps as
+            154 ps, skew 0.58 ps        160 ps, skew 0.49 ps        152 ps, skew 0.31 ps
+core and    13.64 dBm, PAE 32.2 %,      13.45 dBm, 30.5 %,          15.57 dBm, 38.1 %,
+match (pa)  3.45 V, 1.68 V              3.44 V, 1.54 V              3.92 V, 1.67 V
+dac         2.52 ns, monotonic          2.60 ns, monotonic          2.41 ns, monotonic
+buf         no valid margin from the    55.9 deg, 98.6 MHz          64.8 deg, 145.4 MHz
+            loop-broken .ac (below)
+det         tone 0.185 LSB, window      tone 0.21 LSB, window       tone 0.268 LSB, window
+            0.97 to 1.03 V              0.96 to 1.04 V              1.13 to 1.22 V
+cmp         1 mV in 0.61 ns at 0.8 V    1 mV in 0.86 ns at 0.8 V    1 mV in 0.52 ns at 0.8 V
+==========  ==========================  ==========================  ==========================
+
+The det deck's LSB at ff_hot_low and ss_rc_low takes ss_hot's dB per LSB, since it picks the
+corner by temperature and supply; with each crossing's own code sweep (0.206 and 0.228 dB per LSB,
+crossings at codes 54.5 and 53.7, and 44.7 at ff_rc_high) the moves above are 0.185 and 0.21 LSB.
+The buffer and det figures are from the current buffer and detector; the others are from the
+extracted core before the buffer was recompensated, which they do not contain.
+
+Two cases stand in the pending list. At ff_hot_low the buffer deck's loop-broken .ac gives
+noise above a few MHz, a unity crossing that jumps between 5 and 8 MHz with the level, and 0 deg.
+A closed-loop .ac of the same buffer at that corner (a scratch deck, 13 pF load) is clean and peaks
+by 2.3 dB at 63 MHz at both 1.3 V and 2.45 V, which points to about 50 to 55 deg, and the same
+deck's transient steps settle in 7.6 ns, so the measurement is suspect rather than the buffer. At
+ff_rc_high the detector's worst common-mode move is 0.268 LSB against a quarter LSB; the system
+deck there found code 45 against the crossing at 44.7, with a step of -0.08 dB.
+
 Whole circuit
 -------------
 
-These figures come from the CI run named in the datasheet (commit bb40b14).
+These figures come from the CI run named in the datasheet (commit 23bc97e), with the core simulated
+from its finger-merged extraction.
 
-Strobe settling (DR-1, DR-10): at every corner VDET moved by at most 2.0 mV in the nanosecond
-before each of the six strobes, averaged over one RF period to take out the detector's ripple.
-That is 0.07 dB at 30 mV/dB, so each trial had settled when the comparator sampled it, the first
-one included. The slowclk deck, which repeats the calibration with CLK eight times slower and
-must find the same code, takes about 95 minutes on one core. Its first run hit signoff's
-30-minute limit, and its second run had not finished when this was written, so the comparison is
-still open.
+Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
+after a CLK edge, the slowest case), with CAL_SAT low. The found code and the step were:
 
-Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls
-just after a CLK edge, the slowest case). The found code was 52 at tt, 39 at ss_cold, 45 at
-ss_hot and 63 at ff_hot (CAL_SAT), against crossings of the fundamental at 48, 44, 57 and 55. In
-the eight mismatch samples at tt it was 51 to 53, with steps of +0.23 to +0.66 dB.
+========  ==========  =================  =========  ===========
+Corner    found code  code sweep         step (dB)  AM-AM span
+                      crossing                      (dB)
+========  ==========  =================  =========  ===========
+tt        50          48.5               -0.02      34.9
+ss_cold   44          43.6               -0.20      34.2
+ss_hot    56          55.5               -0.13      34.1
+ff_hot    56          53.8               -0.01      34.7
+========  ==========  =================  =========  ===========
 
-CPU time (DR-9): a system run took 912 to 1063 s, an amam run 1223 to 1463 s, a peak run
-150 to 165 s and a buffer run 40 to 55 s, 310 CPU-minutes in all by the decks' log times, against
-a budget of 240. The whole signoff run took 42.7 minutes on 8 cores. A second CI run (commit
-95b0729), after the buffer deck learned to keep its margin, gave the same figures, caught the planted
-buffer fault, and took 321 CPU-minutes and 45.7 minutes.
+The code sweep drives VG from a stepped source at VB + code/64 V and the master at exactly 2.45 V,
+while the whole circuit reaches VG through the DAC and the buffer, whose offsets shift the found
+code by up to two codes against the sweep; the step itself stays within 0.2 dB. In the eight
+mismatch samples at tt the code was 49 to 51 and the step -0.36 to +0.18 dB. The strobe figures
+show VDET moving by at most 0.26 mV in the nanosecond before each strobe (0.36 mV in the mismatch
+samples), and the settle deck gives the residual directly.
+
+Peak (on the extracted core): 13.48 to 14.72 dBm, PAE 26.7 to 31.6 %, 90.4 mW at tt, cascode
+drain-to-gate 4.19 V and switch drain-source 1.72 V at ff_hot. The peak run's first 2 ns from rest
+reach 4.57 V and 1.74 V at ff_hot. DC power at ff_hot is 101.4 mW, which no row bounds.
+
+CPU time (DR-9, DR-14): a system run took 369 to 452 s, an amam run 498 to 643 s, a peak run 59 to
+76 s and a buffer run 21 to 23 s, 127 CPU-minutes in all by the decks' log times, with the planted
+fault's four buffer runs. The whole signoff run took 18.7 minutes on 8 cores and the core's own
+configuration 11 s. The runs were slower than alone, since all eight cores were busy: an amam run
+took 331 to 396 s with four at once.

@@ -28,26 +28,33 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
 
 ## Results
 
-These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit bb40b14, on 2026-12-21 (42.7 minutes on 8 cores). Every row was judged on the schematic: rows that the specification judges on the extracted core wait for the drawn core. Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit
+23bc97e, on 2026-12-22, on an idle 8-core machine (18.7 minutes, 127 CPU-minutes by the decks' logs).
+The core was simulated from its finger-merged extraction and every other block from its schematic.
+The Status column is signoff's own wording: it reads "on the schematic" because the other blocks
+are schematics, while its notes of the run list the cells simulated from schematics, and the core
+is not among them. The drawn core passes its own configuration,
+`signoff/core.toml` (DRC in KLayout and Magic, LVS, extraction, core_ron and the layout fault).
+Rows not built yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak differential output power into 50 ohm, extracted core | at least 12 | 13.236 | dBm | ss_hot | 13.236 | 14.428 | met on the schematic |
-| Power-added efficiency at peak, extracted core | at least 20 | 24.894 | % | ss_hot | 24.894 | 29.864 | met on the schematic |
-| Total DC power at peak, all supplies, typical | at most 100 | 93.358 | mW | tt | 93.358 | 93.358 | met on the schematic |
-| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 4.205 | V | ff_hot | 2.6958 | 4.205 | met on the schematic |
-| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.6385 | V | ff_hot | 1.4078 | 1.6385 | met on the schematic |
-| AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 0 |  | ff_hot | 0 | 1 | missed on the schematic |
-| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 34.604 | dB | ff_hot | 34.604 | 34.987 | met on the schematic |
+| Peak differential output power into 50 ohm, extracted core | at least 12 | 13.479 | dBm | ss_hot | 13.479 | 14.719 | met on the schematic |
+| Power-added efficiency at peak, extracted core | at least 20 | 26.713 | % | ss_hot | 26.713 | 31.596 | met on the schematic |
+| Total DC power at peak, all supplies, typical | at most 100 | 90.441 | mW | tt | 90.441 | 90.441 | met on the schematic |
+| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 4.1943 | V | ff_hot | 2.8103 | 4.1943 | met on the schematic |
+| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.7222 | V | ff_hot | 1.4776 | 1.7222 | met on the schematic |
+| AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 34.109 | dB | ss_hot | 34.109 | 34.889 | met on the schematic |
 | Calibration finished, from the release of reset | at most 150 | 133.16 | ns | ff_hot | 133.16 | 133.16 | met on the schematic |
-| Output step across the mode boundary after calibration | at least -1, at most 1 | -3.0675 | dB | ss_hot | -3.0675 | 0.98828 | missed on the schematic |
-| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | 0.66291 | dB | tt sample 4 | 0.23078 | 0.66291 | met on the schematic |
+| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.19989 | dB | ss_cold | -0.19989 | -0.0064886 | met on the schematic |
+| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.36185 | dB | tt sample 6 | -0.36185 | 0.18398 | met on the schematic |
 | EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 |  | % |  |  |  | not measured |
 | Stretch: average output power with EVM under 5 %, on the model | at least 6 |  | dBm |  |  |  | not measured (stretch) |
 | Model AM-AM against the transistors at eight amplitudes | at most 0.5 |  | dB |  |  |  | not measured |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 0 |  | ff_hot | 0 | 1 | missed on the schematic |
-| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 59.09 | deg | ss_cold | 59.09 | 62.905 | met on the schematic |
+| Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 59.022 | deg | ff_hot | 59.022 | 64.033 | met on the schematic |
 | Failures of the calibration logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations left by the flow | at most 0 |  |  |  |  |  | not measured |
