@@ -124,6 +124,16 @@ def pwl(name, plus, minus, points, logic):
     return "\n".join(lines)
 
 
+def stream_sources(master, slave, t_stop):
+    """The four pulse streams, each a PWL source behind its source resistance."""
+    lines = []
+    for label, widths, offset in (("pwm_p", master, T_RF / 4), ("pwm_n", master, 3 * T_RF / 4),
+                                  ("pws_p", slave, T_RF / 4), ("pws_n", slave, 3 * T_RF / 4)):
+        lines.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(widths, offset, t_stop), True))
+        lines.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    return lines
+
+
 def write(schedule, folder):
     sched = schedule
     mode_changes = [(0.0, sched.state_at(0.0)[1])]
@@ -145,10 +155,7 @@ def write(schedule, folder):
 
     low = 0.75 * sched.clk_period - CLK_EDGE
     text = [f"* {sched.name} stimulus, written by benches/stimulus.py; do not edit"]
-    for label, widths, offset in (("pwm_p", master, T_RF / 4), ("pwm_n", master, 3 * T_RF / 4),
-                                  ("pws_p", slave, T_RF / 4), ("pws_n", slave, 3 * T_RF / 4)):
-        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(widths, offset, sched.t_stop), True))
-        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text += stream_sources(master, slave, sched.t_stop)
     text.append("* CLK starts in its high phase")
     text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
                 f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {sched.clk_period * 1e9:.4f}n)")
@@ -206,10 +213,7 @@ def write_powerup(folder):
 
     low = 0.75 * clk_period - CLK_EDGE
     text = ["* powerup stimulus, written by benches/stimulus.py; do not edit"]
-    for label, widths, offset in (("pwm_p", master, T_RF / 4), ("pwm_n", master, 3 * T_RF / 4),
-                                  ("pws_p", slave, T_RF / 4), ("pws_n", slave, 3 * T_RF / 4)):
-        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(widths, offset, t_stop), True))
-        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text += stream_sources(master, slave, t_stop)
     text.append("* CLK starts in its high phase once VDD is up")
     text.append(f"vclk clk_s 0 PULSE(0 {{vdd}} {POWERUP_CLK_START * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
                 f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {clk_period * 1e9:.4f}n)")
@@ -255,10 +259,7 @@ def write_settle(folder):
     t_stop = t - CTRL_DELAY - 0.5e-9
 
     text = ["* settle stimulus, written by benches/stimulus.py; do not edit"]
-    for label, width, offset in (("pwm_p", pulse_width(A_B), T_RF / 4), ("pwm_n", pulse_width(A_B), 3 * T_RF / 4),
-                                 ("pws_p", PW_S, T_RF / 4), ("pws_n", PW_S, 3 * T_RF / 4)):
-        text.append(pwl(f"v{label}", f"{label}_s", "0", stream_points(lambda t: width, offset, t_stop), True))
-        text.append(f"r{label} {label}_s {label} {R_STREAM:g}")
+    text += stream_sources(lambda t: pulse_width(A_B), lambda t: PW_S, t_stop)
     text.append("* CLK starts in its high phase")
     low = 0.75 * period - CLK_EDGE
     text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
