@@ -10,6 +10,8 @@ import numpy as np
 
 R_LOAD = 50.0
 POINTS_PER_CYCLE = 64
+PEAK_STOP = 24e-9
+START_WINDOW = 2e-9
 
 
 class MeasureError(Exception):
@@ -281,10 +283,6 @@ def settle(data, schedule):
 
 
 MODES = {"system": system, "amam": amam, "settle": settle}
-
-
-PEAK_STOP = 24e-9
-START_WINDOW = 2e-9
 
 
 def measure(mode, folder, stim_folder):

@@ -134,6 +134,15 @@ def stream_sources(master, slave, t_stop):
     return lines
 
 
+def clock_source(period):
+    """CLK, high for a quarter of its period, starting in its high phase."""
+    low = 0.75 * period - CLK_EDGE
+    return ["* CLK starts in its high phase",
+            f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
+            f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {period * 1e9:.4f}n)",
+            f"rclk clk_s clk {R_CLOCK:g}"]
+
+
 def write(schedule, folder):
     sched = schedule
     mode_changes = [(0.0, sched.state_at(0.0)[1])]
@@ -153,13 +162,9 @@ def write(schedule, folder):
     def slave(t):
         return PW_S if calibrating(t) or sched.state_at(t)[1] else 0.0
 
-    low = 0.75 * sched.clk_period - CLK_EDGE
     text = [f"* {sched.name} stimulus, written by benches/stimulus.py; do not edit"]
     text += stream_sources(master, slave, sched.t_stop)
-    text.append("* CLK starts in its high phase")
-    text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
-                f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {sched.clk_period * 1e9:.4f}n)")
-    text.append(f"rclk clk_s clk {R_CLOCK:g}")
+    text += clock_source(sched.clk_period)
     # Reset is asserted with an edge: Icarus runs an asynchronous reset branch on the falling edge
     # only, so RST_N low from the first instant would leave every flop unknown.
     reset = [(0.0, 1), (ASSERT, 0), (RELEASE, 1)]
@@ -221,7 +226,7 @@ def write_powerup(folder):
     reset = [(0.0, 1), (ASSERT, 0), (release, 1), (abort, 0)]
     text.append(pwl("vrst", "rst_n_s", "0", staircase_points(reset, t_stop, 100e-12), True))
     text.append(f"rrst rst_n_s rst_n {R_LOGIC:g}")
-    text.append(f"vmode mode_s 0 0")
+    text.append("vmode mode_s 0 0")
     text.append(f"rmode mode_s mode {R_LOGIC:g}")
     envelope = [(0.0, 0.0), (POWERUP_RF_START - 5e-9, envelope_offset(1.0))]
     text.append(pwl("venvofs", "venv_s", "vbsrc", staircase_points(envelope, t_stop, 1e-9), False))
@@ -229,6 +234,7 @@ def write_powerup(folder):
     text.append(f".param t_rf={POWERUP_RF_START * 1e9:.4f}n t_ab={POWERUP_AB_START * 1e9:.4f}n")
     text.append(f".param t_release={release * 1e9:.4f}n t_abort={abort * 1e9:.4f}n t_stop={t_stop * 1e9:.4f}n")
     (folder / "powerup.inc").write_text("\n".join(text) + "\n")
+
 
 # Settling deck: ctrl's schedule without ctrl. The bench drives CODE, SLAVE and HOLD itself and holds
 # every trial code for two strobes. The first trial waits one more cycle after SLAVE rises, as
@@ -260,11 +266,7 @@ def write_settle(folder):
 
     text = ["* settle stimulus, written by benches/stimulus.py; do not edit"]
     text += stream_sources(lambda t: pulse_width(A_B), lambda t: PW_S, t_stop)
-    text.append("* CLK starts in its high phase")
-    low = 0.75 * period - CLK_EDGE
-    text.append(f"vclk clk_s 0 PULSE({{vdd}} 0 {CLK_FIRST_FALL * 1e9:.4f}n {CLK_EDGE * 1e12:g}p "
-                f"{CLK_EDGE * 1e12:g}p {low * 1e9:.4f}n {period * 1e9:.4f}n)")
-    text.append(f"rclk clk_s clk {R_CLOCK:g}")
+    text += clock_source(period)
     text.append("* ctrl outputs")
     hold = [(0.0, 1), (t_hold, 0)]
     slave = [(0.0, 0), (t_slave, 1)]
