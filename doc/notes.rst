@@ -499,4 +499,6 @@ CPU time (DR-9, DR-14): a system run took 369 to 452 s, an amam run 498 to 643 s
 76 s and a buffer run 21 to 23 s, 127 CPU-minutes in all by the decks' log times, with the planted
 fault's four buffer runs. The whole signoff run took 18.7 minutes on 8 cores and the core's own
 configuration 11 s. The runs were slower than alone, since all eight cores were busy: an amam run
-took 331 to 396 s with four at once.
+took 331 to 396 s with four at once. A second CI run on commit 7389919 gave the same figures in
+21.1 minutes and 148.7 CPU-minutes (system runs of 350 to 615 s, amam runs of 486 to 712 s), so the
+whole run sits close to the 150 CPU-minutes aimed at, and the model's bench must stay small.

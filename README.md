@@ -35,7 +35,9 @@ The Status column is signoff's own wording: it reads "on the schematic" because 
 are schematics, while its notes of the run list the cells simulated from schematics, and the core
 is not among them. The drawn core passes its own configuration,
 `signoff/core.toml` (DRC in KLayout and Magic, LVS, extraction, core_ron and the layout fault).
-Rows not built yet are listed in `signoff/pending` with their reasons.
+Rows not built yet are listed in `signoff/pending` with their reasons. A second run on commit
+7389919, which changed only the documents and the stimulus script's structure, gave the same table
+in 21.1 minutes and 148.7 CPU-minutes; with every core busy, a run's time varies by about 15 %.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
