@@ -1,0 +1,1 @@
+"""Behavioural model of huncasc: AM-AM, AM-PM, calibration and OFDM replay."""

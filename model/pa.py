@@ -1,0 +1,242 @@
+"""Static and dynamic behaviour of huncasc from its block tables, and the calibration search.
+
+Amplitude tables are interpolated in dB and phase tables linearly; outside a table's range the end
+value is held. Output amplitudes are the differential fundamental in volts peak.
+"""
+import math
+
+import numpy as np
+
+MONTE_CARLO_RUNS = 2000
+MONTE_CARLO_SEED = 20240
+CHUNK = 1024
+
+
+def interp_db(x, grid, amplitude):
+    return np.exp(np.interp(x, grid, np.log(amplitude)))
+
+
+def power_dbm(vout, r_load_ohm):
+    return 10 * np.log10(np.asarray(vout) ** 2 / (2 * r_load_ohm) / 1e-3)
+
+
+# master mode
+
+def core_width_ps(p, a):
+    return np.interp(np.asarray(a, dtype=float) * p.period_ps / 2, p.drv_in_ps, p.drv_out_ps)
+
+
+def master(p, a):
+    """(vout_v, phase_deg) of the master mode at amplitude a, VG at VREFH."""
+    width = core_width_ps(p, a)
+    return (interp_db(width, p.master_pw_ps, p.master_vout_v),
+            np.interp(width, p.master_pw_ps, p.master_phase_deg))
+
+
+# slave mode
+
+def venv_over_vb(p, a):
+    return np.minimum(np.asarray(a, dtype=float) / p.a_b, 1.0) * p.v_span_v
+
+
+def tap_vg(p, venv_minus_vb, code):
+    """VG that the buffer settles to from the tap at this code."""
+    return p.vb_v + p.buffer_gain * (code / p.codes) * venv_minus_vb + p.buffer_offset_v
+
+
+def slave_at_vg(p, vg):
+    return (interp_db(vg, p.slave_vg_v, p.slave_vout_v),
+            np.interp(vg, p.slave_vg_v, p.slave_phase_deg))
+
+
+def slave(p, a, code):
+    """(vout_v, phase_deg) of the slave mode at amplitude a (VENV held above A_b)."""
+    return slave_at_vg(p, tap_vg(p, venv_over_vb(p, a), code))
+
+
+# both modes
+
+def static(p, a, code):
+    """Complex output (volts peak, table phase) of the settled PA at amplitude a."""
+    a = np.asarray(a, dtype=float)
+    vout_m, phase_m = master(p, a)
+    vout_s, phase_s = slave(p, a, code)
+    in_master = a >= p.a_b
+    vout = np.where(in_master, vout_m, vout_s)
+    phase = np.where(in_master, phase_m, phase_s)
+    return vout * np.exp(1j * np.radians(phase))
+
+
+def amam_dbm(p, amplitudes, code):
+    """Settled output power in dBm at each amplitude, for comparison with transistor runs."""
+    return power_dbm(np.abs(static(p, amplitudes, code)), p.r_load_ohm)
+
+
+def ampm_deg(p, amplitudes, code):
+    return np.degrees(np.angle(static(p, amplitudes, code)))
+
+
+# calibration
+
+def detector(p, vout):
+    return np.interp(np.log(vout), np.log(p.det_vout_v), p.det_vdet_v)
+
+
+def step_db(p, code):
+    """Output step from master to slave at A_b after calibration to this code."""
+    return 20 * math.log10(float(slave(p, p.a_b, code)[0]) / float(master(p, p.a_b)[0]))
+
+
+def search(p, rng=None):
+    """The 6-bit successive approximation at A_b; rng adds detector noise when given.
+
+    The detector noise is the .noise estimate of the detector: it adds once to VHOLD when the
+    hold opens and afresh to VDET at every strobe.
+    """
+    noise = p.det_noise_v_rms if rng is not None else 0.0
+    draw = (lambda: noise * rng.standard_normal()) if noise > 0 else (lambda: 0.0)
+    vhold = float(detector(p, master(p, p.a_b)[0])) + draw()
+
+    code = 0
+    for bit in reversed(range(p.code_bits)):
+        trial = code | (1 << bit)
+        vdet = float(detector(p, slave(p, p.a_b, trial)[0])) + draw()
+        slave_too_strong = vdet - vhold + p.cmp_offset_v > 0
+        code = trial & ~(1 << bit) if slave_too_strong else trial
+    return code
+
+
+def calibration(p, runs=MONTE_CARLO_RUNS, seed=MONTE_CARLO_SEED):
+    """Found code and boundary step without noise, and over a fixed-seed run with noise.
+
+    The comparator offset is the corner's value in every run, so the spread comes from the
+    detector noise alone. The figures are estimates of the model, not of the transistors.
+    """
+    code = search(p)
+    rng = np.random.default_rng(seed)
+    codes = np.array([search(p, rng) for _ in range(runs)])
+    steps = np.array([step_db(p, c) for c in range(p.codes)])[codes]
+    worst = steps[np.argmax(np.abs(steps))]
+    return {
+        "code": code,
+        "step_db": step_db(p, code),
+        "codes": codes,
+        "steps_db": steps,
+        "code_mean": float(codes.mean()),
+        "step_mean_db": float(steps.mean()),
+        "step_worst_db": float(worst),
+    }
+
+
+# dynamic
+
+def buffer_response(p, source, dt_ns, warmup_ns=200.0):
+    """VG from a cyclic buffer input: dead time, then a first-order lag whose rate is slew-limited.
+
+    The lag starts from the end of the record (warmup_ns of it run first), so VG is cyclic too.
+    """
+    # half a step more, so that each step holds the input of its middle rather than its end
+    delayed = delay(source, p.dead_ns / dt_ns + 0.5)
+    alpha = 1.0 - math.exp(-dt_ns / p.tau_ns) if p.tau_ns > 0 else 1.0
+    limit = p.slew_v_per_ns * dt_ns
+    warmup = delayed[-min(len(delayed), int(warmup_ns / dt_ns) + 1):]
+    start = lag(warmup, alpha, limit, warmup[0])[-1]
+    return lag(delayed, alpha, limit, start)
+
+
+def lag(values, alpha, limit, state):
+    """First-order lag y += alpha (x - y), each move clipped to +-limit, from state.
+
+    Stretches where no move reaches the limit are the linear filter from the state at their
+    start and are computed a chunk at a time. The slewing samples between them run one by one.
+    """
+    values = np.asarray(values, dtype=float)
+    n = len(values)
+    out = np.empty(n)
+    keep = 1.0 - alpha
+    chunk = CHUNK if keep <= 0 else max(1, min(CHUNK, int(300 / -math.log(keep))))
+    powers = keep ** np.arange(1, chunk + 1)
+    state = float(state)
+    i = 0
+    while i < n:
+        stop = min(n, i + chunk)
+        x = values[i:stop]
+        if keep > 0:
+            scale = powers[:stop - i]
+            linear = scale * (state + np.cumsum(alpha * x / scale))
+        else:
+            linear = x.copy()
+        previous = np.concatenate([[state], linear[:-1]])
+        over = np.flatnonzero(np.abs(alpha * (x - previous)) > limit)
+        take = over[0] if len(over) else stop - i
+        out[i:i + take] = linear[:take]
+        if take:
+            state = float(linear[take - 1])
+        i += take
+
+        # plain floats: the slewing samples run one by one until a move is linear again
+        while i < n:
+            move = (values[i] - state) * alpha
+            if -limit <= move <= limit:
+                break
+            state += limit if move > 0 else -limit
+            out[i] = state
+            i += 1
+    return out
+
+
+def delay(values, samples):
+    """values delayed by a fractional number of samples, by linear interpolation, cyclically."""
+    whole = math.floor(samples)
+    fraction = samples - whole
+    return (1 - fraction) * np.roll(values, whole) + fraction * np.roll(values, whole + 1)
+
+
+def resample(values, factor_up, factor_down=1):
+    """Band-limited resampling of a cyclic record by FFT (up, or down to the lower band)."""
+    n = len(values)
+    spectrum = np.fft.fft(values)
+    m = n * factor_up // factor_down
+    out = np.zeros(m, dtype=complex)
+    keep = min(n, m) // 2
+    out[:keep] = spectrum[:keep]
+    out[-keep:] = spectrum[-keep:]
+    return np.fft.ifft(out) * (m / n)
+
+
+def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
+    """Complex output (volts peak) of the PA for a cyclic baseband record |x| <= 1 at rate_hz.
+
+    The record is interpolated inside to one sample an RF cycle (unless oversample is given),
+    since the pulse width, position and mode change once a cycle and the mode-change slews of VG
+    last a few cycles. The output is brought back to rate_hz. The mode follows A < A_b at once, like the
+    pulse streams, while VENV leads them by lead_ns (none if lead is False). The result is
+    cyclic like the record.
+
+    In master mode with VG still below the top of the core_slave grid, the cascode limits the
+    output: it is scaled by out_slave(VG) / out_slave(VG_top) where that is below 1. That is an
+    estimate, since no block run covers a master-mode width with VG off VREFH.
+    """
+    if oversample is None:
+        oversample = max(1, round(p.f_rf_hz / rate_hz))
+    fine = resample(np.asarray(baseband, dtype=complex), oversample)
+    dt_ns = 1e9 / (rate_hz * oversample)
+    a = np.minimum(np.abs(fine), 1.0)
+    carrier = np.exp(1j * np.angle(fine))
+    in_slave = a < p.a_b
+
+    # VG source: the tap in slave mode, VREFH in master mode
+    a_venv = delay(a, -p.lead_ns / dt_ns) if lead else a
+    tap = tap_vg(p, venv_over_vb(p, a_venv), code)
+    source = np.where(in_slave, tap, p.vrefh_v)
+    vg = buffer_response(p, source, dt_ns)
+
+    vout_s, phase_s = slave_at_vg(p, vg)
+    vout_m, phase_m = master(p, a)
+    vout_top = p.slave_vout_v[-1]
+    vout_m = vout_m * np.minimum(1.0, vout_s / vout_top)
+    vout = np.where(in_slave, vout_s, vout_m)
+    phase = np.where(in_slave, phase_s, phase_m)
+
+    out = vout * np.exp(1j * np.radians(phase)) * carrier
+    return resample(out, 1, oversample)
