@@ -195,8 +195,10 @@ def delay(values, samples):
 def resample(values, factor_up, factor_down=1):
     """Band-limited resampling of a cyclic record by FFT (up, or down to the lower band)."""
     n = len(values)
-    spectrum = np.fft.fft(values)
     m = n * factor_up // factor_down
+    if m == n:
+        return np.array(values, dtype=complex)
+    spectrum = np.fft.fft(values)
     out = np.zeros(m, dtype=complex)
     keep = min(n, m) // 2
     out[:keep] = spectrum[:keep]
@@ -215,7 +217,8 @@ def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
 
     In master mode with VG still below the top of the core_slave grid, the cascode limits the
     output: it is scaled by out_slave(VG) / out_slave(VG_top) where that is below 1. That is an
-    estimate, since no block run covers a master-mode width with VG off VREFH.
+    estimate, since no block run covers a master-mode width with VG off VREFH. If the grid runs
+    above VREFH, VREFH stands for VG_top, so that the settled master output stays on core_master.
     """
     if oversample is None:
         oversample = max(1, round(p.f_rf_hz / rate_hz))
@@ -233,7 +236,7 @@ def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
 
     vout_s, phase_s = slave_at_vg(p, vg)
     vout_m, phase_m = master(p, a)
-    vout_top = p.slave_vout_v[-1]
+    vout_top = slave_at_vg(p, min(p.vrefh_v, p.slave_vg_v[-1]))[0]
     vout_m = vout_m * np.minimum(1.0, vout_s / vout_top)
     vout = np.where(in_slave, vout_s, vout_m)
     phase = np.where(in_slave, phase_s, phase_m)
