@@ -1,16 +1,4 @@
-"""64-QAM OFDM frames, the predistortion table and EVM, for replays through the model.
-
-Frames follow the IEEE 802.11a layout: a 64-point FFT at 20 MHz, 52 used subcarriers (-26 to -1
-and 1 to 26, every one carrying data here) and a 16-sample cyclic prefix. Every record is cyclic,
-so filters, delays and the PA model wrap around its ends and no symbol sees an edge.
-
-The 10x upsampling uses a plain raised cosine (roll-off 0.15) rather than a root raised cosine.
-A plain raised cosine is Nyquist on its own, so the receiver needs no matched filter, and with
-roll-off 0.15 it is flat over the used subcarriers (to 8.125 MHz) and removes the first image
-(from 11.875 MHz). The receiver keeps the filter's band (to 11.5 MHz) and samples at 20 MHz, which
-gives back the ideal samples exactly. PA distortion on the used subcarriers counts fully in EVM,
-what falls from 10 to 11.5 MHz folds onto unused ones, and the regrowth further out is rejected.
-"""
+"""64-QAM OFDM frames, the predistortion table and EVM, for replays through the model."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -50,13 +38,18 @@ class Frame:
     waveform: np.ndarray  # cyclic baseband at rate_hz, unit rms
     rate_hz: float
 
-    @property
-    def peak(self):
-        return float(np.max(np.abs(self.waveform)))
 
+def make_frame(count, seed):
+    """A cyclic frame of count 64-QAM OFDM symbols, upsampled 10x.
 
-def frame(count, seed):
-    """A cyclic frame of count 64-QAM OFDM symbols, upsampled 10x."""
+    The layout is that of IEEE 802.11a: a 64-point FFT at 20 MHz, 52 used subcarriers (-26 to -1
+    and 1 to 26, every one carrying data here) and a 16-sample cyclic prefix. The record is
+    cyclic, so filters, delays and the PA model wrap around its ends and no symbol sees an edge.
+
+    The upsampling filter is a plain raised cosine (roll-off 0.15), not a root raised cosine. It
+    is Nyquist on its own, so the receiver needs no matched filter, and with roll-off 0.15 it is
+    flat over the used subcarriers (to 8.125 MHz) and removes the first image (from 11.875 MHz).
+    """
     rng = np.random.default_rng(seed)
     symbols = qam64(count * len(USED), rng).reshape(count, len(USED))
     bins = np.zeros((count, FFT_SIZE), dtype=complex)
@@ -76,11 +69,16 @@ def frame(count, seed):
 
 # receiver
 
-def received(frame_, output, delay_s):
-    """Subcarrier values of output advanced by delay_s, through the receiver's filter."""
+def received(frame, output, delay_s):
+    """Subcarrier values of output advanced by delay_s, through the receiver's filter.
+
+    The receiver keeps the raised cosine's band (to 11.5 MHz) and samples at 20 MHz, which gives
+    back the ideal samples exactly. PA distortion on the used subcarriers counts fully in EVM, what
+    falls from 10 to 11.5 MHz folds onto unused ones, and the regrowth further out is rejected.
+    """
     n = len(output)
-    factor = int(round(frame_.rate_hz / SAMPLE_RATE_HZ))
-    f = np.fft.fftfreq(n, 1 / frame_.rate_hz)
+    factor = int(round(frame.rate_hz / SAMPLE_RATE_HZ))
+    f = np.fft.fftfreq(n, 1 / frame.rate_hz)
     band = np.abs(f) < (1 + ROLL_OFF) * SAMPLE_RATE_HZ / 2
     spectrum = np.fft.fft(output) * band * np.exp(2j * np.pi * f * delay_s)
 
@@ -91,29 +89,29 @@ def received(frame_, output, delay_s):
     return np.fft.fft(body, axis=1)[:, USED % FFT_SIZE]
 
 
-def error(frame_, values):
+def error(frame, values):
     """EVM (ratio) of received values against the ideal points after the best complex gain."""
-    ideal = frame_.symbols
+    ideal = frame.symbols
     gain = np.vdot(values, ideal) / np.vdot(values, values)
     residual = gain * values - ideal
     return float(np.sqrt(np.sum(np.abs(residual) ** 2) / np.sum(np.abs(ideal) ** 2))), gain
 
 
-def align(frame_, output):
+def align(frame, output):
     """Delay (s) of output against the frame, complex gain and EVM (ratio) at that delay.
 
     A cyclic cross-correlation finds the whole sample, then a golden-section search over the
     sample either side finds the fractional delay of least error.
     """
     n = len(output)
-    correlation = np.fft.ifft(np.fft.fft(output) * np.conj(np.fft.fft(frame_.waveform)))
+    correlation = np.fft.ifft(np.fft.fft(output) * np.conj(np.fft.fft(frame.waveform)))
     lag = int(np.argmax(np.abs(correlation)))
     if lag > n // 2:
         lag -= n
-    dt = 1 / frame_.rate_hz
+    dt = 1 / frame.rate_hz
 
     def cost(delay_s):
-        return error(frame_, received(frame_, output, delay_s))[0]
+        return error(frame, received(frame, output, delay_s))[0]
 
     ratio = (np.sqrt(5) - 1) / 2
     low, high = (lag - 1) * dt, (lag + 1) * dt
@@ -130,14 +128,14 @@ def align(frame_, output):
             inner_high = low + ratio * (high - low)
             cost_high = cost(inner_high)
     delay_s = (low + high) / 2
-    values = received(frame_, output, delay_s)
-    evm, gain = error(frame_, values)
+    values = received(frame, output, delay_s)
+    evm, gain = error(frame, values)
     return {"delay_s": delay_s, "gain": gain, "evm": evm, "constellation": gain * values}
 
 
-def evm_pct(frame_, output):
+def evm_pct(frame, output):
     """EVM in percent after alignment; from the model, an estimate."""
-    return 100 * align(frame_, output)["evm"]
+    return 100 * align(frame, output)["evm"]
 
 
 def spectrum_db(values, rate_hz, segment=1024):

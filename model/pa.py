@@ -1,8 +1,4 @@
-"""Static and dynamic behaviour of huncasc from its block tables, and the calibration search.
-
-Amplitude tables are interpolated in dB and phase tables linearly; outside a table's range the end
-value is held. Output amplitudes are the differential fundamental in volts peak.
-"""
+"""Static and dynamic behaviour of huncasc from its block tables, and the calibration search."""
 import math
 
 import numpy as np
@@ -13,6 +9,7 @@ CHUNK = 1024
 
 
 def interp_db(x, grid, amplitude):
+    """Amplitude table read in dB. Outside the grid the end value is held, as for phase."""
     return np.exp(np.interp(x, grid, np.log(amplitude)))
 
 
@@ -88,7 +85,7 @@ def step_db(p, code):
 
 
 def search(p, rng=None):
-    """The 6-bit successive approximation at A_b; rng adds detector noise when given.
+    """Successive approximation over the code bits at A_b; rng adds detector noise when given.
 
     The detector noise is the .noise estimate of the detector: it adds once to VHOLD when the
     hold opens and afresh to VDET at every strobe.
@@ -211,9 +208,9 @@ def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
 
     The record is interpolated inside to one sample an RF cycle (unless oversample is given),
     since the pulse width, position and mode change once a cycle and the mode-change slews of VG
-    last a few cycles. The output is brought back to rate_hz. The mode follows A < A_b at once, like the
-    pulse streams, while VENV leads them by lead_ns (none if lead is False). The result is
-    cyclic like the record.
+    last a few cycles. The output is brought back to rate_hz. The mode follows A < A_b at once,
+    like the pulse streams, while VENV leads them by lead_ns (none if lead is False). The result
+    is cyclic like the record.
 
     In master mode with VG still below the top of the core_slave grid, the cascode limits the
     output: it is scaled by out_slave(VG) / out_slave(VG_top) where that is below 1. That is an

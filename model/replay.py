@@ -1,7 +1,4 @@
-"""OFDM replay of huncasc at one corner: EVM, average power at 5 % EVM, datasheet arrays.
-
-Every EVM here comes from the behavioural model and is an estimate, not a measurement.
-"""
+"""OFDM replay of huncasc at one corner: EVM, average power at 5 % EVM, datasheet arrays."""
 import numpy as np
 
 from . import ofdm, pa
@@ -23,7 +20,7 @@ class Replay:
     def __init__(self, p, code, symbols=SYMBOLS, seed=SEED):
         self.p = p
         self.code = code
-        self.frame = ofdm.frame(symbols, seed)
+        self.frame = ofdm.make_frame(symbols, seed)
         self.lut = ofdm.predistorter(lambda a: pa.static(p, a, code))
 
     def output(self, drive_db=0.0, predistort=True, lead=True):
@@ -49,7 +46,8 @@ class Replay:
         """Highest average output power with EVM under limit_pct, over a sweep of drive.
 
         The sweep runs down from the top of the drive range to the first drive under the limit,
-        and the crossing is then bisected in drive. Returns None if no drive meets the limit.
+        and the crossing is then bisected in drive. If the top of the range meets the limit, its
+        power is returned. Returns None if no drive meets the limit.
         """
         drives = np.arange(DRIVE_HIGH_DB, DRIVE_LOW_DB - 1e-9, -DRIVE_STEP_DB)
         above = None
@@ -76,7 +74,10 @@ class Replay:
 
 
 def figures(p, symbols=SYMBOLS, seed=SEED, code=None):
-    """The replay figures at the calibrated code (the noiseless search unless code is given)."""
+    """The replay figures at the calibrated code (the noiseless search unless code is given).
+
+    Every EVM here comes from the behavioural model and is an estimate, not a measurement.
+    """
     code = pa.search(p) if code is None else code
     replay = Replay(p, code, symbols, seed)
     return {

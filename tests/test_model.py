@@ -27,12 +27,12 @@ def p():
 
 @pytest.fixture(scope="module")
 def frame():
-    return ofdm.frame(32, 7)
+    return ofdm.make_frame(32, 7)
 
 
-def delayed(frame_, delay_s):
-    spectrum = np.fft.fft(frame_.waveform)
-    f = np.fft.fftfreq(len(spectrum), 1 / frame_.rate_hz)
+def delayed(frame, delay_s):
+    spectrum = np.fft.fft(frame.waveform)
+    f = np.fft.fftfreq(len(spectrum), 1 / frame.rate_hz)
     return np.fft.ifft(spectrum * np.exp(-2j * np.pi * f * delay_s))
 
 
@@ -176,8 +176,10 @@ def test_slave_gate_voltage(p):
 def test_static_picks_the_mode_at_the_boundary(p):
     code = 40
     below, above = 0.5 - 1e-9, 0.5
-    assert abs(pa.static(p, below, code)) == pytest.approx(float(pa.slave(p, 0.5, code)[0]), rel=1e-6)
-    assert abs(pa.static(p, above, code)) == pytest.approx(float(pa.master(p, 0.5)[0]), rel=1e-12)
+    slave = float(pa.slave(p, 0.5, code)[0])
+    master = float(pa.master(p, 0.5)[0])
+    assert abs(pa.static(p, below, code)) == pytest.approx(slave, rel=1e-6)
+    assert abs(pa.static(p, above, code)) == pytest.approx(master, rel=1e-12)
 
 
 def test_amam_power(p):
@@ -200,7 +202,8 @@ def linear_crossing(case, offset_v=0.0, noise_v=0.0):
     data["core_slave"] = {"vg_v": list(0.75 + steps / 64), "vout_v": list(0.5 + 0.01 * steps),
                           "phase_deg": [0.0] * 65}
     data["drv"] = {"pw_in_ps": [10.0, 500.0], "pw_out_ps": [10.0, 500.0]}
-    data["core_master"] = {"pw_ps": [10.0, 500.0], "vout_v": [0.905, 0.905], "phase_deg": [0.0, 0.0]}
+    data["core_master"] = {"pw_ps": [10.0, 500.0], "vout_v": [0.905, 0.905],
+                           "phase_deg": [0.0, 0.0]}
     levels = np.geomspace(0.1, 3.0, 400)
     data["detector"] = {"vout_v": list(levels), "vdet_v": list(levels), "noise_v_rms": noise_v}
     data["comparator"]["offset_v"] = offset_v
@@ -226,7 +229,8 @@ def test_search_on_the_case(p):
 
 def test_noise_spreads_the_code_about_the_crossing(case):
     quiet = pa.calibration(linear_crossing(case), runs=200)
-    assert np.all(quiet["codes"] == 40) and quiet["step_worst_db"] == pytest.approx(quiet["step_db"])
+    assert np.all(quiet["codes"] == 40)
+    assert quiet["step_worst_db"] == pytest.approx(quiet["step_db"])
     noisy = pa.calibration(linear_crossing(case, noise_v=0.004), runs=400)
     assert 39.5 < noisy["code_mean"] < 40.8
     assert 0.2 < noisy["codes"].std() < 1.2
@@ -291,7 +295,8 @@ def envelope_delay_ns(p, lead):
 
 def test_lead_aligns_the_envelope(p):
     # VENV to VG of a delay plus a lag at 5 MHz, and the lead that cancels it
-    expected = p.dead_ns + math.atan(2 * math.pi * 5e6 * p.tau_ns * 1e-9) / (2 * math.pi * 5e6) * 1e9
+    omega = 2 * math.pi * 5e6
+    expected = p.dead_ns + math.atan(omega * p.tau_ns * 1e-9) / omega * 1e9
     assert envelope_delay_ns(p, lead=False) == pytest.approx(expected, abs=0.03)
     assert envelope_delay_ns(p, lead=True) == pytest.approx(expected - p.lead_ns, abs=0.03)
 
@@ -320,7 +325,7 @@ def test_mode_change_is_limited_by_the_slewing_cascode(p):
 
 # OFDM
 
-def test_frame_layout(frame):
+def test_framelayout(frame):
     assert frame.symbols.shape == (32, 52)
     assert np.mean(np.abs(frame.waveform) ** 2) == pytest.approx(1.0, rel=1e-9)
     assert len(frame.waveform) == 32 * 80 * 10
@@ -335,7 +340,7 @@ def test_ideal_pa_has_no_evm(frame):
 
 
 def test_added_signal_gives_its_evm(frame):
-    other = ofdm.frame(32, 8).waveform
+    other = ofdm.make_frame(32, 8).waveform
     assert ofdm.evm_pct(frame, frame.waveform + 0.03 * other) == pytest.approx(3.0, rel=0.02)
 
 
