@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system layout extracted picture crossing clean
+.PHONY: all rtl stim tables test system layout extracted picture crossing flow clean
 
 all: rtl stim
 
@@ -47,6 +47,10 @@ test:
 # the main job: the whole circuit calibrating and amplifying at one corner
 system: all
 	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER) --samples 0
+
+# the logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # block decks at the crossings of the operating range, outside CI
 CROSSING_BENCHES ?= drv pa dac buffer det cmp
