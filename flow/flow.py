@@ -7,11 +7,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 HERE = Path(__file__).resolve().parent
 CONFIG = HERE / "config.mk"
 SDC = HERE / "huncasc_ctrl.sdc"
 STA = HERE / "sta.tcl"
+DRC_DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 CORNERS = ("slow", "fast")
 THREADS = "2"
 
@@ -71,6 +73,21 @@ def route_violations(report, metrics):
     return listed
 
 
+def gds_violations(report, log):
+    """Items in the kit's KLayout DRC report, once its log shows both rule sections run."""
+    for section in ("FEOL", "BEOL"):
+        if f"{section} section" not in log:
+            raise ReportError(f"the {section} rules did not run")
+    try:
+        root = ElementTree.parse(report).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise ReportError(f"unreadable DRC report: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise ReportError(f"{report} is not a KLayout report database")
+    return len(items.findall("item"))
+
+
 def flow_variable(make, name):
     output = subprocess.run(make + [f"print-{name}"], capture_output=True, text=True, check=True).stdout
     found = re.findall(rf"^{name}: (.*)$", output, re.MULTILINE)
@@ -94,21 +111,20 @@ def main():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # The extractor writes a scratch file into the current folder, so make runs in the work
-    # folder and not in FLOW_HOME.
     if not os.environ.get("FLOW_HOME"):
         raise ReportError("FLOW_HOME is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
     make = ["make", "-f", str(flow_home / "Makefile"), f"FLOW_HOME={flow_home}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}"]
-    make_here = {"cwd": work}
 
     # stock flow
-    run(make, work / "flow.log", **make_here)
+    # The extractor writes a scratch file into the current folder, so make runs in the work
+    # folder and not in FLOW_HOME.
+    run(make, work / "flow.log", cwd=work)
     results = Path(flow_variable(make, "RESULTS_DIR")[0])
     logs = Path(flow_variable(make, "LOG_DIR")[0])
     reports = Path(flow_variable(make, "REPORTS_DIR")[0])
-    for name in ("6_final.odb", "6_final.spef"):
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
             raise ReportError(f"the flow left no {name}")
 
@@ -132,13 +148,26 @@ def main():
         electrical[corner] = electrical_violations(text)
         antennas.append(antenna_violations(text))
 
+    # layout rules
+    # The kit's own deck, front and back end, on the streamed GDS. The flow's deck skips the
+    # front end, where tie cells can break npc.2.
+    deck = Path(os.environ.get("PDK_ROOT", "")) / DRC_DECK
+    if not deck.is_file():
+        raise ReportError(f"no KLayout deck at {deck}")
+    report = work / "6_drc.lyrdb"
+    log = work / "6_drc.log"
+    run(["klayout", "-b", "-zz", "-rd", f"input={results / '6_final.gds'}", "-rd", f"report={report}",
+         "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", "thr=1", "-r", str(deck)],
+        log, cwd=work)
+    gds = gds_violations(report, log.read_text())
+
     # violations
     # Antennas do not depend on the corner, so they are counted once.
     route = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.json")
-    total = route + max(antennas) + sum(sum(kinds.values()) for kinds in electrical.values())
+    total = route + gds + max(antennas) + sum(sum(kinds.values()) for kinds in electrical.values())
     details = ", ".join(f"{corner} {kind} {number}" for corner, kinds in electrical.items()
                         for kind, number in kinds.items())
-    print(f"flow: route DRC {route}, antenna nets {max(antennas)}, {details}")
+    print(f"flow: route DRC {route}, GDS DRC {gds}, antenna nets {max(antennas)}, {details}")
 
     print(f"violations = {total}")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):

@@ -92,3 +92,25 @@ def test_no_flow_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.ReportError):
         flow.main()
+
+
+# kit's KLayout deck on a probe with a narrow and a close met1 shape
+def test_gds_report_items():
+    log = "FEOL section\nBEOL section\n"
+    assert flow.gds_violations(CASES / "flow_gds_drc.lyrdb", log) == 2
+
+
+def test_gds_rules_not_run_fails():
+    with pytest.raises(flow.ReportError):
+        flow.gds_violations(CASES / "flow_gds_drc.lyrdb", "BEOL section\n")
+
+
+def test_garbled_or_missing_gds_report_fails(tmp_path):
+    log = "FEOL section\nBEOL section\n"
+    cut = tmp_path / "cut.lyrdb"
+    cut.write_text((CASES / "flow_gds_drc.lyrdb").read_text()[:900])
+    other = tmp_path / "other.lyrdb"
+    other.write_text("<report-database><description/></report-database>\n")
+    for report in (cut, other, tmp_path / "absent.lyrdb"):
+        with pytest.raises(flow.ReportError):
+            flow.gds_violations(report, log)
