@@ -4,7 +4,10 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TABLES ?= tables
 
-.PHONY: all rtl stim tables test system layout extracted picture crossing flow clean
+# every bench of signoff/huncasc.toml: make BENCH CORNER=NAME runs one at one corner
+BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle
+
+.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing flow clean
 
 all: rtl stim
 
@@ -44,9 +47,13 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the whole circuit calibrating and amplifying at one corner
-system: all
-	$(SIGNOFF) sim signoff/huncasc.toml system --corner $(CORNER) --samples 0
+# make system is the main job: the whole circuit calibrating and amplifying at one corner
+$(BENCHES): all extracted
+	$(SIGNOFF) sim signoff/huncasc.toml $@ --corner $(CORNER) --samples 0
+
+# the logic's own testbench and reset test, which no corner bears on
+logic: all
+	$(SIGNOFF) sim signoff/huncasc.toml logic
 
 # the logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -191,10 +191,16 @@ def system(data, schedule):
 def amam(data, schedule):
     figures = calibration(data, schedule)
     level = levels(data, schedule)
-    by_amplitude = sorted((w["amplitude"], level[w["name"]]) for w in schedule["windows"])
-    outputs = [p for _, p in by_amplitude]
-    for k, (amplitude, p) in enumerate(by_amplitude):
+    by_amplitude = sorted((w["amplitude"], level[w["name"]], w) for w in schedule["windows"])
+    outputs = [p for _, p, _ in by_amplitude]
+    for k, (amplitude, p, window) in enumerate(by_amplitude):
+        start, stop = window["start_ns"] * 1e-9, window["stop_ns"] * 1e-9
+        pdc_w = mean(data, "pdc", start, stop)
+        if pdc_w <= 0:
+            raise MeasureError(f"DC power {pdc_w:.4g} W is not positive: a supply's sign is swapped")
         figures[f"p{k:02d}_dbm"] = p
+        pout_w = 1e-3 * 10 ** (p / 10)
+        figures[f"p{k:02d}_pae_pct"] = 100 * (pout_w - mean(data, "pin", start, stop)) / pdc_w
     rising = all(b > a for a, b in zip(outputs, outputs[1:]))
     figures["monotonic"] = 1.0 if rising and figures["done"] and not figures["cal_sat"] else 0.0
     figures["span_db"] = outputs[-1] - outputs[0]

@@ -151,16 +151,22 @@ def write(schedule, folder):
         mode_changes.append((start, mode))
         envelope.append((start, envelope_offset(amplitude)))
 
-    # After calibration only the stream that the mux selects is driven; the other is held low,
-    # which removes half the source breakpoints of a long run.
+    # Only the stream that the mux selects is driven, and the other is held low, which removes
+    # half the source breakpoints of a long run. Around the edge where SLAVE rises both run for
+    # two RF cycles, so the mux never switches onto a held stream.
     calibrating = lambda t: not sched.segments or t < sched.segments[0][3]
+    t_slave = sched.falling_edge_after(RELEASE, 3)
 
     def master(t):
         amplitude, mode = sched.state_at(t)
-        return pulse_width(amplitude) if calibrating(t) or not mode else 0.0
+        if calibrating(t):
+            return pulse_width(amplitude) if t < t_slave + 2 * T_RF else 0.0
+        return pulse_width(amplitude) if not mode else 0.0
 
     def slave(t):
-        return PW_S if calibrating(t) or sched.state_at(t)[1] else 0.0
+        if calibrating(t):
+            return PW_S if t > t_slave - 2 * T_RF else 0.0
+        return PW_S if sched.state_at(t)[1] else 0.0
 
     text = [f"* {sched.name} stimulus, written by benches/stimulus.py; do not edit"]
     text += stream_sources(master, slave, sched.t_stop)
@@ -301,6 +307,75 @@ def write_settle(folder):
     (folder / "settle.json").write_text(json.dumps(info, indent=1) + "\n")
 
 
+# Core deck of the model: drv, core, match and buf without the DAC and the logic. The bench sets
+# SLAVE and the buffer's input itself. Slave levels run first, from a tap near the top of the
+# string down to VB, then the master widths from A = 1 down to just below A_b.
+MODEL_TAPS = [1.0, 0.8, 0.62, 0.47, 0.35, 0.25, 0.17, 0.11, 0.065, 0.035, 0.015, 0.0]
+MODEL_WIDTHS = [1.0, 0.93, 0.86, 0.79, 0.72, 0.64, 0.57, 0.5, 0.45]
+MODEL_CYCLES = 6
+MODEL_FIRST = 8e-9
+# the first master level waits for VG to slew from the top tap to VREFH
+MODEL_SLEW = 11e-9
+MODEL_SLAVE_STEP = 5e-9
+MODEL_MASTER_STEP = 4e-9
+
+
+def write_model_core(folder):
+    levels = []
+    t = 0.0
+    for k, tap in enumerate(MODEL_TAPS):
+        length = MODEL_FIRST if k == 0 else MODEL_SLAVE_STEP
+        levels.append({"mode": "slave", "tap_v": tap * V_SPAN, "amplitude": None,
+                       "start": t, "stop": t + length})
+        t += length
+    # SLAVE falls between two pulses of the P half, as the gate does after a MODE change
+    t_master = (math.floor(t / T_RF) + 1) * T_RF
+    levels[-1]["stop"] = t_master
+    t = t_master
+    for k, amplitude in enumerate(MODEL_WIDTHS):
+        length = MODEL_SLEW if k == 0 else MODEL_MASTER_STEP
+        levels.append({"mode": "master", "tap_v": None, "amplitude": amplitude,
+                       "start": t, "stop": t + length})
+        t += length
+    # a short tail, so the last window ends inside the run
+    t_stop = t + 0.1e-9
+
+    def level_at(t):
+        for level in levels:
+            if level["start"] <= t < level["stop"]:
+                return level
+        return levels[-1]
+
+    def master(t):
+        level = level_at(t)
+        return pulse_width(level["amplitude"]) if level["mode"] == "master" else 0.0
+
+    def slave(t):
+        return PW_S if level_at(t)["mode"] == "slave" else 0.0
+
+    text = ["* model_core stimulus, written by benches/stimulus.py; do not edit"]
+    text += stream_sources(master, slave, t_stop)
+    select = [(0.0, 1), (t_master, 0)]
+    text.append(pwl("vslave", "slave_s", "0", staircase_points(select, t_stop, CTRL_EDGE), True))
+    text.append(f"rslave slave_s slave {R_CTRL:g}")
+    taps = [(level["start"], level["tap_v"]) for level in levels if level["mode"] == "slave"]
+    text.append("* tap above VB, stacked on the VB source so that it follows the trim")
+    text.append(pwl("vtap", "tap_s", "vbsrc", staircase_points(taps, t_stop, 100e-12), False))
+    text.append(f".param t_stop={t_stop * 1e9:.4f}n t_master={t_master * 1e9:.4f}n")
+    (folder / "model_core.inc").write_text("\n".join(text) + "\n")
+
+    windows = []
+    for level in levels:
+        windows.append({"mode": level["mode"], "tap_v": level["tap_v"], "amplitude": level["amplitude"],
+                        "pw_in_ps": (pulse_width(level["amplitude"]) if level["mode"] == "master"
+                                     else PW_S) * 1e12,
+                        "start_ns": (level["stop"] - MODEL_CYCLES * T_RF) * 1e9,
+                        "stop_ns": level["stop"] * 1e9})
+    info = {"generator": "benches/stimulus.py", "f_rf_hz": F_RF, "cycles": MODEL_CYCLES,
+            "t_stop_ns": t_stop * 1e9, "t_master_ns": t_master * 1e9, "windows": windows}
+    (folder / "model_core.json").write_text(json.dumps(info, indent=1) + "\n")
+
+
 def amam_amplitudes(count=12, floor=0.02):
     return [floor ** (k / (count - 1)) for k in range(count)]
 
@@ -323,7 +398,15 @@ def schedules():
     amam = Schedule("amam", 32,
                     [(f"a{a:.4f}", a, 1, 12e-9) for a in slave_levels]
                     + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)])
-    return [system, amam]
+    # the model's comparison with the transistors: eight of the same kind of levels
+    model_levels = amam_amplitudes(8)
+    model_slave = sorted((a for a in model_levels if a < A_B), reverse=True)
+    model_master = sorted(a for a in model_levels if a >= A_B)
+    model_lengths = [15e-9] + [10e-9] * (len(model_master) - 1)
+    model_amam = Schedule("model_amam", 32,
+                          [(f"a{a:.4f}", a, 1, 12e-9) for a in model_slave]
+                          + [(f"a{a:.4f}", a, 0, length) for a, length in zip(model_master, model_lengths)])
+    return [system, amam, model_amam]
 
 
 def main(argv):
@@ -335,6 +418,7 @@ def main(argv):
         write(schedule, folder)
     write_powerup(folder)
     write_settle(folder)
+    write_model_core(folder)
 
 
 if __name__ == "__main__":

@@ -145,6 +145,9 @@ def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
     columns = {
         "time": time,
         "vout": envelope * np.sin(2 * np.pi * F0 * time),
+        # supplies take 20 mW plus 100 mW a volt of output, the streams 1 mW a volt
+        "pdc": 0.02 + 0.1 * envelope,
+        "pin": 1e-3 * envelope,
         "rst_n": np.where(time > 16e-9, vdd, 0.0),
         "done": np.where(time > done_at, vdd, 0.0),
         "cal_sat": np.full_like(time, vdd if sat else 0.0),
@@ -221,6 +224,23 @@ def test_amam_span_and_monotonic(tmp_path):
     figures = run_amam(tmp_path, [0.3, 0.1, 0.01, 1.0])
     assert figures["monotonic"] == 1.0
     assert figures["span_db"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_amam_efficiency_at_each_level(tmp_path):
+    figures = run_amam(tmp_path, [0.3, 1.0])
+    # (A^2 / 100 ohm - 1 mW A) / (20 mW + 100 mW A)
+    assert figures["p00_pae_pct"] == pytest.approx(100 * (0.09 / 100 - 0.3e-3) / 0.05, rel=0.01)
+    assert figures["p01_pae_pct"] == pytest.approx(100 * (1.0 / 100 - 1e-3) / 0.12, rel=0.01)
+
+
+def test_amam_negative_supply_power_fails(tmp_path):
+    windows = staircase(tmp_path, [("a0.3", 0.3), ("a1.0", 1.0)])
+    data = rfmeas.read_wrdata(tmp_path / "rf.txt")
+    data["pdc"] = -data["pdc"]
+    write(tmp_path, data)
+    (tmp_path / "amam.json").write_text(json.dumps(schedule(windows)))
+    with pytest.raises(rfmeas.MeasureError, match="sign"):
+        rfmeas.measure("amam", tmp_path, tmp_path)
 
 
 @pytest.mark.parametrize("amplitudes", [[0.3, 0.1, 0.2, 1.0], [0.1, 0.3, 0.2, 1.0]])

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""The model bench: block runs at the corner, the model built from them, and a transistor run."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+
+import rfmeas  # noqa: E402
+from rfmeas import MeasureError, column, crossings, mean, read_wrdata, uniform  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+COSIM = "$ROOT/build/rtl/huncasc_ctrl.vvp"
+F_RF = 2.4e9
+T_RF = 1 / F_RF
+# tone and steps of the buffer deck
+BUFFER_STEP = (30e-9, 60e-9)
+BUFFER_TONE = (200e-9, 300e-9)
+BUFFER_SLEW = (305e-9, 330e-9)
+DET_LEVEL = 6.5e-9
+DET_LEVELS = 6
+CMP_FIRST = 1e-9
+CMP_PERIOD = 13.3333e-9
+
+
+# decks
+
+def expand(path, seen=()):
+    """Text of a deck or include under the project root, with $ROOT set and project includes inlined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and match.group(1).startswith("$ROOT/"):
+            target = ROOT / match.group(1)[len("$ROOT/"):]
+            if target in seen:
+                raise MeasureError(f"{target} includes itself")
+            if not target.is_file():
+                raise MeasureError(f"{target}: no such file; run make all")
+            lines.append(f"* from {target.relative_to(ROOT)}")
+            lines += expand(target, seen + (target,))
+            continue
+        lines.append(line.replace(COSIM, "./cosim.vvp").replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def write_deck(name, folder):
+    """A run folder with the deck behind the corner's header and the listed cells."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff")
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    text = expand(DECKS / f"{name}.sp")
+    deck = [text[0], f".include {header}", f".include {netlist}"] + text[1:]
+    (run / "run.sp").write_text("\n".join(deck) + "\n")
+    vvp = ROOT / "build" / "rtl" / "huncasc_ctrl.vvp"
+    link = run / "cosim.vvp"
+    if any("./cosim.vvp" in line for line in deck):
+        if not vvp.is_file():
+            raise MeasureError(f"{vvp}: no such file; run make all")
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(vvp)
+    return run
+
+
+def simulate(name, folder):
+    run = write_deck(name, folder)
+    with open(run / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "run.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "error:" in line.lower()]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit status {result.returncode}"
+        raise MeasureError(f"{name} deck failed: {detail} (see {run / 'run.log'})")
+    return run, text
+
+
+# measurements of the block runs
+
+def phasor(data, name, start, cycles):
+    """Complex amplitude of the fundamental over whole cycles from start, against cos(2 pi f t)."""
+    points = cycles * rfmeas.POINTS_PER_CYCLE
+    values, grid = uniform(data, name, start, start + cycles * T_RF, points)
+    return 2.0 / points * np.sum(values * np.exp(-2j * math.pi * F_RF * grid))
+
+
+def low_width(data, name, start, stop, level):
+    """Mean time a pulse train spends below level between start and stop."""
+    falls = crossings(data, name, level, rising=False)
+    rises = crossings(data, name, level, rising=True)
+    widths = []
+    for fall in falls[(falls >= start) & (falls < stop)]:
+        after = rises[rises > fall]
+        if len(after) and after[0] <= stop:
+            widths.append(after[0] - fall)
+    if not widths:
+        raise MeasureError(f"no whole low pulse of {name} between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(widths))
+
+
+def core_tables(data, schedule, vdd):
+    master, slave = [], []
+    for window in schedule["windows"]:
+        start = window["start_ns"] * 1e-9
+        stop = window["stop_ns"] * 1e-9
+        value = phasor(data, "vout", start, schedule["cycles"])
+        row = {"vout": abs(value), "phase": math.degrees(np.angle(value)),
+               "vg": mean(data, "vg", start, stop), "vb": mean(data, "vb", start, stop),
+               "tap": window["tap_v"], "pw_in": window["pw_in_ps"]}
+        row["pw_dp"] = low_width(data, "dp", start, stop, vdd / 2) * 1e12
+        (slave if window["mode"] == "slave" else master).append(row)
+    if len(master) < 3 or len(slave) < 3:
+        raise MeasureError("the core deck needs three levels or more in each mode")
+
+    # phases relative to the master output at A = 1, unwrapped along each table
+    reference = max(master, key=lambda row: row["pw_in"])["phase"]
+    for rows in (master, slave):
+        for row in rows:
+            row["phase"] = (row["phase"] - reference + 180.0) % 360.0 - 180.0
+    master.sort(key=lambda row: row["pw_in"])
+    slave.sort(key=lambda row: row["vg"])
+    for rows in (master, slave):
+        unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
+        for row, phase in zip(rows, unwrapped):
+            row["phase"] = float(phase)
+    return master, slave
+
+
+def buffer_response(data):
+    """Delay of a 10 MHz tone (the lead), delay and lag of a small step, and slew."""
+    vg = column(data, "vg")
+    time = data["time"]
+    start, stop = BUFFER_TONE
+    inside = (time >= start) & (time <= stop)
+    figures = {}
+    mids = {}
+    for name in ("venv", "vg"):
+        values = column(data, name)[inside]
+        mids[name] = (values.max() + values.min()) / 2
+    tenv = crossings(data, "venv", mids["venv"], rising=True)
+    tenv = tenv[(tenv >= start) & (tenv <= stop)]
+    if not len(tenv):
+        raise MeasureError("VENV does not cross its middle in the tone's second period")
+    tvg = crossings(data, "vg", mids["vg"], rising=True)
+    tvg = tvg[tvg > tenv[0]]
+    if not len(tvg):
+        raise MeasureError("VG does not follow the tone")
+    figures["lead_ns"] = (tvg[0] - tenv[0]) * 1e9
+
+    t_step, t_back = BUFFER_STEP
+    before = mean(data, "vg", t_step - 5e-9, t_step)
+    after = mean(data, "vg", t_back - 5e-9, t_back)
+    if abs(after - before) < 0.05:
+        raise MeasureError(f"VG moved {abs(after - before) * 1e3:.3g} mV on the small step")
+    times = {}
+    for fraction in (0.1, 0.5, 0.9):
+        level = before + fraction * (after - before)
+        found = crossings(data, "vg", level, rising=after > before)
+        found = found[(found > t_step) & (found < t_back)]
+        if not len(found):
+            raise MeasureError(f"VG never reaches {fraction:.0%} of the small step")
+        times[fraction] = found[0] - t_step
+    tau = (times[0.9] - times[0.1]) / math.log(9)
+    figures["tau_ns"] = tau * 1e9
+    figures["dead_ns"] = max(times[0.5] - tau * math.log(2), 0.0) * 1e9
+
+    start, stop = BUFFER_SLEW
+    grid, average = rfmeas.period_average(data, "vg", start + 1e-9, stop, 1e-9)
+    figures["slew_v_per_ns"] = float(np.max(np.abs(np.diff(average)) / np.diff(grid))) * 1e-9
+    if not np.isfinite(vg).all():
+        raise MeasureError("VG is not finite")
+    return figures
+
+
+def detector_table(data):
+    vout, vdet = [], []
+    for k in range(DET_LEVELS):
+        stop = (k + 1) * DET_LEVEL
+        start = stop - 2 * T_RF
+        vout.append(abs(phasor(data, "vout", start, 2)))
+        vdet.append(mean(data, "vdet", start, stop))
+    order = np.argsort(vout)
+    return [float(vout[i]) for i in order], [float(vdet[i]) for i in order]
+
+
+def noise_rms(log):
+    match = re.search(r"^onoise_total = (\S+)", log, re.M)
+    if not match:
+        raise MeasureError("the det deck printed no total noise")
+    value = float(match.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"total detector noise {value} is not a positive number")
+    return value
+
+
+def comparator_offset(data, vdd):
+    """Offset from the strobes where CMP changes, on the rising and the falling ramp."""
+    rises = crossings(data, "clk", vdd / 2, rising=True)
+    decisions = []
+    for rise in rises:
+        if rise + 2e-9 > data["time"][-1]:
+            break
+        decisions.append((mean(data, "vdiff", rise - 0.3e-9, rise),
+                          mean(data, "cmp", rise + 1.5e-9, rise + 2e-9) > vdd / 2))
+    if len(decisions) < 30:
+        raise MeasureError(f"the cmp deck gave {len(decisions)} strobes, not 30 or more")
+    thresholds = []
+    for (v1, d1), (v2, d2) in zip(decisions, decisions[1:]):
+        if d1 != d2:
+            thresholds.append((v1 + v2) / 2)
+    if len(thresholds) != 2:
+        raise MeasureError(f"CMP changed {len(thresholds)} times over the ramp, not twice")
+    # CMP = 1 when VDET - VHOLD + offset > 0, so the offset is minus the threshold
+    return -float(np.mean(thresholds))
+
+
+def parameters(runs, corner, vdd):
+    core = read_wrdata(runs["core"] / "core.txt")
+    schedule = json.loads((ROOT / "build" / "stim" / "model_core.json").read_text())
+    master, slave = core_tables(core, schedule, vdd)
+    taps = np.array([row["tap"] for row in slave])
+    rises = np.array([row["vg"] - row["vb"] for row in slave])
+    gain, offset = np.polyfit(taps, rises, 1)
+    buffer = buffer_response(read_wrdata(runs["buffer"] / "buffer.txt"))
+    vout, vdet = detector_table(read_wrdata(runs["det"] / "det.txt"))
+    return {
+        "generator": "benches/model.py",
+        "corner": corner,
+        "constants": {"f_rf_hz": F_RF, "a_b": 0.5, "pw_s_ps": 185.0, "v_span_v": 1.0, "vrefh_v": 2.45,
+                      "r_load_ohm": 50.0, "code_bits": 6},
+        "drv": {"pw_in_ps": [row["pw_in"] for row in master], "pw_out_ps": [row["pw_dp"] for row in master]},
+        "core_master": {"pw_ps": [row["pw_dp"] for row in master], "vout_v": [row["vout"] for row in master],
+                        "phase_deg": [row["phase"] for row in master]},
+        "core_slave": {"vg_v": [row["vg"] for row in slave], "vout_v": [row["vout"] for row in slave],
+                       "phase_deg": [row["phase"] for row in slave]},
+        "buffer": {"vb_v": float(np.mean([row["vb"] for row in slave])), "gain": float(gain),
+                   "offset_v": float(offset), **buffer},
+        "detector": {"vout_v": vout, "vdet_v": vdet, "noise_v_rms": noise_rms(runs["det_log"])},
+        "comparator": {"offset_v": comparator_offset(read_wrdata(runs["cmp"] / "cmp.txt"), vdd)},
+    }
+
+
+# the model against the transistors
+
+def transistor_levels(folder):
+    data = read_wrdata(folder / "rf.txt")
+    schedule = json.loads((ROOT / "build" / "stim" / "model_amam.json").read_text())
+    calibration = rfmeas.calibration(data, schedule)
+    if not calibration["done"] or calibration["cal_sat"]:
+        raise MeasureError("the transistor run did not calibrate (DONE low or CAL_SAT high)")
+    level = rfmeas.levels(data, schedule)
+    amplitudes = [window["amplitude"] for window in schedule["windows"]]
+    return int(calibration["code"]), amplitudes, [level[window["name"]] for window in schedule["windows"]]
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: model_bench.py (run by signoff, which sets SIGNOFF_DIR and the corner)", file=sys.stderr)
+        return 2
+    from model import pa, replay
+    from model.params import ParameterError, load
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        runs = {}
+        for name in ("core", "buffer", "det", "cmp", "amam"):
+            runs[name], log = simulate(name, folder)
+            if name == "det":
+                runs["det_log"] = log
+        values = parameters(runs, corner, vdd)
+        path = folder / "params.json"
+        path.write_text(json.dumps(values, indent=1) + "\n")
+        p = load(path)
+        code, amplitudes, measured = transistor_levels(runs["amam"])
+    except (MeasureError, ParameterError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    calibration = pa.calibration(p)
+    figures = {"model_code": calibration["code"], "model_step_db": calibration["step_db"],
+               "model_step_mean_db": calibration["step_mean_db"],
+               "model_step_worst_db": calibration["step_worst_db"], "transistor_code": code}
+
+    # AM-AM at the transistors' own code, so that the search's prediction is judged apart
+    predicted = pa.amam_dbm(p, np.array(amplitudes), code)
+    for k, (amplitude, ours, theirs) in enumerate(sorted(zip(amplitudes, predicted, measured))):
+        figures[f"a{k}_amplitude"] = amplitude
+        figures[f"a{k}_transistor_dbm"] = theirs
+        figures[f"a{k}_model_dbm"] = float(ours)
+    errors = np.array(predicted) - np.array(measured)
+    figures["amam_err_db"] = float(np.max(np.abs(errors)))
+    figures["amam_err_signed_db"] = float(errors[np.argmax(np.abs(errors))])
+
+    replayed = replay.figures(p, code=calibration["code"])
+    for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
+        figures[name] = replayed[name]
+    if replayed["pavg_evm5_dbm"] is None:
+        print("model: no drive gives EVM under 5 %, so pavg_evm5_dbm has no value", file=sys.stderr)
+        return 1
+    figures["pavg_evm5_dbm"] = replayed["pavg_evm5_dbm"]
+    for name in ("lead_ns", "dead_ns", "tau_ns", "slew_v_per_ns", "gain", "offset_v"):
+        figures[f"buffer_{name}"] = values["buffer"][name]
+    figures["det_noise_mv"] = values["detector"]["noise_v_rms"] * 1e3
+    figures["cmp_offset_mv"] = values["comparator"]["offset_v"] * 1e3
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
