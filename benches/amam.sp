@@ -9,10 +9,8 @@ huncasc amam: calibration, then 12 log-spaced amplitudes
 save vbsrc outp outn rst_n done cal_sat clk code5 code4 code3 code2 code1 code0 xdut.vdet xdut.vhold
 + vdd vdrain vddh vrefh_s venv_s ibias pwm_p pwm_n pws_p pws_n
 + i(vvdd) i(vvdrain) i(vvddh) i(vvrefh) i(evb) i(venvofs) i(vpwm_p) i(vpwm_n) i(vpws_p) i(vpws_n)
-* KLU runs the whole circuit about 20 % faster than the default solver, and device bypass
-* about 12 % faster again, with figures within 0.03 dB
+* KLU runs the whole circuit about 20 % faster than the default solver
 option klu
-option bypass=1
 tran 2p 279.8n 0 4p
 meas tran vb_trim_v find v(vbsrc) at=1n
 let vout = v(outp) - v(outn)

@@ -31,10 +31,8 @@ rmode mode_s mode 100
 save outp outn vdd vdrain vddh vrefh_s vbsrc venv_s ibias pwm_p pwm_n pws_p pws_n
 + xdut.xp xdut.xn xdut.vg xdut.xcore.sdp xdut.xcore.sdn
 + i(vvdd) i(vvdrain) i(vvddh) i(vvrefh) i(evb) i(vvenv) i(vpwmp) i(vpwmn) i(vpwsp) i(vpwsn)
-* KLU runs the whole circuit about 20 % faster than the default solver, and device bypass
-* about 12 % faster again, with figures within 0.03 dB
+* KLU runs the whole circuit about 20 % faster than the default solver
 option klu
-option bypass=1
 * benches/rfmeas.py measures the 16 cycles before 24 ns
 tran 1p 24n 0 2p
 if time[length(time) - 1] < 23.999e-9

@@ -7,10 +7,8 @@ huncasc system: calibration after reset, then the amplitude staircase
 
 .control
 save vbsrc outp outn rst_n done cal_sat clk code5 code4 code3 code2 code1 code0 xdut.vdet xdut.vhold
-* KLU runs the whole circuit about 20 % faster than the default solver, and device bypass
-* about 12 % faster again, with figures within 0.03 dB
+* KLU runs the whole circuit about 20 % faster than the default solver
 option klu
-option bypass=1
 tran 2p 195.8n 0 4p
 meas tran vb_trim_v find v(vbsrc) at=1n
 let vout = v(outp) - v(outn)

@@ -11,7 +11,6 @@ huncasc model amam: calibration, then eight log-spaced amplitudes on the transis
 save outp outn rst_n done cal_sat clk code5 code4 code3 code2 code1 code0 xdut.vdet xdut.vhold
 + xdut.vg xdut.vdac vb venv
 option klu
-option bypass=1
 tran 2p $&t_stop 0 4p
 
 let t_end = time[length(time)-1]

@@ -41,7 +41,6 @@ cwvg vg 0 50f
 .control
 save outp outn vg dp vbsrc
 option klu
-option bypass=1
 tran 2p $&t_stop 0 4p
 
 * a short run must fail, not leave the model a partial file
