@@ -29,6 +29,11 @@ layout: build/gds/huncasc_core.gds
 build/gds/huncasc_core.gds: layout/huncasc_core.py
 	$(PYTHON) layout/huncasc_core.py --out $@
 
+# the datasheet's figures from the last sign-off run: make plots LABEL="CI run, commit abc1234"
+LABEL ?=
+plots: stim
+	$(PYTHON) doc/plots.py --run build/signoff/huncasc --label "$(LABEL)" --out doc/plots
+
 # the layout picture of the datasheet, committed with this generator
 picture: build/gds/huncasc_core.gds
 	$(PYTHON) layout/picture.py --gds $< --out doc/huncasc_core_layout.png
