@@ -188,7 +188,8 @@ def boundary_label(axis, a_b):
 
 
 def plot_amam(inputs, corners, path, label):
-    picture, axes = start(2, 2, sharex=True, sharey=True)
+    rows = 1 if len(corners) <= 2 else 2
+    picture, axes = start(rows, 2, sharex=True, sharey=True)
     curve = np.geomspace(A_LOW, A_HIGH, 200)
     for axis, corner in zip(axes.ravel(), corners):
         model, amam = inputs["model"][corner], inputs["amam"][corner]
@@ -205,6 +206,8 @@ def plot_amam(inputs, corners, path, label):
         axis.legend(fontsize=6.5, loc="upper left")
     for axis in axes[:, 0]:
         axis.set_ylabel("output power (dBm)")
+    for axis in axes[:-1].ravel():
+        axis.set_xlabel("")
     for axis in axes.ravel()[len(corners):]:
         axis.set_visible(False)
     picture.suptitle("AM-AM: model and transistors", fontsize=10)

@@ -88,7 +88,7 @@ def test_every_picture_is_made(run, tmp_path):
         path = tmp_path / "out" / f"{name}.png"
         assert path.is_file(), name
         assert png_size(path) == (700, 450)
-        assert path.stat().st_size < 150_000
+        assert path.stat().st_size < 120_000
 
 
 def test_missing_file_fails(run, tmp_path):
