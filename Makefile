@@ -31,8 +31,10 @@ build/gds/huncasc_core.gds: layout/huncasc_core.py
 
 # the datasheet's figures from the last sign-off run: make plots LABEL="CI run, commit abc1234"
 LABEL ?=
+RUN ?= build/signoff/huncasc
+PLOTS ?= doc/plots
 plots: stim
-	$(PYTHON) doc/plots.py --run build/signoff/huncasc --label "$(LABEL)" --out doc/plots
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --out $(PLOTS)
 
 # the layout picture of the datasheet, committed with this generator
 picture: build/gds/huncasc_core.gds

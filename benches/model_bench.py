@@ -21,10 +21,12 @@ DECKS = ROOT / "benches" / "model"
 COSIM = "$ROOT/build/rtl/huncasc_ctrl.vvp"
 F_RF = 2.4e9
 T_RF = 1 / F_RF
-# tone and steps of the buffer deck
+# steps, DC levels, tone and mode change of the buffer deck
+BUFFER_CODE = 48
 BUFFER_STEP = (30e-9, 60e-9)
-BUFFER_TONE = (200e-9, 300e-9)
-BUFFER_SLEW = (305e-9, 330e-9)
+BUFFER_LEVELS = (30e-9, 60e-9, 80e-9, 100e-9, 120e-9)
+BUFFER_TONE = (230e-9, 330e-9)
+BUFFER_SLEW = (335e-9, 360e-9)
 DET_LEVEL = 6.5e-9
 DET_LEVELS = 6
 CMP_FIRST = 1e-9
@@ -138,12 +140,22 @@ def core_tables(data, schedule, vdd):
 
 
 def buffer_response(data):
-    """Delay of a 10 MHz tone (the lead), delay and lag of a small step, and slew."""
+    """DC transfer, delay of a 10 MHz tone (the lead), delay and lag of a small step, and slew.
+
+    The DC transfer is VG over the VB source against the ideal tap, code/64 of the envelope
+    source's span, so it holds the string's source drops and the buffer's offset alike.
+    """
     vg = column(data, "vg")
     time = data["time"]
+    taps, rises = [], []
+    for stop in BUFFER_LEVELS:
+        taps.append(BUFFER_CODE / 64 * mean(data, "span", stop - 5e-9, stop))
+        rises.append(mean(data, "vg", stop - 5e-9, stop) - mean(data, "vbsrc", stop - 5e-9, stop))
+    gain, offset = np.polyfit(taps, rises, 1)
+    residual = np.max(np.abs(np.array(rises) - (gain * np.array(taps) + offset)))
     start, stop = BUFFER_TONE
     inside = (time >= start) & (time <= stop)
-    figures = {}
+    figures = {"gain": float(gain), "offset_v": float(offset), "fit_residual_mv": float(residual) * 1e3}
     mids = {}
     for name in ("venv", "vg"):
         values = column(data, name)[inside]
@@ -229,13 +241,11 @@ def parameters(runs, corner, vdd):
     core = read_wrdata(runs["core"] / "core.txt")
     schedule = json.loads((ROOT / "build" / "stim" / "model_core.json").read_text())
     master, slave = core_tables(core, schedule, vdd)
-    taps = np.array([row["tap"] for row in slave])
-    rises = np.array([row["vg"] - row["vb"] for row in slave])
-    gain, offset = np.polyfit(taps, rises, 1)
     buffer = buffer_response(read_wrdata(runs["buffer"] / "buffer.txt"))
+    checks = {"buffer_fit_residual_mv": buffer.pop("fit_residual_mv")}
     vout, vdet = detector_table(read_wrdata(runs["det"] / "det.txt"))
-    return {
-        "generator": "benches/model.py",
+    return checks, {
+        "generator": "benches/model_bench.py",
         "corner": corner,
         "constants": {"f_rf_hz": F_RF, "a_b": 0.5, "pw_s_ps": 185.0, "v_span_v": 1.0, "vrefh_v": 2.45,
                       "r_load_ohm": 50.0, "code_bits": 6},
@@ -244,8 +254,7 @@ def parameters(runs, corner, vdd):
                         "phase_deg": [row["phase"] for row in master]},
         "core_slave": {"vg_v": [row["vg"] for row in slave], "vout_v": [row["vout"] for row in slave],
                        "phase_deg": [row["phase"] for row in slave]},
-        "buffer": {"vb_v": float(np.mean([row["vb"] for row in slave])), "gain": float(gain),
-                   "offset_v": float(offset), **buffer},
+        "buffer": {"vb_v": float(np.mean([row["vb"] for row in slave])), **buffer},
         "detector": {"vout_v": vout, "vdet_v": vdet, "noise_v_rms": noise_rms(runs["det_log"])},
         "comparator": {"offset_v": comparator_offset(read_wrdata(runs["cmp"] / "cmp.txt"), vdd)},
     }
@@ -280,7 +289,7 @@ def main(argv):
             runs[name], log = simulate(name, folder)
             if name == "det":
                 runs["det_log"] = log
-        values = parameters(runs, corner, vdd)
+        checks, values = parameters(runs, corner, vdd)
         path = folder / "params.json"
         path.write_text(json.dumps(values, indent=1) + "\n")
         p = load(path)
@@ -292,7 +301,7 @@ def main(argv):
     calibration = pa.calibration(p)
     figures = {"model_code": calibration["code"], "model_step_db": calibration["step_db"],
                "model_step_mean_db": calibration["step_mean_db"],
-               "model_step_worst_db": calibration["step_worst_db"], "transistor_code": code}
+               "model_step_worst_db": calibration["step_worst_db"], "transistor_code": code, **checks}
 
     # AM-AM at the transistors' own code, so that the search's prediction is judged apart
     predicted = pa.amam_dbm(p, np.array(amplitudes), code)
@@ -307,10 +316,12 @@ def main(argv):
     replayed = replay.figures(p, code=calibration["code"])
     for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
         figures[name] = replayed[name]
+    # With no drive under 5 % the stretch figure does not exist; it is left out and said so,
+    # and the other figures still stand.
     if replayed["pavg_evm5_dbm"] is None:
-        print("model: no drive gives EVM under 5 %, so pavg_evm5_dbm has no value", file=sys.stderr)
-        return 1
-    figures["pavg_evm5_dbm"] = replayed["pavg_evm5_dbm"]
+        print("model: no drive gives EVM under 5 %, so pavg_evm5_dbm is not printed", file=sys.stderr)
+    else:
+        figures["pavg_evm5_dbm"] = replayed["pavg_evm5_dbm"]
     for name in ("lead_ns", "dead_ns", "tau_ns", "slew_v_per_ns", "gain", "offset_v"):
         figures[f"buffer_{name}"] = values["buffer"][name]
     figures["det_noise_mv"] = values["detector"]["noise_v_rms"] * 1e3

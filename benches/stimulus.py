@@ -307,16 +307,14 @@ def write_settle(folder):
     (folder / "settle.json").write_text(json.dumps(info, indent=1) + "\n")
 
 
-# Core deck of the model: drv, core, match and buf without the DAC and the logic. The bench sets
-# SLAVE and the buffer's input itself. Slave levels run first, from a tap near the top of the
-# string down to VB, then the master widths from A = 1 down to just below A_b.
-MODEL_TAPS = [1.0, 0.8, 0.62, 0.47, 0.35, 0.25, 0.17, 0.11, 0.065, 0.035, 0.015, 0.0]
+# Core deck of the model: drv, core and match without the DAC, the buffer and the logic. The bench
+# sets SLAVE and VG itself. Slave levels run first, from VG near the top of the string down to VB,
+# then the master widths from A = 1 down to just below A_b.
+MODEL_TAPS = [1.55, 1.0, 0.8, 0.62, 0.47, 0.35, 0.25, 0.17, 0.11, 0.065, 0.035, 0.015, 0.0]
 MODEL_WIDTHS = [1.0, 0.93, 0.86, 0.79, 0.72, 0.64, 0.57, 0.5, 0.45]
 MODEL_CYCLES = 6
 MODEL_FIRST = 8e-9
-# the first master level waits for VG to slew from the top tap to VREFH
-MODEL_SLEW = 11e-9
-MODEL_SLAVE_STEP = 5e-9
+MODEL_SLAVE_STEP = 4e-9
 MODEL_MASTER_STEP = 4e-9
 
 
@@ -333,7 +331,7 @@ def write_model_core(folder):
     levels[-1]["stop"] = t_master
     t = t_master
     for k, amplitude in enumerate(MODEL_WIDTHS):
-        length = MODEL_SLEW if k == 0 else MODEL_MASTER_STEP
+        length = MODEL_MASTER_STEP
         levels.append({"mode": "master", "tap_v": None, "amplitude": amplitude,
                        "start": t, "stop": t + length})
         t += length
@@ -359,7 +357,7 @@ def write_model_core(folder):
     text.append(pwl("vslave", "slave_s", "0", staircase_points(select, t_stop, CTRL_EDGE), True))
     text.append(f"rslave slave_s slave {R_CTRL:g}")
     taps = [(level["start"], level["tap_v"]) for level in levels if level["mode"] == "slave"]
-    text.append("* tap above VB, stacked on the VB source so that it follows the trim")
+    text.append("* VG above VB in slave mode, stacked on the VB source so that it follows the trim")
     text.append(pwl("vtap", "tap_s", "vbsrc", staircase_points(taps, t_stop, 100e-12), False))
     text.append(f".param t_stop={t_stop * 1e9:.4f}n t_master={t_master * 1e9:.4f}n")
     (folder / "model_core.inc").write_text("\n".join(text) + "\n")

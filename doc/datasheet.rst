@@ -51,7 +51,25 @@ VDDH          pwr            3.0 to 3.6 V, DAC and cascode-gate buffer
 VSS           pwr            ground
 ============  ====  =======  ==========================================================
 
-The operating temperature range is -20 to 85 C.
+Operating conditions
+--------------------
+
+===========================  ===========  ===========  ===========
+Condition                    Least        Typical      Greatest
+===========================  ===========  ===========  ===========
+VDD                          1.71 V       1.8 V        1.89 V
+VDRAIN                       1.7 V        1.8 V        1.9 V
+VDDH                         3.0 V        3.3 V        3.6 V
+Temperature                  -20 C        27 C         85 C
+Load                                      50 ohm
+                                          differential
+CLK                                       75 MHz
+RF (pulse-stream rate)                    2.4 GHz
+===========================  ===========  ===========  ===========
+
+The corners that every row is judged at are tt (1.8 V, 1.8 V, 3.3 V, 27 C), ss_cold and ss_hot
+(1.71 V, 1.7 V, 3.0 V at -20 C and 85 C, high R and C) and ff_hot (1.89 V, 1.9 V, 3.6 V, 85 C,
+low R and C).
 
 Results
 -------

@@ -58,8 +58,8 @@ the case, and the figures it gave are in the design notes.
      - blocks evm
      - The baseband leads VENV by the VENV-to-VG delay that the buffer bench measures at the
        corner; the model applies the same lead.
-     - buffer bench prints venv_vg_delay_ns; the model's EVM with and without the lead is pending
-       with the model
+     - buffer bench prints venv_vg_delay_ns; the model bench measures the same delay at each
+       corner and prints EVM with the lead (evm_pct) and without it (evm_no_lead_pct)
    * - DR-5
      - An RF-choke class E needs about 220 fF at the planned power, but a cascode wide enough for
        its on-resistance brings about 290 fF, so zero-voltage switching was lost.
@@ -138,8 +138,8 @@ the case, and the figures it gave are in the design notes.
      - SLAVE, HOLD, DONE, CAL_SAT and CODE each come from their own flop during calibration.
        SLAVE = slave_q OR (DONE AND MODE), with slave_q cleared one CLK after DONE, and MODE
        enters no flop.
-     - an Icarus test (tests/test_ctrl.py) checks that at most one input of that gate changes
-       on any edge, MODE = 1 at the DONE edge included
+     - an Icarus test (tests/test_ctrl.py) and the logic bench check that at most one input of
+       that gate changes on any edge, MODE = 1 at the DONE edge included
    * - DR-14
      - Magic's flat extraction lists each finger as a device, so the core's 8 devices would
        become about 230 and every bench that holds the core would run about 1.5 times longer.

@@ -283,6 +283,47 @@ VG ripple stays over its budget at ff_hot
    alone. No row moves with it, since every whole-circuit bench simulates it, and it is left as
    a missed budget.
 
+Device bypass froze the buffer at ss_cold
+   To save CPU time we tried ngspice's device bypass in the long decks. At tt the peak and system
+   figures moved by 0.03 dB at most and the runs were about 12 % faster, but at ss_cold the
+   buffer's output sat near 1.5 V through reset instead of at VREFH, then overshot to 2.97 V when
+   it woke at about 30 ns, and the search ended at code 31 in place of 44 (model deck, ss_cold).
+   The same deck without bypass holds VG at 2.452 V from the start. Bypass is not used anywhere.
+
+The detector deck stopped at the first envelope step
+   With the envelope stepping in 50 ps under a 2.4 GHz tone, the model's detector deck stopped
+   with "timestep too small" at the second level at tt. The envelope now steps in 200 ps, which
+   the detector's own bandwidth cannot tell apart.
+
+.noise found nothing to keep
+   After the detector deck's transient, whose save list names only three nodes, .noise ran with
+   "no data saved" and the deck printed no total. The noise analysis now runs first, before the
+   save list is set.
+
+A measurement window ended a rounding error past the run
+   The last window of the model's core and transistor decks ended exactly at the stop time, which
+   the deck reads back rounded to 0.1 ps, so the measurement found the window outside the run.
+   Both decks now run 0.1 ns past their last window.
+
+An ideal PA gave 0.31 % EVM in the model
+   The OFDM upsampling kept one spectral period before the raised-cosine filter, which is then
+   not a Nyquist filter. The spectrum is now repeated (zero stuffing) before the filter, and the
+   receiver samples the raised-cosine band, so an ideal PA gives 4e-8 %.
+
+The model's lag led by half a step
+   The first-order lag of the buffer used each time step's end input, which advanced VG by half a
+   step (0.2 ns at one step an RF cycle), so EVM moved from 0.83 % to 0.92 % with the step size on
+   the test parameters. It now uses the mid-step input.
+
+The stock flow drops the clock's duty cycle
+   At global routing the flow redefines each clock from its period alone, which turned the 25 %
+   duty CLK into a square wave for detailed routing and the final report, and showed a false
+   setup failure of -3.6 ns. A hook after global routing reads our constraints again, under a
+   variable of our own, since the flow clears SDC_FILE after synthesis. The flow's own DRC deck
+   for sky130hd skips the front-end rules, so the flow bench runs the kit's KLayout deck with them.
+   sky130hd has no falling-edge flop with set, so code[5], which resets to 1, is a rising-edge
+   flop behind a clock inverter, and it is the slowest output path.
+
 Block figures
 -------------
 

@@ -14,14 +14,15 @@ evb vbsrc 0 vbrep 0 1
 rvb vbsrc vb 20
 ibias ibias 0 10u
 
-* VENV above VB: 1.0 V, a step to 0.8 V at 30 ns, back to 1.0 V at 60 ns, then from 100 ns a
-* 10 MHz tone between 0.2 V and 1.0 V, as the buffer testbench has it
-vspan span_s vbsrc pwl(0 1.0 30n 1.0 30.05n 0.8 60n 0.8 60.05n 1.0 90n 1.0 100n 0.6)
-vtone venv_s span_s sin(0 0.4 10meg 100n)
+* VENV above VB at code 48: 1.0 V, a step to 0.8 V at 30 ns, then 0.45, 0.2 and 0.05 V for the DC
+* transfer, and from 130 ns a 10 MHz tone between 0.2 V and 1.0 V, as the buffer testbench has it
+vspan span_s vbsrc pwl(0 1.0 30n 1.0 30.05n 0.8 60n 0.8 60.05n 0.45 80n 0.45 80.05n 0.2
++ 100n 0.2 100.05n 0.05 120n 0.05 120.05n 0.6)
+vtone venv_s span_s sin(0 0.4 10meg 130n)
 rvenv venv_s venv 20
 
-* SLAVE high until 305 ns, then VREFH takes VG; CODE 48
-vslave slave_s 0 pwl(0 {vdd} 305n {vdd} 305.05n 0)
+* SLAVE high until 335 ns, then VREFH takes VG; CODE 48
+vslave slave_s 0 pwl(0 {vdd} 335n {vdd} 335.05n 0)
 rslave slave_s slave 1k
 vcode5 code5_s 0 {vdd}
 rcode5 code5_s code5 1k
@@ -40,19 +41,19 @@ vxn xn 0 {vdrain}
 cwvg vg 0 50f
 
 .control
-save v(vg) v(venv) v(vbsrc)
+save v(vg) v(venv) v(vbsrc) v(span_s)
 option klu
-tran 20p 330n 0 50p
+tran 20p 360n 0 50p
 
 let t_end = time[length(time)-1]
-if t_end < 329.9e-9
+if t_end < 359.9e-9
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end
 
-let venvofs = v(venv) - v(vbsrc)
+let span = v(span_s) - v(vbsrc)
 set wr_singlescale
 set wr_vecnames
-wrdata buffer.txt vg venv venvofs
+wrdata buffer.txt vg venv vbsrc span
 .endc
 .end

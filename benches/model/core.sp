@@ -1,6 +1,8 @@
 huncasc model core: output amplitude and phase against pulse width (master) and VG (slave)
-* drv, core, match and buf with the detector as the outputs' load. The bench drives SLAVE and the
-* buffer input in place of the DAC, behind 2 kohm, about the tap resistance of the string.
+* drv, core and match with the detector as the outputs' load. The bench drives SLAVE and VG, the
+* latter behind 50 ohm onto a copy of the buffer's 13 pF bypass, so that every level settles in
+* a nanosecond and the ripple meets about the buffer's impedance at RF. The buffer's own transfer
+* is the buffer deck's.
 * Stimulus and windows come from benches/stimulus.py (make stim).
 
 .include $ROOT/benches/vb_replica.inc
@@ -13,14 +15,19 @@ vvdrain vdrain 0 {vdrain}
 vvddh vddh 0 {vddh}
 vvrefh vrefh_s 0 2.45
 evb vbsrc 0 vbrep 0 1
-ibias ibias 0 10u
 vhold hold_s 0 {vdd}
 rhold hold_s hold 500
 
-* buffer input: the tap in slave mode, VREFH in master mode, as the DAC's own mux selects
-bdac vdac_s 0 v = v(slave_s) > {vdd/2} ? v(tap_s) : v(vrefh_s)
-rdac vdac_s vdac 2k
-cwdac vdac 0 20f
+* VG: the tap in slave mode, VREFH in master mode, as the DAC's own mux selects
+bvg vg_s 0 v = v(slave_s) > {vdd/2} ? v(tap_s) : v(vrefh_s)
+rvg vg_s vg 50
+xcb0 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb1 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb2 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb3 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb4 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb5 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb6 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load: 50 ohm differential, 20 fF of pad and wire a side
 rload outp outn 50
@@ -30,7 +37,6 @@ cpadn outn 0 20f
 xdrv pwm_p pwm_n pws_p pws_n slave dp dn vdd 0 huncasc_drv
 xcore dp dn vg xp xn vdd 0 huncasc_core
 xmatch xp xn outp outn vdrain 0 huncasc_match
-xbuf vdac ibias vg vddh 0 huncasc_buf
 xdet outp outn hold vdet vhold vdd 0 huncasc_det
 
 * wire, as in the top
