@@ -331,7 +331,8 @@ def write_model_core(folder):
     levels[-1]["stop"] = t_master
     t = t_master
     for k, amplitude in enumerate(MODEL_WIDTHS):
-        length = MODEL_MASTER_STEP
+        # the first master level starts from the slave output at VB, nearly from rest
+        length = MODEL_FIRST if k == 0 else MODEL_MASTER_STEP
         levels.append({"mode": "master", "tap_v": None, "amplitude": amplitude,
                        "start": t, "stop": t + length})
         t += length

@@ -72,13 +72,22 @@ amplitudes at the typical corner (4 to 5 minutes on one core of an idle machine)
 
     make system
 
-The core's layout, its finger-merged extraction (which every bench that holds the core
-simulates) and the block decks at the crossings of the operating range:
+Any bench of `signoff/huncasc.toml` runs the same way at any corner, for example the model at the
+slow, cold corner or the buffer at the fast one:
+
+    make model CORNER=ss_cold
+    make buffer CORNER=ff_hot
+
+The corners are tt, ss_cold, ss_hot and ff_hot. The logic's testbench and the OpenROAD flow have
+no corners of their own (`make logic`, `make flow`). The core's layout, its finger-merged
+extraction (which every bench that holds the core simulates), the block decks at the crossings of
+the operating range, and the datasheet's figures from the last sign-off run:
 
     make layout extracted
     make crossing
+    make plots LABEL="CI run, commit abc1234"
 
-The tests of the measurement, stimulus and timing scripts:
+The tests of the measurement, stimulus, model, flow and plot scripts:
 
     python3 -m pytest -q tests
 
@@ -86,7 +95,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 corner (`signoff run signoff/huncasc.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. The other
 tools are ngspice with its d_cosim and Icarus Verilog, on the SKY130 PDK under `$PDK_ROOT`,
-Magic, Netgen and KLayout for the drawn core, and Python 3 with NumPy, gdstk and pytest.
+Magic, Netgen and KLayout for the drawn core, the OpenROAD flow scripts under `$FLOW_HOME` with
+OpenROAD and Yosys for the logic, and Python 3 with NumPy, gdstk, matplotlib and pytest.
 
 ## Files
 
@@ -95,8 +105,10 @@ Magic, Netgen and KLayout for the drawn core, and Python 3 with NumPy, gdstk and
 | spice/ | one block a file, and the top `huncasc.spice` |
 | layout/ | the core's gdstk script, the finger merge of its extraction, and its picture |
 | rtl/ | the calibration and mode logic |
-| benches/ | the ngspice decks, the stimulus generator and the measurement script |
+| benches/ | the ngspice decks, the stimulus generator, the measurement scripts, the model bench's decks and runner, and the logic's testbenches |
+| model/ | the behavioural model: AM-AM and AM-PM in both modes, the calibration search, the OFDM replay |
+| flow/ | the logic through the stock OpenROAD flow on sky130hd, with its constraints and timing pass |
 | tables/ | gm/ID and inverter delay tables with their generator (`make tables`) |
 | signoff/ | the configurations (the whole IP and the drawn core), the locked limits and the pending list |
 | tests/ | tests of the scripts, with tests/cases and tests/faults |
-| doc/ | the datasheet, the design review and the design notes |
+| doc/ | the datasheet and its figures with their script, the design review and the design notes |
