@@ -273,6 +273,13 @@ def transistor_levels(folder):
     return int(calibration["code"]), amplitudes, [level[window["name"]] for window in schedule["windows"]]
 
 
+def amam_error(predicted, measured):
+    """Largest difference of the model's levels from the transistors', as magnitude and signed."""
+    errors = np.array(predicted) - np.array(measured)
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), float(errors[worst])
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: model_bench.py (run by signoff, which sets SIGNOFF_DIR and the corner)", file=sys.stderr)
@@ -309,9 +316,7 @@ def main(argv):
         figures[f"a{k}_amplitude"] = amplitude
         figures[f"a{k}_transistor_dbm"] = theirs
         figures[f"a{k}_model_dbm"] = float(ours)
-    errors = np.array(predicted) - np.array(measured)
-    figures["amam_err_db"] = float(np.max(np.abs(errors)))
-    figures["amam_err_signed_db"] = float(errors[np.argmax(np.abs(errors))])
+    figures["amam_err_db"], figures["amam_err_signed_db"] = amam_error(predicted, measured)
 
     replayed = replay.figures(p, code=calibration["code"])
     for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
