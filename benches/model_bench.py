@@ -160,10 +160,13 @@ def buffer_response(data):
     for name in ("venv", "vg"):
         values = column(data, name)[inside]
         mids[name] = (values.max() + values.min()) / 2
+    # The tone rises through its middle right at the window's start, where rounding can put the
+    # crossing either side. Take the one within a quarter period of the start, since the next one
+    # comes only 5 ns before SLAVE falls and VG slews away.
     tenv = crossings(data, "venv", mids["venv"], rising=True)
-    tenv = tenv[(tenv >= start) & (tenv <= stop)]
+    tenv = tenv[np.abs(tenv - start) < (stop - start) / 4]
     if not len(tenv):
-        raise MeasureError("VENV does not cross its middle in the tone's second period")
+        raise MeasureError("VENV does not cross its middle at the start of the tone's second period")
     tvg = crossings(data, "vg", mids["vg"], rising=True)
     tvg = tvg[tvg > tenv[0]]
     if not len(tvg):
