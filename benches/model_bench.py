@@ -160,10 +160,13 @@ def buffer_response(data):
     for name in ("venv", "vg"):
         values = column(data, name)[inside]
         mids[name] = (values.max() + values.min()) / 2
+    # The tone rises through its middle right at the window's start, where rounding can put the
+    # crossing either side. Take the one within a quarter period of the start, since the next one
+    # comes only 5 ns before SLAVE falls and VG slews away.
     tenv = crossings(data, "venv", mids["venv"], rising=True)
-    tenv = tenv[(tenv >= start) & (tenv <= stop)]
+    tenv = tenv[np.abs(tenv - start) < (stop - start) / 4]
     if not len(tenv):
-        raise MeasureError("VENV does not cross its middle in the tone's second period")
+        raise MeasureError("VENV does not cross its middle at the start of the tone's second period")
     tvg = crossings(data, "vg", mids["vg"], rising=True)
     tvg = tvg[tvg > tenv[0]]
     if not len(tvg):
@@ -273,6 +276,13 @@ def transistor_levels(folder):
     return int(calibration["code"]), amplitudes, [level[window["name"]] for window in schedule["windows"]]
 
 
+def amam_error(predicted, measured):
+    """Largest difference of the model's levels from the transistors', as magnitude and signed."""
+    errors = np.array(predicted) - np.array(measured)
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), float(errors[worst])
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: model_bench.py (run by signoff, which sets SIGNOFF_DIR and the corner)", file=sys.stderr)
@@ -309,9 +319,7 @@ def main(argv):
         figures[f"a{k}_amplitude"] = amplitude
         figures[f"a{k}_transistor_dbm"] = theirs
         figures[f"a{k}_model_dbm"] = float(ours)
-    errors = np.array(predicted) - np.array(measured)
-    figures["amam_err_db"] = float(np.max(np.abs(errors)))
-    figures["amam_err_signed_db"] = float(errors[np.argmax(np.abs(errors))])
+    figures["amam_err_db"], figures["amam_err_signed_db"] = amam_error(predicted, measured)
 
     replayed = replay.figures(p, code=calibration["code"])
     for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
