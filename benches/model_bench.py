@@ -324,6 +324,8 @@ def main(argv):
     replayed = replay.figures(p, code=calibration["code"])
     for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
         figures[name] = replayed[name]
+    # the same replay on a second seed, so the frame's length can be judged at each corner
+    figures["evm_seed_spread_pct"] = replay.seed_spread_pct(p, code=calibration["code"])[2]
     # With no drive under 5 % the stretch figure does not exist; it is left out and said so,
     # and the other figures still stand.
     if replayed["pavg_evm5_dbm"] is None:

@@ -282,6 +282,53 @@ the code is 49 to 51 and the step -0.36 to +0.18 dB. The first 2 ns of the peak 
 reach 1.74 V of switch drain-source voltage and 4.57 V of cascode drain-to-gate voltage at ff_hot,
 which no row judges.
 
+Curves
+------
+
+The pictures below are drawn by ``doc/plots.py`` (``make plots``) from the sign-off run named in
+each picture's footer. The AM-AM and AM-PM lines are the model's at the code its own search finds;
+the points are transistor runs after a calibration (the amam bench's twelve amplitudes and the
+model bench's eight).
+
+.. image:: plots/amam.png
+   :width: 560
+
+.. image:: plots/ampm.png
+   :width: 560
+
+.. image:: plots/pout_pae.png
+   :width: 560
+
+The calibration at tt: VHOLD keeps the master output at A_b when HOLD opens, and each decision
+moves the trial code toward the level where VDET meets it.
+
+.. image:: plots/calibration.png
+   :width: 560
+
+The OFDM replay at ss_cold, with and without the predistortion table:
+
+.. image:: plots/ofdm_constellation.png
+   :width: 560
+
+.. image:: plots/ofdm_spectrum.png
+   :width: 560
+
+Model
+-----
+
+EVM is an estimate from the behavioural model in ``model/``, not a measurement. The model bench
+simulates at each corner, in the same run: the driver with the extracted core and the matching
+network over nine pulse widths in master mode and thirteen VG levels in slave mode (amplitude and
+phase of the fundamental), the DAC and buffer (DC transfer, delay and lag of a small step, slew,
+and the VENV-to-VG delay of a 10 MHz tone), the detector's transfer around A_b and its output
+noise from .noise, and the comparator's offset. The model composes AM-AM and AM-PM from these
+tables, runs the six-bit search with the detector noise and comparator offset, and replays 64-QAM
+OFDM: 52 subcarriers on a 64-point FFT at 20 MHz, 128 symbols from a fixed seed, 10 times
+raised-cosine upsampling (roll-off 0.15), one model step an RF cycle, a 100-point predistortion
+table of AM-AM and AM-PM, and alignment by the least-error fractional delay and complex gain. The
+drive puts A = 1 at 10 dB above the signal's rms, and the few samples beyond are clipped. VENV
+leads the pulse streams by the delay that the buffer deck measures (1.8 to 2.5 ns).
+
 Blocks
 ------
 
