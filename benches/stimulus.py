@@ -379,6 +379,18 @@ def amam_amplitudes(count=12, floor=0.02):
     return [floor ** (k / (count - 1)) for k in range(count)]
 
 
+def amam_schedule(name, count):
+    """A calibration, then the slave amplitudes from A_b down and the master ones from A_b up."""
+    levels = amam_amplitudes(count)
+    slave_levels = sorted((a for a in levels if a < A_B), reverse=True)
+    master_levels = sorted(a for a in levels if a >= A_B)
+    # The first master level waits for VG to slew up to VREFH; the last one only for the PA.
+    master_lengths = [15e-9] + [10e-9] * (len(master_levels) - 1)
+    return Schedule(name, 32,
+                    [(f"a{a:.4f}", a, 1, 12e-9) for a in slave_levels]
+                    + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)])
+
+
 def schedules():
     # The slave levels come straight after calibration, so VG moves to VREFH only once.
     system = Schedule("system", 32, [
@@ -389,22 +401,9 @@ def schedules():
         ("ab_master", A_B, 0, 11e-9),
     ])
 
-    levels = amam_amplitudes()
-    slave_levels = sorted((a for a in levels if a < A_B), reverse=True)
-    master_levels = sorted(a for a in levels if a >= A_B)
-    # The first master level waits for VG to slew up to VREFH; the last one only for the PA.
-    master_lengths = [15e-9] + [10e-9] * (len(master_levels) - 1)
-    amam = Schedule("amam", 32,
-                    [(f"a{a:.4f}", a, 1, 12e-9) for a in slave_levels]
-                    + [(f"a{a:.4f}", a, 0, length) for a, length in zip(master_levels, master_lengths)])
-    # the model's comparison with the transistors: eight of the same kind of levels
-    model_levels = amam_amplitudes(8)
-    model_slave = sorted((a for a in model_levels if a < A_B), reverse=True)
-    model_master = sorted(a for a in model_levels if a >= A_B)
-    model_lengths = [15e-9] + [10e-9] * (len(model_master) - 1)
-    model_amam = Schedule("model_amam", 32,
-                          [(f"a{a:.4f}", a, 1, 12e-9) for a in model_slave]
-                          + [(f"a{a:.4f}", a, 0, length) for a, length in zip(model_master, model_lengths)])
+    # the amam bench's twelve amplitudes, and the eight of the model's comparison
+    amam = amam_schedule("amam", 12)
+    model_amam = amam_schedule("model_amam", 8)
     return [system, amam, model_amam]
 
 

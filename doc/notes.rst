@@ -468,6 +468,29 @@ ff_hot    123   150   182   255   0.10
 Its input capacitance is 13 to 16 fF against a budget of 10 fF, and the switch gate rises in 53 to
 55 ps at ss_cold against 40 ps. Neither moves a row: peak meets every limit at every corner.
 
+Model
+-----
+
+The model bench (``make model CORNER=NAME``) runs five decks at the corner through the corner's
+models and the listed cells, builds the parameter file ``params.json`` in its run folder, and then
+runs the model. The decks are:
+
+- the driver, the extracted core and the matching network, with the detector as the outputs'
+  load, over nine pulse widths in master mode and thirteen VG levels in slave mode. VG is driven
+  behind 50 ohm onto a copy of the buffer's 13 pF bypass, so every level settles in a nanosecond.
+  A first version drove the buffer's input instead, and its 5 ns levels had not settled at ss_hot
+  (VG up to 13 mV high), which put the model 0.56 dB above the transistors there;
+- the DAC and the buffer on the cascode gates: the DC transfer at five levels of code 48, a
+  0.2 V step for the dead time and lag, the 10 MHz tone of the buffer testbench for the lead, and
+  the step to VREFH for the slew;
+- the detector at six levels from A_b - 9 dB to A_b + 4 dB, and its output noise from .noise at
+  its operating point with no RF (an estimate);
+- the comparator on an up-and-down ramp of 0.25 mV steps, for its offset;
+- the whole circuit: a calibration, then eight amplitudes from 0.02 to 1, log-spaced.
+
+The model's AM-AM is compared with the transistors at the transistors' own calibrated code, so
+that the search's prediction is judged on its own (model_code against transistor_code).
+
 Crossing runs
 -------------
 
