@@ -45,27 +45,26 @@ OUTP, OUTN    out   RF       into 50 ohm differential
 DONE          out   VDD      calibration finished
 CAL_SAT       out   VDD      calibration ended at code 0 or 63
 CODE[5:0]     out   VDD      calibrated code
-VDD           pwr            1.71 to 1.89 V, logic, driver and detector
-VDRAIN        pwr            1.7 to 1.9 V, PA drains through the matching network
-VDDH          pwr            3.0 to 3.6 V, DAC and cascode-gate buffer
+VDD           pwr            1.71 to 1.89 V, logic, driver  and detector
+VDRAIN        pwr            1.7 to 1.9 V, PA drains throug h the matching network
+VDDH          pwr            3.0 to 3.6 V, DAC and cascode- gate buffer
 VSS           pwr            ground
 ============  ====  =======  ==========================================================
 
 Operating conditions
 --------------------
 
-===========================  ===========  ===========  ===========
-Condition                    Least        Typical      Greatest
-===========================  ===========  ===========  ===========
-VDD                          1.71 V       1.8 V        1.89 V
-VDRAIN                       1.7 V        1.8 V        1.9 V
-VDDH                         3.0 V        3.3 V        3.6 V
-Temperature                  -20 C        27 C         85 C
-Load                                      50 ohm
-                                          differential
-CLK                                       75 MHz
-RF (pulse-stream rate)                    2.4 GHz
-===========================  ===========  ===========  ===========
+==========================  =========  ===================  =========
+Condition                   Least      Typical              Greatest
+==========================  =========  ===================  =========
+VDD                         1.71 V     1.8 V                1.89 V
+VDRAIN                      1.7 V      1.8 V                1.9 V
+VDDH                        3.0 V      3.3 V                3.6 V
+Temperature                 -20 C      27 C                 85 C
+Load                                   50 ohm differential
+CLK                                    75 MHz
+Pulse-stream rate                      2.4 GHz
+==========================  =========  ===================  =========
 
 The corners that every row is judged at are tt (1.8 V, 1.8 V, 3.3 V, 27 C), ss_cold and ss_hot
 (1.71 V, 1.7 V, 3.0 V at -20 C and 85 C, high R and C) and ff_hot (1.89 V, 1.9 V, 3.6 V, 85 C,
@@ -75,11 +74,11 @@ Results
 -------
 
 These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of
-commit 23bc97e, on 2026-12-22. The core was simulated from its finger-merged extraction and every
-other block from its schematic. The Status column is signoff's wording: it reads "on the
-schematic", while the run's notes list the cells simulated from schematics and the core is not
-among them. Rows not built yet are in the pending list with their
-reasons.
+commit 8191420, on 2026-12-22, with the verdict SIGNOFF PASS. The core was simulated from its
+finger-merged extraction and every other block from its schematic. The Status column is signoff's
+wording: it reads "on the schematic", while the run's notes list the cells simulated from
+schematics and the core is not among them. The EVM, average power and model rows are figures of
+the behavioural model, and its EVM is an estimate, not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -162,40 +161,40 @@ reasons.
      - dB
      - ss_cold
      - -0.19989
-     - -0.0064886
+     - -0.0064869
      - met on the schematic
    * - The same step over a fixed-seed mismatch run, comparator and detector included
      - at least -1, at most 1
-     - -0.36185
+     - -0.36184
      - dB
      - tt sample 6
-     - -0.36185
-     - 0.18398
+     - -0.36184
+     - 0.18399
      - met on the schematic
    * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
      - at most 3
-     -  
+     - 1.053
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - ss_cold
+     - 1.0474
+     - 1.053
+     - met on the schematic
    * - Stretch: average output power with EVM under 5 %, on the model
      - at least 6
-     -  
+     - 8.1901
      - dBm
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - ss_hot
+     - 8.1901
+     - 9.393
+     - met on the schematic (stretch)
    * - Model AM-AM against the transistors at eight amplitudes
      - at most 0.5
-     -  
+     - 0.25567
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.1214
+     - 0.25567
+     - met on the schematic
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical
      - at least 1
      - 1
@@ -222,65 +221,67 @@ reasons.
      - met on the schematic
    * - Failures of the calibration logic's self-checking bench
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Outputs unknown after reset in Icarus
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Routing and DRC violations left by the flow
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Worst setup slack, slow corner, 5 % derate
      - at least 0
-     -  
+     - 0.2602
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.2602
+     - 0.2602
+     - met
    * - Worst hold slack, slow corner, 5 % derate
      - at least 0
-     -  
+     - 0.5204
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.5204
+     - 0.5204
+     - met
    * - Worst setup slack, fast corner, 5 % derate
      - at least 0
-     -  
+     - 0.9228
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.9228
+     - 0.9228
+     - met
    * - Worst hold slack, fast corner, 5 % derate
      - at least 0
-     -  
+     - 0.1232
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.1232
+     - 0.1232
+     - met
 
 At the typical corner the found code is 50 and the step -0.02 dB. Over the eight mismatch samples
 the code is 49 to 51 and the step -0.36 to +0.18 dB. The first 2 ns of the peak run, from rest,
 reach 1.74 V of switch drain-source voltage and 4.57 V of cascode drain-to-gate voltage at ff_hot,
-which no row judges.
+which no row judges. The model's AM-AM lies within 0.26 dB of the transistors at every corner, and
+its EVM with predistortion is 1.05 to 1.47 %. Without predistortion the replay gives 13 to 16 %, and
+with predistortion but no VENV lead 2.7 to 3.3 %.
 
 Curves
 ------

@@ -410,14 +410,14 @@ Trial settling (DR-15), settle deck: each trial of a search toward the crossing 
 VDET step between codes 52 and 56, and the figure is the VDET difference between a trial's two
 strobes:
 
-========  =======  =================  ==================
+========  =======  ==================  ==================
 Corner    LSB mV   worst search (LSB)  63 LSB step (LSB)
-========  =======  =================  ==================
+========  =======  ==================  ==================
 tt        3.31     0.040               0.040 (code 48)
 ss_cold   0.89     0.165               1.10
 ss_hot    3.16     0.026               0.089
 ff_hot    2.42     0.044               0.061
-========  =======  =================  ==================
+========  =======  ==================  ==================
 
 Every search trial settles within a quarter LSB. At ss_cold the codes of this deck lie well above
 the crossing at 43.6, where the slave output compresses and the LSB is small, and the detector's
@@ -491,6 +491,48 @@ runs the model. The decks are:
 The model's AM-AM is compared with the transistors at the transistors' own calibrated code, so
 that the search's prediction is judged on its own (model_code against transistor_code).
 
+The figures of the CI run on commit 8191420 are below. The AM-AM error is the largest of the
+eight levels, model less transistors, and the step is the model's own prediction at its code. The
+EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.05 %.
+
+========  ===========  ==========  ==========  =======  =========  ========  =========
+Corner    code, model  AM-AM       model step  EVM (%)  EVM, no    EVM, no   P at 5 %
+          / circuit    error (dB)  (dB)                 table (%)  lead (%)  EVM (dBm)
+========  ===========  ==========  ==========  =======  =========  ========  =========
+tt        49 / 50      -0.26       -0.25       1.20     15.8       2.66      9.27
+ss_cold   45 / 44      +0.17       -0.05       1.05     13.0       2.70      8.97
+ss_hot    56 / 56      -0.18       -0.17       1.05     14.7       3.27      8.19
+ff_hot    56 / 56      -0.12       -0.02       1.47     15.7       2.83      9.39
+========  ===========  ==========  ==========  =======  =========  ========  =========
+
+The buffer's lead (the 10 MHz tone's delay) was 1.87, 1.96, 2.50 and 1.83 ns, its small-step dead
+time 1.32 to 1.67 ns and lag 0.90 to 1.25 ns, and its slew 0.27 to 0.33 V/ns. The detector's
+output noise from .noise was 0.70 to 1.08 mV rms, and the comparator's offset was zero within the
+ramp's 0.13 mV resolution at every corner, since the corners carry no mismatch. Over 2000 searches
+with that noise the model's worst step was -0.47 dB (ss_cold). With the buffer's Miller capacitors
+drawn ten times too large (the planted fault) the lead grew to 7 to 8 ns, the transistor run
+calibrated to code 31, and the model's EVM rose to 3.93 % at ss_cold and 3.58 % at ss_hot.
+
+Logic
+-----
+
+The calibration logic is checked against a behavioural model of the loop: the slave output
+against CODE with settling delays, the detector and its hold switch, and a clocked comparator with
+an offset. Every edge of 124 searches is compared with a reference written apart from the RTL: all
+64 crossings, both saturating ends, offsets of both signs, resets part way through, and MODE
+changes up to and including the DONE edge. On every edge the bench checks that only one input of
+the SLAVE gate changes. A separate Icarus test asserts reset from power-up and from every stage of
+a search and of run mode, with MODE and CMP at 0, 1, X and Z. In the CI run both gave 0 (failures
+and unknown outputs), and the planted decision-polarity fault gave failures.
+
+The logic goes through the stock OpenROAD flow on sky130hd (``make flow``) with the
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty and a 5 % derate. It is routed with no violation,
+the kit's KLayout DRC included, and has 0.26 ns of setup slack at the slow corner and 0.12 ns of
+hold slack at the fast corner (0.52 ns hold slow, 0.92 ns setup fast). CODE and SLAVE are given
+7 ns of the 10 ns before the next strobe for the level shifters, DAC and detector, HOLD must reach
+its level shifter within 0.5 ns of the falling edge, and CMP arrives at most 2 ns after the rising
+edge, since the comparator's latch holds its decision until the next one.
+
 Crossing runs
 -------------
 
@@ -532,8 +574,10 @@ deck there found code 45 against the crossing at 44.7, with a step of -0.08 dB.
 Whole circuit
 -------------
 
-These figures come from the CI run named in the datasheet (commit 23bc97e), with the core simulated
-from its finger-merged extraction.
+These figures come from the CI run named in the datasheet (commit 8191420), with the core simulated
+from its finger-merged extraction. The system, amam and peak benches gave the same figures as the
+earlier run on commit 23bc97e, to within 0.00002 dB, although the long decks now drive only the
+stream that the mux selects.
 
 Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
 after a CLK edge, the slowest case), with CAL_SAT low. The found code and the step were:
@@ -559,10 +603,11 @@ Peak (on the extracted core): 13.48 to 14.72 dBm, PAE 26.7 to 31.6 %, 90.4 mW at
 drain-to-gate 4.19 V and switch drain-source 1.72 V at ff_hot. The peak run's first 2 ns from rest
 reach 4.57 V and 1.74 V at ff_hot. DC power at ff_hot is 101.4 mW, which no row bounds.
 
-CPU time (DR-9, DR-14): a system run took 369 to 452 s, an amam run 498 to 643 s, a peak run 59 to
-76 s and a buffer run 21 to 23 s, 127 CPU-minutes in all by the decks' log times, with the planted
-fault's four buffer runs. The whole signoff run took 18.7 minutes on 8 cores and the core's own
-configuration 11 s. The runs were slower than alone, since all eight cores were busy: an amam run
-took 331 to 396 s with four at once. A second CI run on commit 7389919 gave the same figures in
-21.1 minutes and 148.7 CPU-minutes (system runs of 350 to 615 s, amam runs of 486 to 712 s), so the
-whole run sits close to the 150 CPU-minutes aimed at, and the model's bench must stay small.
+CPU time (DR-9, DR-14): in the CI run on commit 8191420 the decks' logs add up to 156.2
+CPU-minutes over 58 runs: system 74.4 (12 runs of 348 to 429 s), amam 35.2 (4 runs of 489 to
+569 s), model 27.1 (4 corners; its transistor run took 340 to 389 s and its four block decks 40 to
+50 s together), peak 5.1, buffer 1.2, and the faults 13.2 (two model runs and four buffer runs).
+The logic bench takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by
+the logs. The whole CI run took 28.9 minutes on 8 cores. Driving only the selected stream during
+calibration saved about 5 % of a system run; ngspice's device bypass saved 12 % more at tt but
+froze the buffer at ss_cold and is not used (see the failures above).

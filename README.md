@@ -29,15 +29,15 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
 ## Results
 
 These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit
-23bc97e, on 2026-12-22, on an idle 8-core machine (18.7 minutes, 127 CPU-minutes by the decks' logs).
-The core was simulated from its finger-merged extraction and every other block from its schematic.
-The Status column is signoff's own wording: it reads "on the schematic" because the other blocks
-are schematics, while its notes of the run list the cells simulated from schematics, and the core
-is not among them. The drawn core passes its own configuration,
-`signoff/core.toml` (DRC in KLayout and Magic, LVS, extraction, core_ron and the layout fault).
-Rows not built yet are listed in `signoff/pending` with their reasons. A second run on commit
-7389919, which changed only the documents and the stimulus script's structure, gave the same table
-in 21.1 minutes and 148.7 CPU-minutes; with every core busy, a run's time varies by about 15 %.
+8191420, on 2026-12-22, on an idle 8-core machine. The whole CI run took 28.9 minutes, and its
+decks' logs add up to 156 CPU-minutes. The verdict was SIGNOFF PASS, with every row met and the
+three planted faults caught, and the drawn core passed its own configuration, `signoff/core.toml`
+(DRC in KLayout and Magic, LVS, extraction, core_ron and the layout fault). The core was simulated
+from its finger-merged extraction and every other block from its schematic. The Status column is
+signoff's own wording: it reads "on the schematic" because the other blocks are schematics, while
+its notes of the run list the cells simulated from schematics, and the core is not among them. The
+EVM, average power and model rows come from the behavioural model, whose EVM is an estimate. The
+pending list holds only two cases of the crossing runs, which move no row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,21 +49,21 @@ in 21.1 minutes and 148.7 CPU-minutes; with every core busy, a run's time varies
 | AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 34.109 | dB | ss_hot | 34.109 | 34.889 | met on the schematic |
 | Calibration finished, from the release of reset | at most 150 | 133.16 | ns | ff_hot | 133.16 | 133.16 | met on the schematic |
-| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.19989 | dB | ss_cold | -0.19989 | -0.0064886 | met on the schematic |
-| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.36185 | dB | tt sample 6 | -0.36185 | 0.18398 | met on the schematic |
-| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 |  | % |  |  |  | not measured |
-| Stretch: average output power with EVM under 5 %, on the model | at least 6 |  | dBm |  |  |  | not measured (stretch) |
-| Model AM-AM against the transistors at eight amplitudes | at most 0.5 |  | dB |  |  |  | not measured |
+| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.19989 | dB | ss_cold | -0.19989 | -0.0064869 | met on the schematic |
+| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.36184 | dB | tt sample 6 | -0.36184 | 0.18399 | met on the schematic |
+| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.053 | % | ss_cold | 1.0474 | 1.053 | met on the schematic |
+| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 8.1901 | dBm | ss_hot | 8.1901 | 9.393 | met on the schematic (stretch) |
+| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.25567 | dB | tt | 0.1214 | 0.25567 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 59.022 | deg | ff_hot | 59.022 | 64.033 | met on the schematic |
-| Failures of the calibration logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations left by the flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Failures of the calibration logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations left by the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow corner, 5 % derate | at least 0 | 0.2602 | ns | tt | 0.2602 | 0.2602 | met |
+| Worst hold slack, slow corner, 5 % derate | at least 0 | 0.5204 | ns | tt | 0.5204 | 0.5204 | met |
+| Worst setup slack, fast corner, 5 % derate | at least 0 | 0.9228 | ns | tt | 0.9228 | 0.9228 | met |
+| Worst hold slack, fast corner, 5 % derate | at least 0 | 0.1232 | ns | tt | 0.1232 | 0.1232 | met |
 
 ## Running it
 
