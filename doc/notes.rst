@@ -605,9 +605,10 @@ reach 4.57 V and 1.74 V at ff_hot. DC power at ff_hot is 101.4 mW, which no row 
 
 CPU time (DR-9, DR-14): in the CI run on commit 8191420 the decks' logs add up to 156.2
 CPU-minutes over 58 runs: system 74.4 (12 runs of 348 to 429 s), amam 35.2 (4 runs of 489 to
-569 s), model 27.1 (4 corners; its transistor run took 340 to 389 s and its four block decks 40 to
-50 s together), peak 5.1, buffer 1.2, and the faults 13.2 (two model runs and four buffer runs).
+569 s), model 27.1 (4 corners; its transistor run took 331 to 389 s and its four block decks 48 to
+52 s together), peak 5.1, buffer 1.2, and the faults 13.2 (two model runs and four buffer runs).
 The logic bench takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by
-the logs. The whole CI run took 28.9 minutes on 8 cores. Driving only the selected stream during
+the logs. The whole CI run took 28.9 minutes on 8 cores. A second CI run on commit 935a6c1 gave the same
+figures in 29.9 minutes and 157.7 CPU-minutes. Driving only the selected stream during
 calibration saved about 5 % of a system run; ngspice's device bypass saved 12 % more at tt but
 froze the buffer at ss_cold and is not used (see the failures above).

@@ -37,7 +37,9 @@ from its finger-merged extraction and every other block from its schematic. The 
 signoff's own wording: it reads "on the schematic" because the other blocks are schematics, while
 its notes of the run list the cells simulated from schematics, and the core is not among them. The
 EVM, average power and model rows come from the behavioural model, whose EVM is an estimate. The
-pending list holds only two cases of the crossing runs, which move no row.
+pending list holds only two cases of the crossing runs, which move no row. A second CI run, on
+commit 935a6c1 (documents and a refactor that leaves the stimulus byte-identical), gave the same
+table and verdict in 29.9 minutes and 157.7 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
