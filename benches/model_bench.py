@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import rfmeas  # noqa: E402
-from rfmeas import MeasureError, column, crossings, mean, read_wrdata, uniform  # noqa: E402
+from rfmeas import MeasureError, column, crossings, mean, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 COSIM = "$ROOT/build/rtl/huncasc_ctrl.vvp"
@@ -89,10 +89,8 @@ def simulate(name, folder):
 # measurements of the block runs
 
 def phasor(data, name, start, cycles):
-    """Complex amplitude of the fundamental over whole cycles from start, against cos(2 pi f t)."""
-    points = cycles * rfmeas.POINTS_PER_CYCLE
-    values, grid = uniform(data, name, start, start + cycles * T_RF, points)
-    return 2.0 / points * np.sum(values * np.exp(-2j * math.pi * F_RF * grid))
+    """Complex amplitude of the RF fundamental over whole cycles from start."""
+    return rfmeas.phasor(data, name, start, F_RF, cycles)
 
 
 def low_width(data, name, start, stop, level):
@@ -143,7 +141,6 @@ def buffer_response(data):
     The DC transfer is VG over the VB source against the ideal tap, code/64 of the envelope
     source's span, so it holds the string's source drops and the buffer's offset alike.
     """
-    vg = column(data, "vg")
     time = data["time"]
     taps, rises = [], []
     for stop in BUFFER_LEVELS:
@@ -191,8 +188,6 @@ def buffer_response(data):
     start, stop = BUFFER_SLEW
     grid, average = rfmeas.period_average(data, "vg", start + 1e-9, stop, 1e-9)
     figures["slew_v_per_ns"] = float(np.max(np.abs(np.diff(average)) / np.diff(grid))) * 1e-9
-    if not np.isfinite(vg).all():
-        raise MeasureError("VG is not finite")
     return figures
 
 

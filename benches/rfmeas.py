@@ -63,15 +63,16 @@ def uniform(data, name, start, stop, points):
     return np.interp(grid, time, column(data, name)), grid
 
 
+def phasor(data, name, start, f0, cycles):
+    """Complex amplitude of the f0 component over whole cycles from start, against cos(2 pi f0 t)."""
+    points = cycles * POINTS_PER_CYCLE
+    values, grid = uniform(data, name, start, start + cycles / f0, points)
+    return complex(2.0 / points * np.sum(values * np.exp(-2j * math.pi * f0 * grid)))
+
+
 def fundamental(data, name, start, f0, cycles):
     """Amplitude of the f0 component over whole cycles from start."""
-    stop = start + cycles / f0
-    points = cycles * POINTS_PER_CYCLE
-    values, grid = uniform(data, name, start, stop, points)
-    phase = 2 * math.pi * f0 * grid
-    a = 2.0 / points * np.sum(values * np.cos(phase))
-    b = 2.0 / points * np.sum(values * np.sin(phase))
-    return math.hypot(a, b)
+    return abs(phasor(data, name, start, f0, cycles))
 
 
 def power_w(amplitude):
