@@ -609,6 +609,7 @@ CPU-minutes over 58 runs: system 74.4 (12 runs of 348 to 429 s), amam 35.2 (4 ru
 52 s together), peak 5.1, buffer 1.2, and the faults 13.2 (two model runs and four buffer runs).
 The logic bench takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by
 the logs. The whole CI run took 28.9 minutes on 8 cores. A second CI run on commit 935a6c1 gave the same
-figures in 29.9 minutes and 157.7 CPU-minutes. Driving only the selected stream during
+figures in 29.9 minutes and 157.7 CPU-minutes, and a third on commit f6b941c in 26.5 minutes and
+135.5 CPU-minutes; with every core busy, a run's time varies by about 15 %. Driving only the selected stream during
 calibration saved about 5 % of a system run; ngspice's device bypass saved 12 % more at tt but
 froze the buffer at ss_cold and is not used (see the failures above).

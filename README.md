@@ -39,7 +39,8 @@ its notes of the run list the cells simulated from schematics, and the core is n
 EVM, average power and model rows come from the behavioural model, whose EVM is an estimate. The
 pending list holds only two cases of the crossing runs, which move no row. A second CI run, on
 commit 935a6c1 (documents and a refactor that leaves the stimulus byte-identical), gave the same
-table and verdict in 29.9 minutes and 157.7 CPU-minutes.
+table and verdict in 29.9 minutes and 157.7 CPU-minutes, and a third, on commit f6b941c (the
+model bench's phasor taken from rfmeas), in 26.5 minutes and 135.5 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
