@@ -44,7 +44,7 @@ picture: build/gds/huncasc_core.gds
 extracted: build/extracted/huncasc_core_merged.spice
 
 build/extracted/huncasc_core_merged.spice: build/gds/huncasc_core.gds layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/core.toml huncasc_core
+	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=c
 	$(PYTHON) layout/merge_fingers.py build/extracted/huncasc_core.spice $@
 
 # gm/ID and inverter delay tables, committed with this generator

@@ -2,6 +2,7 @@
 """Draws huncasc_core (final inverters, switches and cascodes) as plain polygons."""
 
 import argparse
+import json
 import pathlib
 
 import gdstk
@@ -21,12 +22,14 @@ VIA2 = (69, 44)
 M3 = (70, 20)
 VIA3 = (70, 44)
 M4 = (71, 20)
+VIA4 = (71, 44)
+M5 = (72, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 HVI = (75, 20)
 HVNTM = (125, 20)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 
 GRID = 0.005
 STRIPE = 0.29
@@ -38,6 +41,7 @@ VIAS = {
     VIA1: (0.15, 0.17, 0.085, 0.085, M1, M2),
     VIA2: (0.20, 0.20, 0.085, 0.065, M2, M3),
     VIA3: (0.20, 0.20, 0.09, 0.065, M3, M4),
+    VIA4: (0.80, 0.80, 0.19, 0.31, M4, M5),
 }
 
 
@@ -48,6 +52,14 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.sections = []
+
+    def section(self, name, path, current, kind, layers, where, avg_share=1.0, rms_share=1.0):
+        """A place on a current path for the current-density check: a strap's cut line or a via box."""
+        key = "line" if kind == "strap" else "box"
+        self.sections.append({"name": name, "path": path, "kind": kind, "layers": list(layers),
+                              key: [snap(v) for v in where], "current": current,
+                              "avg_share": round(avg_share, 6), "rms_share": round(rms_share, 6)})
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -81,8 +93,8 @@ class Drawing:
 
     def stack(self, x0, y0, x1, y1, bottom, top):
         """Vias from one metal up to another over the same box."""
-        order = [M1, M2, M3, M4]
-        cut = {M1: VIA1, M2: VIA2, M3: VIA3}
+        order = [M1, M2, M3, M4, M5]
+        cut = {M1: VIA1, M2: VIA2, M3: VIA3, M4: VIA4}
         for metal in order[order.index(bottom):order.index(top)]:
             self.via(cut[metal], x0, y0, x1, y1)
 
@@ -102,10 +114,10 @@ class Unit:
 
     Every stripe carries licon, li1, mcon and met1. A met2 bus along the top joins the drains
     and one along the bottom the sources, unless buses is off; the gates are joined by a poly
-    bar below.
+    bar below. With double on, every stripe is doubled on met2 between the buses.
     """
 
-    def __init__(self, draw, x0, y0, fingers, width, length, buses=True):
+    def __init__(self, draw, x0, y0, fingers, width, length, buses=True, double=False):
         assert fingers % 2 == 0
         self.x0, self.y0 = x0, y0
         self.fingers, self.width, self.length = fingers, width, length
@@ -133,6 +145,12 @@ class Unit:
             if buses:
                 bus = self.drain_bus if i % 2 else self.source_bus
                 draw.cuts(VIA1, centre - 0.075, bus[1] + 0.1, centre + 0.075, bus[3] - 0.1, 0.15, 0.17)
+            if double:
+                # met1 alone is over its limit where a stripe meets its bus
+                low = self.source_bus[3] + (0.14 if i % 2 else 0.0)
+                high = self.drain_bus[1] - (0.0 if i % 2 else 0.14)
+                draw.rect(M2, centre - 0.13, low, centre + 0.13, high)
+                draw.cuts(VIA1, centre - 0.075, low + 0.1, centre + 0.075, high - 0.1, 0.15, 0.17)
 
         # gates joined by a contacted poly bar
         gate_left = snap(x0 + STRIPE)
@@ -164,11 +182,12 @@ def tap_ring(draw, inner, implant, ring=0.41):
 class Row:
     """Four units A B B A about x = 0, a field-poly dummy at each end, and a tap ring."""
 
-    def __init__(self, draw, y0, fingers, width, length, gap, kind):
+    def __init__(self, draw, y0, fingers, width, length, gap, kind, double=False):
         pitch = length + STRIPE
         unit_width = fingers * pitch + STRIPE
         starts = [-2 * unit_width - 1.5 * gap, -unit_width - 0.5 * gap, 0.5 * gap, unit_width + 1.5 * gap]
-        self.units = [Unit(draw, snap(x), y0, fingers, width, length) for x in starts]
+        self.double = double
+        self.units = [Unit(draw, snap(x), y0, fingers, width, length, double=double) for x in starts]
         self.halves = {"P": [self.units[0], self.units[3]], "N": [self.units[1], self.units[2]]}
         self.x0 = self.units[0].x0
         self.x1 = self.units[3].x1
@@ -220,6 +239,17 @@ class Row:
             for unit in units:
                 draw.via(VIA2, unit.x0 + 0.2, y0, unit.x1 - 0.2, y1)
             result[net] = (x0, y0, x1, y1)
+        return result
+
+    def pads(self, draw, region):
+        """A met3 pad over each unit's bus, joined to it by via2."""
+        result = []
+        for unit in self.units:
+            bus = unit.drain_bus if region == "drain" else unit.source_bus
+            box = (unit.x0, snap(bus[1] + 0.1), unit.x1, snap(bus[3] - 0.1))
+            draw.rect(M3, *box)
+            draw.via(VIA2, unit.x0 + 0.2, box[1], unit.x1 - 0.2, box[3])
+            result.append(box)
         return result
 
     def gate_straps(self, draw):
@@ -275,21 +305,35 @@ PLAN = [
     ("switch", 20, 5.0, 0.15, 0.8, "n"),
     ("cascode", 20, 10.25, 0.5, 1.0, "hv"),
 ]
+DOUBLED = ("cascode",)
 
 # ring bottom below a row's diffusion: poly bar gap and height, the ring margin and width
 RING_BELOW = 0.3 + 0.41 + 1.6 + 0.41
 ROW_SPACING = {"p": 0.0, "n": 1.6, "hv": 2.0}
 
-# met4 risers: |x| and width of each net's pair
+# met4 risers of the gate drive: |x| and width of each net's pair
 RISERS = {
     "DN": (1.4, 1.0),
     "GN": (4.5, 1.0),
     "DP": (8.2, 1.0),
-    "SDN": (11.5, 2.0),
     "GP": (14.85, 1.0),
-    "SDP": (17.5, 2.0),
     "VDD": (32.5, 1.0),
 }
+
+# cell edges: the supply and VG pins sit on the sides, XP and XN on the top
+EDGE = 36.5
+TOP_MARGIN = 2.2
+
+# met5 supply straps, the met5 XP bus and the met4 XN neck, each a current path to its pin
+SUPPLY_STRAP = 5.0
+XP_BUS = 4.0
+XN_NECK = 6.0
+# VG's met3 strap, the gate bar included
+VG_STRAP = 2.4
+# met3 and met4 kept this far from another net
+SPACE = 0.4
+# met3 tracks of the bleeders and the SDP link
+TRACK = 0.6
 
 
 def draw_core():
@@ -298,7 +342,7 @@ def draw_core():
     top = 0.0
     for name, fingers, width, length, gap, kind in PLAN:
         y0 = snap(top + ROW_SPACING[kind] + RING_BELOW)
-        rows[name] = Row(draw, y0, fingers, width, length, gap, kind)
+        rows[name] = Row(draw, y0, fingers, width, length, gap, kind, double=name in DOUBLED)
         top = rows[name].outer[3]
 
     # bleeders in the free corners under the switch row, P mirrored to the left
@@ -329,16 +373,40 @@ def widen(draw, box, layer, nets):
     return wide
 
 
+def mirror(box):
+    x0, y0, x1, y1 = box
+    return (-x1, y0, -x0, y1)
+
+
+def stripe_share(row, region):
+    """Part of a half's current that one inner stripe carries where it meets its bus."""
+    unit = row.units[0]
+    bus = unit.drain_bus if region == "drain" else unit.source_bus
+    beyond = (unit.width - (bus[3] - bus[1])) / unit.width
+    return 2.0 / (2 * unit.fingers) * beyond
+
+
+def stripe_layers(row):
+    return ["met1", "met2"] if row.double else ["met1"]
+
+
+def stripe_line(row, region):
+    """A cut line across the first inner stripe of the right B unit, just off its bus."""
+    unit = row.units[2]
+    pitch = unit.length + STRIPE
+    index = 1 if region == "drain" else 2
+    centre = unit.x0 + index * pitch + STRIPE / 2
+    y = unit.drain_bus[1] - 0.07 if region == "drain" else unit.source_bus[3] + 0.07
+    return (centre - 0.2, y, centre + 0.2, y)
+
+
 def route(draw, rows, bleeders):
     cascode, switch = rows["cascode"], rows["switch"]
     inv_n, inv_p = rows["inv_n"], rows["inv_p"]
+    top = snap(cascode.outer[3] + TOP_MARGIN)
 
-    # met3 trunks
+    # inverter trunks on met3
     trunks = {}
-    trunks["cascode"] = {**cascode.trunks(draw, "drain", [("N", "XN"), ("P", "XP")], gap=0.6),
-                         **cascode.trunks(draw, "source", [("P", "SDP"), ("N", "SDN")])}
-    trunks["switch"] = {**switch.trunks(draw, "drain", [("P", "SDP"), ("N", "SDN")]),
-                        **switch.trunks(draw, "source", [(None, "VSS")])}
     trunks["inv_n"] = {**inv_n.trunks(draw, "drain", [("P", "GP"), ("N", "GN")]),
                        **inv_n.trunks(draw, "source", [(None, "VSS")])}
     trunks["inv_p"] = {**inv_p.trunks(draw, "drain", [("P", "GP"), ("N", "GN")]),
@@ -347,18 +415,6 @@ def route(draw, rows, bleeders):
         for net, box in nets.items():
             nets[net] = widen(draw, box, M3, [net])
 
-    for net in ("XP", "XN"):
-        box = trunks["cascode"][net]
-        draw.label(M3, net, 0.0, (box[1] + box[3]) / 2)
-
-    # cascode gate bar along the row, up to met3
-    bars = [u.gate_bar for u in cascode.units]
-    vg = (bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
-    draw.rect(M1, *vg)
-    draw.via(VIA1, *vg)
-    draw.via(VIA2, *vg)
-    draw.label(M3, "VG", 0.0, (vg[1] + vg[3]) / 2)
-
     # gate straps on met2
     straps = {}
     for name, nets in (("switch", ("GP", "GN")), ("inv_n", ("DP", "DN")), ("inv_p", ("DP", "DN"))):
@@ -366,7 +422,7 @@ def route(draw, rows, bleeders):
         straps[name] = {nets[0]: [widen(draw, box, M2, [nets[0]]) for box in halves["P"]],
                         nets[1]: halves["N"]}
 
-    # risers
+    # gate drive risers
     def pair(net, low, high, landings):
         x, width = RISERS[net]
         for side in (-1, 1):
@@ -374,19 +430,6 @@ def route(draw, rows, bleeders):
             for box, metal in landings:
                 land(draw, side * x, width, box, metal)
 
-    # bleeder drains on met3, each reaching under both switch-drain risers of its side
-    inner = RISERS["SDN"][0] - RISERS["SDN"][1] / 2
-    drains = {}
-    for half, net in (("P", "SDP"), ("N", "SDN")):
-        pad = bleeders[half].drain
-        side = 1 if pad[0] > 0 else -1
-        drains[net] = (side * inner, pad[1], (pad[0] + pad[2]) / 2, pad[3])
-        draw.rect(M3, *drains[net])
-        land(draw, side * RISERS[net][0], RISERS[net][1], drains[net], M3)
-
-    for net in ("SDP", "SDN"):
-        low, high = trunks["switch"][net], trunks["cascode"][net]
-        pair(net, drains[net][1], high[3], [(low, M3), (high, M3)])
     for net in ("GP", "GN"):
         strap = straps["switch"][net][0]
         landings = [(strap, M2), (trunks["inv_n"][net], M3), (trunks["inv_p"][net], M3)]
@@ -407,16 +450,226 @@ def route(draw, rows, bleeders):
         landings = [(straps["inv_n"][net][0], M2), (straps["inv_p"][net][0], M2), (tie, M3)]
         pair(net, tie[1], straps["inv_n"][net][0][3], landings)
 
-    # sources to their rings
-    for name, net in (("switch", "VSS"), ("inv_n", "VSS"), ("inv_p", "VDD")):
-        row, box = rows[name], trunks[name][net]
-        ring = row.outer
-        for x0 in (ring[0], ring[2] - 0.41):
-            draw.stack(x0, box[1], x0 + 0.41, box[3], M1, M3)
-        draw.rect(M3, min(box[0], ring[0]), box[1], max(box[2], ring[2]), box[3])
+    vss = route_vss(draw, rows, trunks)
+    route_vdd(draw, rows, trunks)
+    route_sd(draw, rows, bleeders)
+    route_vg(draw, cascode)
+    route_drains(draw, cascode, top)
+    route_rings(draw, rows, bleeders, vss)
+    gate_sections(draw, switch, straps)
+
+
+def route_vss(draw, rows, trunks):
+    """Switch sources up through met3 and met4 to the met5 strap, whose ends are the VSS pins."""
+    switch, inv_n = rows["switch"], rows["inv_n"]
+    source = switch.trunks(draw, "source", [(None, "VSS")])["VSS"]
+    draw.via(VIA3, *source)
+    draw.via(VIA4, *source)
+    middle = (source[1] + source[3]) / 2
+    strap = (-EDGE, snap(middle - SUPPLY_STRAP / 2), EDGE, snap(middle + SUPPLY_STRAP / 2))
+    draw.rect(M5, *strap)
+    for side in (-1, 1):
+        draw.label(M5, "VSS", side * (EDGE - 0.8), middle)
+
+    # the n inverters' sources up a met4 column between the GN risers
+    low = trunks["inv_n"]["VSS"]
+    reach = snap(RISERS["GN"][0] - RISERS["GN"][1] / 2 - 1.0)
+    draw.via(VIA3, -reach, low[1], reach, low[3])
+    draw.rect(M4, -reach, low[1], reach, source[3])
+
+    # each VSS pin takes half of the return current
+    right = (0.0, source[1], source[2], source[3])
+    unit = switch.units[2]
+    draw.section("vss_pin_right", "vss_pin", "vss", "strap", ["met5"],
+                 (EDGE - 2.0, strap[1] - 0.5, EDGE - 2.0, strap[3] + 0.5), 0.5, 0.5)
+    draw.section("vss_strap_row_end", "vss_strap", "vss", "strap", ["met5"],
+                 (source[2] + 0.5, strap[1] - 0.5, source[2] + 0.5, strap[3] + 0.5), 0.5, 0.5)
+    draw.section("vss_via4_right", "vss_via", "vss", "via", ["via4"], right, 0.5, 0.5)
+    draw.section("vss_via3_right", "vss_via", "vss", "via", ["via3"], right, 0.5, 0.5)
+    draw.section("switch_source_via2_unit", "switch_source", "x", "via", ["via2"],
+                 (unit.x0, source[1], unit.x1, source[3]), 0.5, 0.5)
+    draw.section("switch_source_via1_unit", "switch_source", "x", "via", ["via"],
+                 unit.source_bus, 0.5, 0.5)
+    share = stripe_share(switch, "source")
+    draw.section("switch_source_stripe", "stripes", "x", "strap", stripe_layers(switch),
+                 stripe_line(switch, "source"), share, share)
+    draw.section("inv_n_source_via3", "vss_via", "vdd", "via", ["via3"],
+                 (-reach, low[1], reach, low[3]), 1.0, 1.0)
+    return strap
+
+
+def route_vdd(draw, rows, trunks):
+    """The p inverters' sources up through met4 islands to the met5 strap, whose ends are the VDD pins."""
+    inv_p = rows["inv_p"]
+    supply = trunks["inv_p"]["VDD"]
+
+    # islands between the DP and DN risers that cross the source trunk
+    blocked = sorted((RISERS[net][0] - RISERS[net][1] / 2 - SPACE, RISERS[net][0] + RISERS[net][1] / 2 + SPACE)
+                     for net in ("DN", "DP"))
+    riser = RISERS["VDD"][0] - RISERS["VDD"][1] / 2 - SPACE
+    edges = [blocked[0][1], blocked[1][0]], [blocked[1][1], riser]
+    islands = []
+    for x0, x1 in edges:
+        for box in ((x0, supply[1], x1, supply[3]), mirror((x0, supply[1], x1, supply[3]))):
+            draw.via(VIA3, *box)
+            draw.via(VIA4, *box)
+            islands.append(box)
+    middle = (supply[1] + supply[3]) / 2
+    strap = (-EDGE, snap(middle - SUPPLY_STRAP / 2), EDGE, snap(middle + SUPPLY_STRAP / 2))
+    draw.rect(M5, *strap)
+    for side in (-1, 1):
+        draw.label(M5, "VDD", side * (EDGE - 0.8), middle)
+
+    # the n-well ring tied at its sides
+    ring = inv_p.outer
+    for x0 in (ring[0], ring[2] - 0.41):
+        draw.stack(x0, supply[1], x0 + 0.41, supply[3], M1, M3)
+
+    right = (0.0, supply[1], supply[2], supply[3])
+    draw.section("vdd_pin_right", "vdd_pin", "vdd", "strap", ["met5"],
+                 (EDGE - 2.0, strap[1] - 0.5, EDGE - 2.0, strap[3] + 0.5), 0.5, 0.5)
+    draw.section("vdd_via4_right", "vdd_via", "vdd", "via", ["via4"], right, 0.5, 0.5)
+    draw.section("vdd_via3_right", "vdd_via", "vdd", "via", ["via3"], right, 0.5, 0.5)
+    unit = inv_p.units[2]
+    draw.section("inv_p_source_via2_unit", "vdd_via", "vdd", "via", ["via2"],
+                 (unit.x0, supply[1], unit.x1, supply[3]), 0.5, 0.5)
+
+
+def route_sd(draw, rows, bleeders):
+    """Switch drains to cascode sources on met4 plates, SDN in the middle and SDP outside it."""
+    switch, cascode = rows["switch"], rows["cascode"]
+    drains = switch.pads(draw, "drain")
+    sources = cascode.pads(draw, "source")
+    b_switch, a_switch = drains[2], drains[3]
+    b_cascode, a_cascode = sources[2], sources[3]
+
+    # SDN: a column over both switch B units, a band over both cascode B units
+    column_edge = snap(b_switch[2] - 0.05)
+    column = (-column_edge, b_switch[1], column_edge, b_cascode[3])
+    band = (-b_cascode[2], snap(b_cascode[1] - 0.2), b_cascode[2], b_cascode[3])
+    draw.rect(M4, *column)
+    draw.rect(M4, *band)
+    for box in (drains[1], drains[2]):
+        draw.via(VIA3, max(box[0], -column_edge), box[1], min(box[2], column_edge), box[3])
+    for box in (sources[1], sources[2]):
+        draw.via(VIA3, *box)
+
+    # SDP: up from each switch A unit, then out over its cascode A unit
+    lower = (snap(column_edge + SPACE), a_switch[1], a_switch[2], snap(band[1] - SPACE))
+    upper = (snap(band[2] + SPACE), snap(cascode.outer[1] - 0.5), a_cascode[2], a_cascode[3])
+    for box in (lower, upper, mirror(lower), mirror(upper)):
+        draw.rect(M4, *box)
+    for box in (drains[0], drains[3], sources[0], sources[3]):
+        draw.via(VIA3, *box)
+
+    # the two SDP plates joined on met3 under SDN, for LVS; no current to speak of
+    link_y = snap(a_switch[3] + 0.6)
+    link = (-a_switch[2] + 0.2, link_y, a_switch[2] - 0.2, link_y + TRACK)
+    draw.rect(M3, *link)
+    for box in ((a_switch[2] - 1.8, link[1], a_switch[2] - 0.2, link[3]),):
+        draw.via(VIA3, *box)
+        draw.via(VIA3, *mirror(box))
+
+    # bleeder drains: up the sides on met3, then in under their plates
+    track_x = snap(switch.outer[2] + 0.45)
+    track_y = snap(switch.outer[3] + 0.1)
+    for half, target in (("P", lower), ("N", column)):
+        pad = bleeders[half].drain
+        landing = (target[2] - 1.8, track_y, target[2] - 0.2, track_y + TRACK)
+        track = (track_x, pad[1], track_x + TRACK, track_y + TRACK)
+        run = (landing[0], track_y, track_x + TRACK, track_y + TRACK)
+        if pad[0] < 0:
+            landing, track, run = mirror(landing), mirror(track), mirror(run)
+        draw.rect(M3, min(pad[0], track[0]), pad[1], max(pad[2], track[2]), pad[3])
+        draw.rect(M3, *track)
+        draw.rect(M3, *run)
+        draw.via(VIA3, *landing)
+
+    # sections, on the right: each A or B unit carries half of its half's current
+    share = 0.5
+    draw.section("sd_switch_via1_unit", "sd", "sd", "via", ["via"], switch.units[3].drain_bus, share, share)
+    draw.section("sd_switch_via2_unit", "sd", "sd", "via", ["via2"], a_switch, share, share)
+    draw.section("sd_switch_via3_unit", "sd", "sd", "via", ["via3"], a_switch, share, share)
+    draw.section("sd_cascode_via3_unit", "sd", "sd", "via", ["via3"], a_cascode, share, share)
+    draw.section("sd_cascode_via2_unit", "sd", "sd", "via", ["via2"], a_cascode, share, share)
+    draw.section("sd_cascode_via1_unit", "sd", "sd", "via", ["via"], cascode.units[3].source_bus, share, share)
+    draw.section("sdp_plate_step", "sd", "sd", "strap", ["met4"],
+                 (a_switch[2] + 0.2, upper[1] - 0.3, a_switch[2] + 0.2, upper[3] + 0.3), share, share)
+    middle = snap((lower[1] + lower[3]) / 2)
+    draw.section("sdn_column", "sd", "sd", "strap", ["met4"],
+                 (-column_edge - 0.1, middle, column_edge + 0.1, middle), 1.0, 1.0)
+    draw.section("sdp_lower", "sd", "sd", "strap", ["met4"],
+                 (lower[0] - 0.1, middle, lower[2] + 0.1, middle), share, share)
+    stripe = stripe_share(switch, "drain")
+    draw.section("switch_drain_stripe", "stripes", "sd", "strap", stripe_layers(switch),
+                 stripe_line(switch, "drain"), stripe, stripe)
+    stripe = stripe_share(cascode, "source")
+    draw.section("cascode_source_stripe", "stripes", "sd", "strap", stripe_layers(cascode),
+                 stripe_line(cascode, "source"), stripe, stripe)
+
+
+def route_vg(draw, cascode):
+    """The cascode gate bar up to met3, strapped on met3 to both cell sides."""
+    bars = [u.gate_bar for u in cascode.units]
+    vg = (bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
+    draw.rect(M1, *vg)
+    draw.via(VIA1, *vg)
+    draw.via(VIA2, *vg)
+    strap = (-EDGE, snap(vg[3] - VG_STRAP), EDGE, vg[3])
+    draw.rect(M3, *strap)
+    middle = (strap[1] + strap[3]) / 2
+    draw.label(M3, "VG", -EDGE + 0.5, middle)
+
+    # the pin on the left takes both halves' gate current
+    draw.section("vg_strap_pin", "vg", "vg", "strap", ["met3"],
+                 (-EDGE + 1.5, strap[1] - 0.3, -EDGE + 1.5, strap[3] + 0.3), 1.0, 1.0)
+    draw.section("vg_strap_middle", "vg", "vg", "strap", ["met3"],
+                 (0.0, strap[1] - 0.3, 0.0, strap[3] + 0.3), 1.0, 1.0)
+    unit = cascode.units[0]
+    draw.section("vg_via2_unit", "vg", "vg", "via", ["via2"], (unit.x0, vg[1], unit.x1, vg[3]), 0.5, 0.5)
+    draw.section("vg_via1_unit", "vg", "vg", "via", ["via"], (unit.x0, vg[1], unit.x1, vg[3]), 0.5, 0.5)
+
+
+def route_drains(draw, cascode, top):
+    """XN on a met4 plate and neck, XP up into a met5 bus, both out at the top edge."""
+    pads = cascode.pads(draw, "drain")
+    b_left, b_right = pads[1], pads[2]
+    plate = (b_left[0], b_left[1], b_right[2], b_left[3])
+    draw.rect(M4, *plate)
+    for pad in (b_left, b_right):
+        draw.via(VIA3, *pad)
+    neck = (-XN_NECK / 2, plate[1], XN_NECK / 2, top)
+    draw.rect(M4, *neck)
+    draw.label(M4, "XN", 0.0, top - 0.3)
+
+    bus = (pads[0][0], snap(top - XP_BUS), pads[3][2], top)
+    for pad in (pads[0], pads[3]):
+        draw.via(VIA3, *pad)
+        draw.rect(M4, pad[0], pad[1], pad[2], top)
+        draw.via(VIA4, pad[0], bus[1], pad[2], bus[3])
+    draw.rect(M5, *bus)
+    draw.label(M5, "XP", snap((pads[0][0] + pads[0][2]) / 2), top - 0.3)
+
+    a_unit, a_pad = cascode.units[3], pads[3]
+    draw.section("x_drain_via1_unit", "x", "x", "via", ["via"], a_unit.drain_bus, 0.5, 0.5)
+    draw.section("x_drain_via2_unit", "x", "x", "via", ["via2"], a_pad, 0.5, 0.5)
+    draw.section("xp_via3_unit", "x", "x", "via", ["via3"], a_pad, 0.5, 0.5)
+    draw.section("xp_via4_unit", "x", "x", "via", ["via4"], (a_pad[0], bus[1], a_pad[2], bus[3]), 0.5, 0.5)
+    draw.section("xp_bus", "x", "x", "strap", ["met5"], (0.0, bus[1] - 0.3, 0.0, bus[3] + 0.3), 0.5, 0.5)
+    draw.section("xn_via3_unit", "x", "x", "via", ["via3"], b_right, 0.5, 0.5)
+    draw.section("xn_neck", "x", "x", "strap", ["met4"],
+                 (-XN_NECK / 2 - 0.3, top - 1.0, XN_NECK / 2 + 0.3, top - 1.0), 1.0, 1.0)
+    share = stripe_share(cascode, "drain")
+    draw.section("cascode_drain_stripe", "stripes", "x", "strap", stripe_layers(cascode),
+                 stripe_line(cascode, "drain"), share, share)
+
+
+def route_rings(draw, rows, bleeders, vss):
+    """Tap rings joined on met1 and tied to the VSS straps at their sides; they carry body current only."""
+    switch, cascode = rows["switch"], rows["cascode"]
 
     # rings of the p-substrate rows joined at both ends
-    order = [rows["inv_n"], rows["switch"], rows["cascode"]]
+    order = [rows["inv_n"], switch, cascode]
     for lower, upper in zip(order, order[1:]):
         for side in (0, 2):
             x = lower.outer[side]
@@ -429,13 +682,53 @@ def route(draw, rows, bleeders):
         x = switch.outer[side]
         x0, x1 = (x, x + 0.41) if side == 0 else (x - 0.41, x)
         draw.rect(M1, x0, bleeder.outer[3] - 0.41, x1, switch.outer[1] + 0.41)
-    draw.label(M1, "VSS", 0.0, cascode.outer[3] - 0.2)
-    draw.label(M1, "VDD", 0.0, inv_p.outer[1] + 0.2)
+
+    # switch ring sides up to the VSS strap over them
+    source = switch.units[0].source_bus
+    low, high = snap(source[1] + 0.1), snap(source[3] - 0.1)
+    box = (switch.outer[2] - 0.41, low, switch.outer[2], high)
+    pad = (box[0], low, snap(box[0] + 1.6), high)
+    for b, p in ((box, pad), (mirror(box), mirror(pad))):
+        draw.stack(*b, M1, M3)
+        draw.via(VIA3, *b)
+        draw.rect(M4, *p)
+        draw.via(VIA4, *p)
+
+    # cascode ring sides to a met5 bar up each side of the cell
+    ring = cascode.outer
+    low, high = snap(ring[1] + 3.5), snap(ring[1] + 8.5)
+    box = (ring[2] - 0.41, low, ring[2], high)
+    pad = (ring[2] - 0.41, low, EDGE, high)
+    bar = (ring[2] - 0.41, vss[1], EDGE, high)
+    for b, p, r in ((box, pad, bar), (mirror(box), mirror(pad), mirror(bar))):
+        draw.stack(*b, M1, M3)
+        draw.via(VIA3, *b)
+        draw.rect(M4, *p)
+        draw.via(VIA4, *p)
+        draw.rect(M5, *r)
+
+    # the cascode drain junctions' current reaches the ring's bottom and top sides alike
+    draw.section("cascode_ring_bottom", "rings", "body", "strap", ["met1"],
+                 (ring[2] - 6.0, ring[1] - 0.1, ring[2] - 6.0, ring[1] + 0.5), 0.5, 0.5)
+    draw.section("cascode_ring_tie_via1", "rings", "body", "via", ["via"], box, 1.0, 1.0)
+    draw.section("cascode_ring_tie_via2", "rings", "body", "via", ["via2"], box, 1.0, 1.0)
+
+
+def gate_sections(draw, switch, straps):
+    """The switch gate straps carry each unit's gate charge; VDD's current bounds the charging part."""
+    strap = straps["switch"]["GP"][1]
+    unit = switch.units[3]
+    x = snap(RISERS["GP"][0] + RISERS["GP"][1] / 2 + 0.5)
+    draw.section("switch_gate_strap", "gate", "vdd", "strap", ["met1", "met2"],
+                 (x, strap[1] - 0.2, x, strap[3] + 0.2), 0.0, 0.7071)
+    draw.section("gate_riser", "gate", "vdd", "strap", ["met4"],
+                 (RISERS["GP"][0] - 1.0, strap[1] - 3.0, RISERS["GP"][0] + 1.0, strap[1] - 3.0), 0.0, 1.4142)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/huncasc_core.gds")
+    parser.add_argument("--paths", help="sections file of the current-density check (default: beside the GDS)")
     args = parser.parse_args()
     draw = draw_core()
     out = pathlib.Path(args.out)
@@ -443,6 +736,8 @@ def main():
     library = gdstk.Library("huncasc", unit=1e-6, precision=1e-9)
     library.add(draw.cell)
     library.write_gds(out)
+    paths = pathlib.Path(args.paths) if args.paths else out.with_name(out.stem + "_paths.json")
+    paths.write_text(json.dumps({"cell": draw.cell.name, "sections": draw.sections}, indent=1) + "\n")
 
 
 if __name__ == "__main__":
