@@ -5,7 +5,7 @@ CORNER ?= tt
 TABLES ?= tables
 
 # every bench of signoff/huncasc.toml: make BENCH CORNER=NAME runs one at one corner
-BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle
+BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle em
 
 .PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing flow clean
 
