@@ -7,7 +7,7 @@ TABLES ?= tables
 # every bench of signoff/huncasc.toml: make BENCH CORNER=NAME runs one at one corner
 BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle em
 
-.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing flow clean
+.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing flow peak-rc clean
 
 all: rtl stim
 
@@ -46,6 +46,16 @@ extracted: build/extracted/huncasc_core_merged.spice
 build/extracted/huncasc_core_merged.spice: build/gds/huncasc_core.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=c
 	$(PYTHON) layout/merge_fingers.py build/extracted/huncasc_core.spice $@
+
+# the peak bench on the core's resistance extraction, outside CI (about 7 minutes a run)
+PEAK_RC_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+peak-rc: all build/extracted/huncasc_core_rc.spice
+	$(SIGNOFF) sim signoff/huncasc.toml peak --corner $(PEAK_RC_CORNERS) --samples 0 -j 4 \
+		-D core=build/extracted/huncasc_core_rc.spice --out build/signoff/peak_rc
+
+build/extracted/huncasc_core_rc.spice: build/gds/huncasc_core.gds
+	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=rc
+	mv build/extracted/huncasc_core.spice $@
 
 # gm/ID and inverter delay tables, committed with this generator
 tables:

@@ -44,6 +44,10 @@ PORTS = {
     "body": ("i_body_p", "i_body_n"),
 }
 
+# currents made from those above
+DERIVED = ("gate",)
+CURRENTS = tuple(PORTS) + DERIVED
+
 SECTION_KEYS = ("name", "path", "kind", "layers", "current", "avg_share", "rms_share")
 SHAPE_KEY = {"strap": "line", "via": "box"}
 
@@ -176,8 +180,8 @@ def read_sections(path):
         for layer in layers:
             if layer not in known:
                 raise MeasureError(f"{where}: unknown layer {layer!r} for a {kind} (one of {', '.join(known)})")
-        if entry["current"] not in PORTS:
-            raise MeasureError(f"{where}: unknown current {entry['current']!r} (one of {', '.join(PORTS)})")
+        if entry["current"] not in CURRENTS:
+            raise MeasureError(f"{where}: unknown current {entry['current']!r} (one of {', '.join(CURRENTS)})")
         for key in ("avg_share", "rms_share"):
             share = entry[key]
             if (not isinstance(share, (int, float)) or isinstance(share, bool) or not math.isfinite(share)
@@ -312,6 +316,11 @@ def port_currents(data):
         each = [window_figures(data, col, start, stop) for col in columns]
         # the worse half of each figure, taken apart for the average and the RMS
         figures[name] = (1e3 * max(a for a, _ in each), 1e3 * max(r for _, r in each))
+
+    # A half's switch gates take their charge from VDD and return it to VSS, so VDD's current
+    # bounds the charging pulses and the discharge adds as much again.
+    average, rms = figures["vdd"]
+    figures["gate"] = (average, math.sqrt(2.0) * rms)
     return figures
 
 

@@ -330,6 +330,8 @@ XP_BUS = 4.0
 XN_NECK = 6.0
 # VG's met3 strap, the gate bar included
 VG_STRAP = 2.4
+# the switch gate straps' met2 reaches this far below the poly bar
+GATE_STRAP_BELOW = 1.0
 # met3 and met4 kept this far from another net
 SPACE = 0.4
 # met3 tracks of the bleeders and the SDP link
@@ -419,6 +421,13 @@ def route(draw, rows, bleeders):
     straps = {}
     for name, nets in (("switch", ("GP", "GN")), ("inv_n", ("DP", "DN")), ("inv_p", ("DP", "DN"))):
         halves = rows[name].gate_straps(draw)
+        if name == "switch":
+            # met2 below the bar too, for the switch gates' charging current
+            halves = {half: [(box[0], snap(box[1] - GATE_STRAP_BELOW), box[2], box[3]) for box in boxes]
+                      for half, boxes in halves.items()}
+            for boxes in halves.values():
+                for box in boxes:
+                    draw.rect(M2, *box)
         straps[name] = {nets[0]: [widen(draw, box, M2, [nets[0]]) for box in halves["P"]],
                         nets[1]: halves["N"]}
 
@@ -715,14 +724,15 @@ def route_rings(draw, rows, bleeders, vss):
 
 
 def gate_sections(draw, switch, straps):
-    """The switch gate straps carry each unit's gate charge; VDD's current bounds the charging part."""
+    """The switch gate straps carry each unit's gate charge, the risers each half's."""
     strap = straps["switch"]["GP"][1]
-    unit = switch.units[3]
     x = snap(RISERS["GP"][0] + RISERS["GP"][1] / 2 + 0.5)
-    draw.section("switch_gate_strap", "gate", "vdd", "strap", ["met1", "met2"],
-                 (x, strap[1] - 0.2, x, strap[3] + 0.2), 0.0, 0.7071)
-    draw.section("gate_riser", "gate", "vdd", "strap", ["met4"],
-                 (RISERS["GP"][0] - 1.0, strap[1] - 3.0, RISERS["GP"][0] + 1.0, strap[1] - 3.0), 0.0, 1.4142)
+    draw.section("switch_gate_strap", "gate", "gate", "strap", ["met1", "met2"],
+                 (x, strap[1] - 0.2, x, strap[3] + 0.2), 0.5, 0.5)
+    draw.section("switch_gate_via1", "gate", "gate", "via", ["via"],
+                 (switch.units[3].x0, strap[1], switch.units[3].x1, strap[3]), 0.5, 0.5)
+    draw.section("gate_riser", "gate", "gate", "strap", ["met4"],
+                 (RISERS["GP"][0] - 1.0, strap[1] - 3.0, RISERS["GP"][0] + 1.0, strap[1] - 3.0), 0.5, 0.5)
 
 
 def main():
