@@ -7,7 +7,7 @@ TABLES ?= tables
 # every bench of signoff/huncasc.toml: make BENCH CORNER=NAME runs one at one corner
 BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle
 
-.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing flow clean
+.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing split flow clean
 
 all: rtl stim
 
@@ -70,6 +70,11 @@ flow:
 CROSSING_BENCHES ?= drv pa dac buffer det cmp
 crossing: all extracted
 	$(SIGNOFF) sim benches/crossing/huncasc_crossing.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_rc_low,ff_rc_high --samples 0
+
+# the peak bench into 25 ohm from each output to ground, outside CI
+SPLIT_CORNERS ?= ff_hot,tt
+split: all extracted
+	$(SIGNOFF) sim benches/split/huncasc_split.toml peak_split --corner $(SPLIT_CORNERS) --samples 0
 
 clean:
 	rm -rf build

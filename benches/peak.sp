@@ -33,15 +33,19 @@ save outp outn vdd vdrain vddh vrefh_s vbsrc venv_s ibias pwm_p pwm_n pws_p pws_
 + i(vvdd) i(vvdrain) i(vvddh) i(vvrefh) i(evb) i(vvenv) i(vpwmp) i(vpwmn) i(vpwsp) i(vpwsn)
 * KLU runs the whole circuit about 20 % faster than the default solver
 option klu
-* benches/rfmeas.py measures the 16 cycles before 24 ns
+* benches/rfmeas.py measures the 16 cycles before 24 ns, harmonics included
 tran 1p 24n 0 2p
 if time[length(time) - 1] < 23.999e-9
   echo "peak: transient stopped early"
   quit 1
 end
 
-* DC power into huncasc from every source; the IBIAS sink takes 10 uA out of its pin
+* outputs, differential and each side
 let vout = v(outp)-v(outn)
+let voutp = v(outp)
+let voutn = v(outn)
+
+* DC power into huncasc from every source; the IBIAS sink takes 10 uA out of its pin
 let pdc = -v(vdd)*i(vvdd) - v(vdrain)*i(vvdrain) - v(vddh)*i(vvddh) - v(vrefh_s)*i(vvrefh)
 + - v(vbsrc)*i(evb) - (v(venv_s)-v(vbsrc))*i(vvenv) - v(ibias)*10e-6
 let pin = -v(pwm_p)*i(vpwmp) - v(pwm_n)*i(vpwmn) - v(pws_p)*i(vpwsp) - v(pws_n)*i(vpwsn)
@@ -51,6 +55,6 @@ let vds_p = v(xdut.xcore.sdp)
 let vds_n = v(xdut.xcore.sdn)
 set wr_singlescale
 set wr_vecnames
-wrdata rf.txt vout pdc pin vdg_p vdg_n vds_p vds_n
+wrdata rf.txt vout voutp voutn pdc pin vdg_p vdg_n vds_p vds_n
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 R_LOAD = 50.0
+SPLIT_SIDE = 25.0
 POINTS_PER_CYCLE = 64
 PEAK_STOP = 24e-9
 START_WINDOW = 2e-9
@@ -86,6 +87,12 @@ def dbm(amplitude):
     return 10 * math.log10(power_w(amplitude) / 1e-3)
 
 
+def dbc(amplitude, carrier):
+    if amplitude <= 0 or carrier <= 0:
+        raise MeasureError(f"no level to compare: {amplitude:.4g} V against {carrier:.4g} V")
+    return 20 * math.log10(amplitude / carrier)
+
+
 def mean(data, name, start, stop):
     values, _ = uniform(data, name, start, stop, 4096)
     return float(np.mean(values))
@@ -131,10 +138,41 @@ def peak(data, f0, cycles, t_stop):
         "pdc_mw": pdc_w * 1e3,
         "vdg_cas_max_v": largest(data, "vdg_", start, stop),
         "vds_sw_max_v": largest(data, "vds_", start, stop),
-        # the first pulses from rest, which the rows do not judge
+        # the first pulses from rest
         "vdg_cas_start_v": largest(data, "vdg_", 0.0, START_WINDOW),
         "vds_sw_start_v": largest(data, "vds_", 0.0, START_WINDOW),
     }
+
+
+def harmonics(data, f0, cycles, t_stop):
+    """Harmonics of the differential output and the 2f0 common mode, over the window of peak."""
+    start = t_stop - cycles / f0
+    plus = phasor(data, "voutp", start, f0, cycles)
+    minus = phasor(data, "voutn", start, f0, cycles)
+    difference = phasor(data, "vout", start, f0, cycles)
+    if abs(difference - (plus - minus)) > 0.01 * abs(difference):
+        raise MeasureError("voutp - voutn is not vout at the fundamental: an output is swapped or wrong")
+
+    # the common mode as a column of its own, so that the phasor helper reads it
+    data = dict(data, vcm=(data["voutp"] + data["voutn"]) / 2)
+    carrier = abs(difference)
+    second = abs(phasor(data, "vout", start, 2 * f0, 2 * cycles))
+    third = abs(phasor(data, "vout", start, 3 * f0, 3 * cycles))
+    common = abs(phasor(data, "vcm", start, 2 * f0, 2 * cycles))
+    return {
+        "h2_dbc": dbc(second, carrier),
+        "h3_dbc": dbc(third, carrier),
+        "h3_dbm": dbm(third),
+        "cm2f_v": common,
+        "cm2f_dbc": dbc(common, max(abs(plus), abs(minus))),
+    }
+
+
+def split_load(common):
+    """2f0 common-mode power into 25 ohm from each output to ground, in dBm."""
+    if common <= 0:
+        raise MeasureError("no common mode at 2f0")
+    return 10 * math.log10(common ** 2 / SPLIT_SIDE / 1e-3)
 
 
 def levels(data, schedule):
@@ -294,8 +332,12 @@ MODES = {"system": system, "amam": amam, "settle": settle}
 
 def measure(mode, folder, stim_folder):
     data = read_wrdata(Path(folder) / "rf.txt")
-    if mode == "peak":
-        return peak(data, 2.4e9, 16, PEAK_STOP)
+    if mode in ("peak", "peak_split"):
+        figures = peak(data, 2.4e9, 16, PEAK_STOP)
+        figures.update(harmonics(data, 2.4e9, 16, PEAK_STOP))
+        if mode == "peak_split":
+            figures["cm2f_load_dbm"] = split_load(figures["cm2f_v"])
+        return figures
     if mode not in MODES:
         raise MeasureError(f"unknown mode {mode}")
     path = Path(stim_folder) / f"{mode}.json"
@@ -306,7 +348,7 @@ def measure(mode, folder, stim_folder):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: rfmeas.py peak|system|amam|settle", file=sys.stderr)
+        print("usage: rfmeas.py peak|peak_split|system|amam|settle", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     stim = Path(os.environ.get("HUNCASC_STIM", "build/stim"))

@@ -19,11 +19,25 @@ def write(folder, columns):
     (folder / "rf.txt").write_text(text + "\n")
 
 
-def peak_columns(amplitude=1.0, pdc=0.05, pin=0.001, vdg=(4.0, 4.5), vds=(1.2, 1.5)):
+def tone(time, harmonic, amplitude, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * harmonic * F0 * time + phase)
+
+
+def peak_columns(amplitude=1.0, pdc=0.05, pin=0.001, vdg=(4.0, 4.5), vds=(1.2, 1.5),
+                 sides=(0.55, 0.45), h2=0.3, h3=0.02, common=0.25):
+    """OUTP and OUTN about 1.8 V, whose fundamentals add up to the differential amplitude in the
+    ratio of sides. H2 and H3 are differential, common is the 2f0 tone that both sides share."""
     time = np.arange(0, 24e-9 + 1e-15, 2e-12)
+    plus, minus = (amplitude * side / sum(sides) for side in sides)
+    outp = (1.8 + tone(time, 1, plus) + tone(time, 2, h2 / 2, 0.7) + tone(time, 3, h3 / 2, -1.1)
+            + tone(time, 2, common, 0.3))
+    outn = (1.8 - tone(time, 1, minus) - tone(time, 2, h2 / 2, 0.7) - tone(time, 3, h3 / 2, -1.1)
+            + tone(time, 2, common, 0.3))
     return {
         "time": time,
-        "vout": amplitude * np.cos(2 * np.pi * F0 * time) + 0.3 * np.cos(2 * np.pi * 2 * F0 * time),
+        "vout": outp - outn,
+        "voutp": outp,
+        "voutn": outn,
         "pdc": np.full_like(time, pdc),
         "pin": np.full_like(time, pin),
         "vdg_p": vdg[0] * (0.5 + 0.5 * np.sin(2 * np.pi * F0 * time)),
@@ -90,9 +104,84 @@ def test_peak_measures_the_cycles_before_24_ns(tmp_path):
     columns = {name: np.resize(values, time.size) for name, values in columns.items()}
     columns["time"] = time
     inside = (time >= 24e-9 - 16 / F0) & (time < 24e-9)
-    columns["vout"] = np.where(inside, np.cos(2 * np.pi * F0 * time), 0.0)
+    for name, side in (("voutp", 0.5), ("voutn", -0.5)):
+        columns[name] = 1.8 + np.where(inside, tone(time, 1, side) + tone(time, 2, 0.1), 0.0)
+    columns["vout"] = columns["voutp"] - columns["voutn"]
     write(tmp_path, columns)
-    assert rfmeas.measure("peak", tmp_path, tmp_path)["pout_dbm"] == pytest.approx(10.0, abs=0.05)
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.05)
+    assert figures["cm2f_v"] == pytest.approx(0.1, abs=0.002)
+
+
+def test_peak_harmonics_known_answer(tmp_path):
+    # 1 V differential with 0.3 V of H2 (-10.46 dBc), 0.02 V of H3 (-33.98 dBc, -23.98 dBm into
+    # 50 ohm) and 0.25 V of 2f0 on both sides, against the larger side's 0.55 V (-6.85 dBc)
+    write(tmp_path, peak_columns())
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.3), abs=0.02)
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.02)
+    assert figures["h3_dbm"] == pytest.approx(10 * math.log10(0.02 ** 2 / 100 / 1e-3), abs=0.02)
+    assert figures["cm2f_v"] == pytest.approx(0.25, abs=0.002)
+    assert figures["cm2f_dbc"] == pytest.approx(20 * math.log10(0.25 / 0.55), abs=0.02)
+    assert "cm2f_load_dbm" not in figures
+
+
+def test_peak_harmonics_scale_with_their_own_amplitude(tmp_path):
+    # twice the H3 and half the common mode: +6 dB and -6 dB, while H2 and the fundamental stay
+    write(tmp_path, peak_columns(h3=0.04, common=0.125))
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.04), abs=0.02)
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.3), abs=0.02)
+    assert figures["cm2f_v"] == pytest.approx(0.125, abs=0.002)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_peak_differential_2f_is_not_common_mode(tmp_path):
+    # 0.3 V of differential H2 and only 0.05 V of common mode
+    write(tmp_path, peak_columns(common=0.05))
+    assert rfmeas.measure("peak", tmp_path, tmp_path)["cm2f_v"] == pytest.approx(0.05, abs=0.002)
+
+
+@pytest.mark.parametrize("sides", [(0.55, 0.45), (0.45, 0.55)])
+def test_peak_common_mode_is_against_the_larger_side_in_either_order(tmp_path, sides):
+    write(tmp_path, peak_columns(sides=sides))
+    figures = rfmeas.measure("peak", tmp_path, tmp_path)
+    assert figures["cm2f_dbc"] == pytest.approx(20 * math.log10(0.25 / 0.55), abs=0.02)
+
+
+def test_peak_split_prints_the_common_mode_power(tmp_path):
+    # 0.25 V on each 25 ohm side is 1.25 mW a side, 2.5 mW or 3.98 dBm in all
+    write(tmp_path, peak_columns())
+    figures = rfmeas.measure("peak_split", tmp_path, tmp_path)
+    assert figures["cm2f_load_dbm"] == pytest.approx(10 * math.log10(2.5), abs=0.02)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_peak_swapped_outputs_fail(tmp_path):
+    columns = peak_columns()
+    columns["voutp"], columns["voutn"] = columns["voutn"], columns["voutp"]
+    write(tmp_path, columns)
+    with pytest.raises(rfmeas.MeasureError, match="swapped"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["voutp", "voutn"])
+def test_peak_missing_output_fails(tmp_path, name):
+    columns = peak_columns()
+    del columns[name]
+    write(tmp_path, columns)
+    with pytest.raises(rfmeas.MeasureError, match=name):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
+def test_peak_missing_output_exits_non_zero(tmp_path, monkeypatch, capsys):
+    columns = peak_columns()
+    del columns["voutn"]
+    write(tmp_path, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rfmeas.main(["rfmeas.py", "peak"]) == 1
+    output = capsys.readouterr()
+    assert "voutn" in output.err and "h3_dbc" not in output.out
 
 
 def test_missing_file_fails(tmp_path):
