@@ -40,22 +40,28 @@ plots: stim
 picture: build/gds/huncasc_core.gds
 	$(PYTHON) layout/picture.py --gds $< --out doc/huncasc_core_layout.png
 
-# Magic lists every finger as a device; the merged netlist keeps its capacitors
-extracted: build/extracted/huncasc_core_merged.spice
+# Magic lists every finger as a device; the merged netlist keeps its capacitors, and the reduced
+# one adds each terminal group's resistance from the resistance extraction
+extracted: build/extracted/huncasc_core_reduced.spice
 
 build/extracted/huncasc_core_merged.spice: build/gds/huncasc_core.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=c
 	$(PYTHON) layout/merge_fingers.py build/extracted/huncasc_core.spice $@
 
-# the peak bench on the core's resistance extraction, outside CI (about 7 minutes a run)
+# after the merged netlist, since both extractions write build/extracted/huncasc_core.spice first
+build/extracted/huncasc_core_rc.spice: build/gds/huncasc_core.gds | build/extracted/huncasc_core_merged.spice
+	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=rc
+	mv build/extracted/huncasc_core.spice $@
+
+build/extracted/huncasc_core_reduced.spice: build/extracted/huncasc_core_rc.spice \
+		build/extracted/huncasc_core_merged.spice layout/reduce_rc.py
+	$(PYTHON) layout/reduce_rc.py build/extracted/huncasc_core_rc.spice build/extracted/huncasc_core_merged.spice $@
+
+# the peak bench on the core's whole resistance extraction, outside CI (about 7 minutes a run)
 PEAK_RC_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 peak-rc: all build/extracted/huncasc_core_rc.spice
 	$(SIGNOFF) sim signoff/huncasc.toml peak --corner $(PEAK_RC_CORNERS) --samples 0 -j 4 \
 		-D core=build/extracted/huncasc_core_rc.spice --out build/signoff/peak_rc
-
-build/extracted/huncasc_core_rc.spice: build/gds/huncasc_core.gds
-	$(SIGNOFF) extract signoff/core.toml huncasc_core -D par=rc
-	mv build/extracted/huncasc_core.spice $@
 
 # gm/ID and inverter delay tables, committed with this generator
 tables:

@@ -7,7 +7,6 @@ import os
 import re
 import sys
 from pathlib import Path
-from unittest import mock
 
 import gdstk
 import numpy as np
@@ -388,9 +387,7 @@ def simulate():
     run = folder / "em"
     run.mkdir(parents=True, exist_ok=True)
     (run / "junction.inc").write_text(f".param junction_area={area} junction_perimeter={perimeter}\n")
-    # the model bench's runner reads its decks from its own folder; this one is in benches
-    with mock.patch.object(model_bench, "DECKS", ROOT / "benches"):
-        run, _ = model_bench.simulate("em", folder)
+    run, _ = model_bench.simulate("em", folder, ROOT / "benches")
     return run / "em.txt"
 
 

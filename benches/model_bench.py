@@ -51,15 +51,15 @@ def expand(path, seen=()):
     return lines
 
 
-def write_deck(name, folder):
+def write_deck(name, folder, decks=DECKS, netlist=None):
     """A run folder with the deck behind the corner's header and the listed cells."""
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff")
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    text = expand(DECKS / f"{name}.sp")
+    text = expand(decks / f"{name}.sp")
     deck = [text[0], f".include {header}", f".include {netlist}"] + text[1:]
     (run / "run.sp").write_text("\n".join(deck) + "\n")
     vvp = ROOT / "build" / "rtl" / "huncasc_ctrl.vvp"
@@ -73,8 +73,8 @@ def write_deck(name, folder):
     return run
 
 
-def simulate(name, folder):
-    run = write_deck(name, folder)
+def simulate(name, folder, decks=DECKS, netlist=None):
+    run = write_deck(name, folder, decks, netlist)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     text = (run / "run.log").read_text(errors="replace")

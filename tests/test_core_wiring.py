@@ -1,0 +1,87 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import core_wiring  # noqa: E402
+from merge_fingers import NetlistError  # noqa: E402
+from rfmeas import MeasureError  # noqa: E402
+
+NETLIST = """* two fingers and their wiring
+.subckt cell D G S B
+X0 d__t1 G s__t2 B sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 d__t3 G s__t4 B sky130_fd_pr__nfet_01v8
++ w=5 l=0.15
+Rw1 d__n1 d__t1 48.5
+Rw2 d__n1 d__t3 16.25
+Rw3 D d__n1 0.25
+Rw4 s__t2 s__n2 30
+Rw5 s__n2 S 0.5
+C1 D 0 1f
+.ends cell
+"""
+
+
+def resistors(text):
+    return {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith("R")}
+
+
+def test_terminal_resistors_shorted_and_wiring_kept():
+    text, shorted = core_wiring.short_terminals(NETLIST)
+    values = resistors(text)
+    assert shorted == 3
+    assert values["Rw1"] == values["Rw2"] == values["Rw4"] == core_wiring.SHORT_OHM
+    assert values["Rw3"] == 0.25
+    assert values["Rw5"] == 0.5
+
+
+def test_continued_device_line_counts_its_terminals():
+    text, _ = core_wiring.short_terminals(NETLIST)
+    assert "X1 d__t3 G s__t4 B sky130_fd_pr__nfet_01v8 w=5 l=0.15" in text
+    assert resistors(text)["Rw2"] == core_wiring.SHORT_OHM
+
+
+def test_capacitance_only_netlist_is_refused():
+    plain = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("R")) + "\n"
+    with pytest.raises(NetlistError, match="no resistor"):
+        core_wiring.short_terminals(plain)
+
+
+def test_netlist_without_devices_is_refused():
+    with pytest.raises(NetlistError, match="no device"):
+        core_wiring.short_terminals("* nothing\nR1 a b 1\n")
+
+
+def test_garbled_resistor_is_refused():
+    with pytest.raises(NetlistError, match="unreadable"):
+        core_wiring.short_terminals(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D d__n1 ohm"))
+    with pytest.raises(NetlistError, match="too few"):
+        core_wiring.short_terminals(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D"))
+
+
+LOG = """core: transient done
+ron_p_ohm = 21.6051
+ron_n_ohm = 21.5698
+ron_ohm = 21.6051
+"""
+
+
+def test_figures_read_once_each():
+    assert core_wiring.figures(LOG) == {"ron_p_ohm": 21.6051, "ron_n_ohm": 21.5698, "ron_ohm": 21.6051}
+
+
+def test_missing_or_repeated_figure_fails():
+    with pytest.raises(MeasureError, match="ron_n_ohm printed 0"):
+        core_wiring.figures(LOG.replace("ron_n_ohm", "ron_x_ohm"))
+    with pytest.raises(MeasureError, match="ron_ohm printed 2"):
+        core_wiring.figures(LOG + "ron_ohm = 3\n")
+
+
+def test_run_outside_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
+        core_wiring.main()
