@@ -70,6 +70,7 @@ class Mesh:
     """The resistors of one net, as a conductance matrix."""
 
     def __init__(self, resistors):
+        self.resistors = resistors
         self.index = {}
         for a, b, _ in resistors:
             for node in (a, b):
@@ -83,8 +84,8 @@ class Mesh:
             self.matrix[i, j] -= g
             self.matrix[j, i] -= g
 
-    def mean_voltages(self, sources, sinks, ground):
-        """Mean voltage of each node set, for 1 A spread evenly over sources (and out of sinks)."""
+    def solve(self, sources, sinks, ground):
+        """Node voltages for 1 A spread evenly over sources (and out of sinks)."""
         current = np.zeros(len(self.index))
         for nodes, sign in ((sources, 1.0), (sinks, -1.0)):
             for node in nodes:
@@ -92,12 +93,30 @@ class Mesh:
         keep = [i for i in range(len(self.index)) if i != self.index[ground]]
         voltage = np.zeros(len(self.index))
         voltage[keep] = np.linalg.solve(self.matrix[np.ix_(keep, keep)], current[keep])
-        return [float(np.mean([voltage[self.index[n]] for n in nodes])) for nodes in (sources, sinks) if nodes]
+        return voltage
+
+    def level(self, voltage, nodes, terminals=None):
+        """Mean voltage of a group's terminals or, given every terminal of the net, the voltage
+        where the group's current enters the wiring, weighted by that current."""
+        if terminals is None:
+            return float(np.mean([voltage[self.index[n]] for n in nodes]))
+        mine = set(nodes)
+        weighted = total = 0.0
+        for a, b, value in self.resistors:
+            for inner, outer in ((a, b), (b, a)):
+                if inner in mine and outer not in terminals:
+                    flow = (voltage[self.index[inner]] - voltage[self.index[outer]]) / value
+                    weighted += flow * voltage[self.index[outer]]
+                    total += flow
+        if abs(total) < 1e-9:
+            raise NetlistError(f"no current leaves the terminals {sorted(mine)[:3]} into the wiring")
+        return weighted / total
 
 
-def reduce(rc_text):
+def reduce(rc_text, wiring_only=False):
     """{(group, net): ohm}: each terminal group's resistance to its net's port, or to the net's
-    first group where the net has no port."""
+    first group where the net has no port. With wiring_only, from where the group's current
+    enters the wiring, which leaves out the resistors from each finger terminal to its stripe."""
     ports, fingers, resistors = read_rc(rc_text)
     by_net = defaultdict(list)
     for a, b, value in resistors:
@@ -106,6 +125,7 @@ def reduce(rc_text):
         by_net[net_of(a)].append((a, b, value))
 
     groups = terminal_groups(fingers)
+    every = set().union(*groups.values()) if wiring_only else None
     result = {}
     for net, pieces in sorted(by_net.items()):
         mesh = Mesh(pieces)
@@ -117,14 +137,35 @@ def reduce(rc_text):
         port = next((node for node in mesh.index if node.lower() == net and net in ports), None)
         if port is not None:
             for key, nodes in members:
-                result[key] = mesh.mean_voltages(nodes, [], port)[0]
+                result[key] = mesh.level(mesh.solve(nodes, [], port), nodes, every)
         else:
             (hub, hub_nodes), rest = members[0], members[1:]
             result[hub] = 0.0
             for key, nodes in rest:
-                high, low = mesh.mean_voltages(nodes, hub_nodes, hub_nodes[0])
-                result[key] = high - low
+                voltage = mesh.solve(nodes, hub_nodes, hub_nodes[0])
+                result[key] = mesh.level(voltage, nodes, every) - mesh.level(voltage, hub_nodes, every)
     return result
+
+
+def collapse(rc_text):
+    """The resistance extraction with every piece of a net joined into the net: its resistors
+    dropped and its capacitors kept, ready for the finger merge."""
+    out = []
+    for line in logical_lines(rc_text):
+        words = line.split()
+        head = words[0][:1].upper() if words else ""
+        if head == "R":
+            continue
+        if head == "X":
+            words[1:5] = [node.split("__")[0] for node in words[1:5]]
+        elif head == "C":
+            if len(words) < 4:
+                raise NetlistError(f"too few fields in '{line}'")
+            words[1:3] = [node.split("__")[0] for node in words[1:3]]
+            if words[1].lower() == words[2].lower():
+                continue
+        out.append(" ".join(words) if head in ("X", "C") else line)
+    return "\n".join(out) + "\n"
 
 
 def apply(merged_text, resistance):

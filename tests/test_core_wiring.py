@@ -12,54 +12,62 @@ from rfmeas import MeasureError  # noqa: E402
 
 NETLIST = """* two fingers and their wiring
 .subckt cell D G S B
-X0 d__t1 G s__t2 B sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X0 d__t1 G s__t2 B sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1 as=1 pd=4 ps=4
 X1 d__t3 G s__t4 B sky130_fd_pr__nfet_01v8
-+ w=5 l=0.15
++ w=5 l=0.15 ad=1 as=1 pd=4 ps=4
 Rw1 d__n1 d__t1 48.5
 Rw2 d__n1 d__t3 16.25
 Rw3 D d__n1 0.25
 Rw4 s__t2 s__n2 30
-Rw5 s__n2 S 0.5
+Rw5 s__t4 s__n2 30
+Rw6 s__n2 S 0.5
 C1 D 0 1f
+C2 d__n1 s__n2 2f
 .ends cell
 """
 
 
-def resistors(text):
-    return {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith("R")}
+def group_resistors(text):
+    return {tuple(line.split()[1:3]): float(line.split()[3]) for line in text.splitlines()
+            if line.startswith("Rx")}
 
 
-def test_terminal_resistors_shorted_and_wiring_kept():
-    text, shorted = core_wiring.short_terminals(NETLIST)
-    values = resistors(text)
-    assert shorted == 3
-    assert values["Rw1"] == values["Rw2"] == values["Rw4"] == core_wiring.SHORT_OHM
-    assert values["Rw3"] == 0.25
-    assert values["Rw5"] == 0.5
+def test_wiring_netlist_keeps_only_the_wiring():
+    # the terminals' own 16 to 48 ohm are left out: 0.25 ohm of drain and 0.5 ohm of source wiring
+    text, count = core_wiring.wiring_netlist(NETLIST)
+    assert count == 2
+    values = group_resistors(text)
+    assert values[("d__x0d", "d")] == pytest.approx(0.25)
+    assert values[("s__x0s", "s")] == pytest.approx(0.5)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 1 and "nf=2" in devices[0]
+    assert "C1 D 0 1f" in text
+    assert "C2 d s 2f" in text
 
 
-def test_continued_device_line_counts_its_terminals():
-    text, _ = core_wiring.short_terminals(NETLIST)
-    assert "X1 d__t3 G s__t4 B sky130_fd_pr__nfet_01v8 w=5 l=0.15" in text
-    assert resistors(text)["Rw2"] == core_wiring.SHORT_OHM
+def test_drain_and_source_wiring_not_swapped():
+    text, _ = core_wiring.wiring_netlist(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D d__n1 0.75"))
+    values = group_resistors(text)
+    assert values[("d__x0d", "d")] == pytest.approx(0.75)
+    assert values[("s__x0s", "s")] == pytest.approx(0.5)
 
 
 def test_capacitance_only_netlist_is_refused():
     plain = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("R")) + "\n"
     with pytest.raises(NetlistError, match="no resistor"):
-        core_wiring.short_terminals(plain)
+        core_wiring.wiring_netlist(plain)
 
 
 def test_netlist_without_devices_is_refused():
-    with pytest.raises(NetlistError, match="no device"):
-        core_wiring.short_terminals("* nothing\nR1 a b 1\n")
+    with pytest.raises(NetlistError, match="no transistor"):
+        core_wiring.wiring_netlist(".subckt cell D S\nR1 D D__n1 1\n.ends cell\n")
 
 
 def test_garbled_resistor_is_refused():
     with pytest.raises(NetlistError, match="unreadable"):
-        core_wiring.short_terminals(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D d__n1 ohm"))
+        core_wiring.wiring_netlist(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D d__n1 ohm"))
     with pytest.raises(NetlistError, match="too few"):
-        core_wiring.short_terminals(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D"))
+        core_wiring.wiring_netlist(NETLIST.replace("Rw3 D d__n1 0.25", "Rw3 D"))
 
 
 LOG = """core: transient done

@@ -98,3 +98,18 @@ def test_garbled_inputs_are_refused():
 def test_group_missing_from_merged_netlist_fails():
     with pytest.raises(NetlistError, match="no merged device"):
         reduce_rc.apply(MERGED.replace("X1 D G mid S hv", "X1 D G mid S other"), reduce_rc.reduce(RC))
+
+
+def test_wiring_only_starts_where_the_current_enters_the_wiring():
+    # the sources reach S through a shared 0.7 ohm wire: 2.2 ohm in all, 0.7 ohm of wiring
+    wired = RC.replace("R1 S S__t2 2", "R1 S__n5 S__t2 2").replace("R2 S S__t4 4", "R2 S__n5 S__t4 4")
+    wired = wired.replace("R8 D D__t7 0.5", "R8 D D__t7 0.5\nR9 S__n5 S 0.7")
+    switch = ("nfet", 0.15, "g", "s", ("mid", "s"))
+    cascode = ("hv", 0.5, "g", "s", ("d", "mid"))
+    assert reduce_rc.reduce(wired)[(switch, "s")] == pytest.approx(2.2)
+    wiring = reduce_rc.reduce(wired, wiring_only=True)
+    assert wiring[(switch, "s")] == pytest.approx(0.7)
+    # every resistor on the inner net and the drains ends on a terminal, so no wiring is left
+    assert wiring[(switch, "mid")] == pytest.approx(0.0)
+    assert wiring[(cascode, "d")] == pytest.approx(0.0, abs=1e-12)
+
