@@ -276,12 +276,78 @@ the behavioural model, and its EVM is an estimate, not a measurement.
      - 0.1232
      - met
 
-At the typical corner the found code is 50 and the step -0.02 dB. Over the eight mismatch samples
-the code is 49 to 51 and the step -0.36 to +0.18 dB. The first 2 ns of the peak run, from rest,
-reach 1.74 V of switch drain-source voltage and 4.57 V of cascode drain-to-gate voltage at ff_hot,
-which no row judges. The model's AM-AM lies within 0.26 dB of the transistors at every corner, and
-its EVM with predistortion is 1.05 to 1.47 %. Without predistortion the replay gives 13 to 16 %, and
-with predistortion but no VENV lead 2.7 to 3.3 %.
+At the typical corner the found code is 51 and the step -0.13 dB. Over the eight mismatch samples
+the code is 50 to 53 and the step -0.42 to +0.22 dB. The first 2 ns of the peak run, from rest,
+reach 1.89 V of switch drain-source voltage and 3.81 V of cascode drain-to-gate voltage at ff_hot,
+held by rows of our own. The model's AM-AM lies within 0.26 dB of the transistors at every corner,
+and its EVM with predistortion is 0.91 to 1.22 %. Without predistortion the replay gives 12 to 14 %,
+and with predistortion but no VENV lead 2.6 to 3.4 %.
+
+The core's own configuration, ``signoff/core.toml``, judges the drawn core alone: DRC in KLayout and
+Magic, LVS, and its switch and cascode on-resistance on signoff's resistance extraction, 20.1 to
+26.9 ohm. That misses the 25 ohm of our own row at ss_hot and stands in the pending list. About
+1 ohm of it is the drawn wiring, which a second row holds to 23.6 ohm, and 4.2 ohm is the
+extraction's resistance from each finger's source and drain to its metal stripe. The whole-circuit
+benches simulate that resistance too (Layout, below), so every row above includes it.
+
+Harmonics and common mode
+-------------------------
+
+The two class-E halves switch half an RF period apart, each into one output. Their odd harmonics
+are in antiphase like the fundamental and appear between OUTP and OUTN, while their even harmonics
+are in phase and appear as a common mode on both pins. The 50 ohm differential load carries no
+common-mode current, and the 20 fF of pad a side hardly any, so nothing terminates the 4.8 GHz
+common mode. It stands on each output at 0.38 to 0.57 V, only 2.8 to 5.4 dB below that output's
+fundamental, while H2 of the differential output is at least 46 dB below the carrier.
+
+=======  =========  =========  =========  ===============  ===============
+Corner   H2         H3         H3         2f0 common mode  2f0 common mode
+=======  =========  =========  =========  ===============  ===============
+tt       -52.4 dBc  -42.5 dBc  -28.7 dBm  0.473 V          -4.3 dBc
+ss_cold  -57.6 dBc  -44.5 dBc  -31.0 dBm  0.402 V          -5.4 dBc
+ss_hot   -56.3 dBc  -44.2 dBc  -31.5 dBm  0.378 V          -5.1 dBc
+ff_hot   -46.0 dBc  -39.2 dBc  -25.3 dBm  0.570 V          -2.8 dBc
+=======  =========  =========  =========  ===============  ===============
+
+These come from the peak bench of the CI run on commit c0b49ea, over the same 16 RF cycles before
+24 ns as the output power row, and CI records them as rows with no limit. H2 and H3 are those of
+OUTP - OUTN against its fundamental, and H3 in dBm is its power into the 50 ohm load. The common
+mode is the 4.8 GHz amplitude of (OUTP + OUTN) / 2, and in dBc it is compared with the larger of
+the two outputs' fundamentals.
+
+The balun and output filter that follow OUTP and OUTN must handle two things. The balun must
+reject the 4.8 GHz common mode, which is nearly as large as the fundamental on each pin. The filter
+must reject H3, which leaves the IP 39.2 dB below the carrier (-25.3 dBm) at ff_hot, and H2, which
+is 46.0 dB below it there.
+
+A load that does not reject the common mode shows what is at stake. In the split-load case the
+50 ohm is split into 25 ohm from each output to ground. The differential signal sees the same
+50 ohm, but the common mode now has 12.5 ohm to ground. ``make split`` runs it outside CI as the
+peak bench with its differential resistor opened and the two 25 ohm resistors added (bench
+peak_split of ``benches/split/huncasc_split.toml``, at ff_hot and tt, on commit 43e8fb5).
+
+======================================  ==============  ==============  ==============  ==============
+Figure                                  ff_hot, 50 ohm  ff_hot, split   tt, 50 ohm      tt, split
+======================================  ==============  ==============  ==============  ==============
+Output power at the fundamental         13.94 dBm       13.83 dBm       13.80 dBm       13.78 dBm
+Power-added efficiency                  24.7 %          23.5 %          27.0 %          26.6 %
+DC power, all supplies                  99.7 mW         102.1 mW        88.2 mW         89.3 mW
+Largest cascode drain-to-gate voltage   3.52 V          3.60 V          3.07 V          3.18 V
+H3 of the differential output           -39.2 dBc       -38.1 dBc       -42.5 dBc       -41.6 dBc
+H3 power into the load                  -25.3 dBm       -24.3 dBm       -28.7 dBm       -27.9 dBm
+2f0 common mode on each output          0.570 V         0.154 V         0.473 V         0.109 V
+2f0 common-mode power into the load     none            -0.2 dBm        none            -3.2 dBm
+======================================  ==============  ==============  ==============  ==============
+
+At ff_hot -0.2 dBm of 4.8 GHz goes into the split load, only 14 dB below the carrier. The
+supplies deliver 2.5 mW more and the fundamental drops by 0.1 dB, so the efficiency falls by 1.2
+points, and the cascode's largest drain-to-gate voltage rises by 0.08 V. Were the split load an
+antenna fed without a balun, this power would reach it at 2f0. The balun's common-mode rejection
+at 4.8 GHz, together with the filter's loss there, sets how much of it reaches the antenna.
+
+The specification's limits on the cascode drain-to-gate voltage (5.0 V) and the switch
+drain-source voltage (1.98 V) are held over the first 2 ns of a burst as well, by rows of our
+own. At ff_hot the switch drain reaches 1.89 V there, against 1.86 V over the last 16 cycles.
 
 Curves
 ------
@@ -365,8 +431,33 @@ The core is drawn by ``layout/huncasc_core.py`` (``make layout``) and is DRC and
 kit's KLayout and Magic rules. From the bottom, the rows are the final inverters' PMOS and NMOS,
 the switches and the cascodes, each device split in two units and placed A B B A about the centre
 line, with field-poly dummies at the row ends and a tap ring around each row. The bleeders sit in
-their own rings beside the inverter rows. VG, XP and XN run on met3 and the rows are joined by
-met4 risers. The cell measures 71.4 by 56.3 um.
+their own rings beside the inverter rows. The cell measures 73.0 by 58.1 um.
+
+The wiring is sized for the class-E currents with 1.5 to spare against the kit's electromigration
+limits at 90 C. The switch sources return through met3 and met4 into a met5 strap across the
+cell, and the p inverters' sources into a second one. Their ends are the pins, so each supply must
+be connected on both sides of the cell. The switch drains reach the cascode sources on met4 plates.
+XN leaves on a met4 neck and XP on a met5 bus, both at the top edge, and VG on a met3 strap at the
+left side. The tap rings carry body current only. The em bench holds every strap and via array on
+those paths to the kit's limits at every corner, with the worst at 0.63 of its limit (ff_hot).
+
+Every bench that holds the core simulates its finger-merged extraction, with one resistor in front
+of each merged terminal taken from signoff's resistance extraction. That netlist gives the whole
+extraction's peak within 0.02 dB in a sixth of the time. Against capacitance alone the peak is
+0.74 to 0.77 dB lower, of which the drawn wiring is 0.11 to 0.12 dB and the contacts and diffusion
+of the fingers the rest (design notes, core wiring).
+
+=====  ======  ========================================================
+Pin    Metal   Place
+=====  ======  ========================================================
+VSS    met5    both sides, 5 um wide, over the switch row
+VDD    met5    both sides, 5 um wide, below the inverter rows
+XP     met5    top edge, a 4 um bus across the cascode row
+XN     met4    top edge, a 6 um neck at the centre line
+VG     met3    left side, a 2.4 um strap that reaches the right side too
+DP     met3    below the inverter rows, at the centre line
+DN     met3    below the inverter rows, at the centre line
+=====  ======  ========================================================
 
 .. image:: huncasc_core_layout.png
    :width: 480

@@ -8,7 +8,12 @@ only faults they could show. A second reading of the plan and the specification 
 DR-11. After the first whole circuit showed the detector's fault, the changed plan (a differential
 detector, a flop for every calibration output, direct settling evidence and the cost of the
 extracted core) was read by one fresh reviewer with only the specification and that plan, which
-added DR-12 to DR-15. Every fix below is in the design; no limit of the specification was eased.
+added DR-12 to DR-15. Once the specification stood, the drawn core was read with the peak runs'
+currents and the changed plan by a fresh reviewer, which added DR-16 to DR-23. The table holds
+DR-16, DR-17, DR-22 and DR-23, on the core's wiring. DR-18 to DR-21 (the diode detector, its slope
+and its common-mode reading, and the run's CPU time) are taken up with the detector's work, and the
+diode detector stands in the pending list until then. Every fix below is in the design except
+DR-23's tightened limit, which the table explains; no limit of the specification was eased.
 
 Severity says what the fault would have blocked. The last column names the test or run that covers
 the case, and the figures it gave are in the design notes.
@@ -156,6 +161,44 @@ the case, and the figures it gave are in the design notes.
      - Hold each trial for two CLK cycles and compare VDET at its two strobes, which cancels the
        droop and the kickback.
      - settle deck at every corner
+   * - DR-16
+     - The core's supply pins sat on the 0.41 um met1 tap rings. The switches' source trunk
+       reached the VSS ring through two via stacks of about 17 mA average each, 10, 7 and 15
+       times over the via1, via2 and met1 limits at 90 C, and about 11 ohm of met1 lay in VSS.
+       signoff's resistance extraction put core_ron at 32.7 to 39.5 ohm.
+     - the peak rows passed only because the extraction held no resistor
+     - Source trunks up through met3 and met4 straps with via arrays sized from the currents to
+       met5 VSS and VDD straps, whose ends at both sides of the cell are the pins. The tap
+       rings carry body current only.
+     - em bench at every corner (em_ratio); core_ron and core_ron_wiring on the resistance
+       extraction; make peak-rc
+   * - DR-17
+     - XP and XN left on 0.8 um met3 trunks at 17.4 mA average and 26.9 mA RMS against 5.4 and
+       11.9 mA. The switch-drain risers had 10 via3 cuts for 8.7 mA, and the 0.26 um met1 drain
+       stripes ran 1.2 times over.
+     - electromigration life of the output stage
+     - XN on a met4 plate and a 6 um neck, XP up 20 via4 cuts a unit into a 4 um met5 bus, both
+       out at the top edge. The switch drains reach the cascode sources on met4 plates with
+       110 and 200 via3 cuts a unit. The cascode's stripes are doubled on met2.
+     - em bench at every corner (em_ratio)
+   * - DR-22
+     - The current-density check left out VG and the rings. The cascodes' gate capacitance
+       sends RF current into VG (17.5 mA RMS for both halves at ff_hot), against 6.1 mA for a
+       0.41 um met1 ring and 4.5 mA for a 0.3 um met3 route.
+     - electromigration of VG's wiring
+     - VG on a 2.4 um met3 strap out to both sides of the cell, the switch gate straps widened
+       on met2, and the check reads VG's strap and vias, the gate straps and risers and the
+       cascode ring with their RMS currents from the em bench's own run.
+     - em bench at every corner (em_ratio)
+   * - DR-23
+     - With 21.5 ohm capacitance-only at ss_hot, core_ron's 25 ohm let 3.5 ohm of new wiring
+       pass unseen, about 0.5 dB of peak power.
+     - a wiring regression could reach a release
+     - The rewired core reads 26.9 ohm at ss_hot on the resistance extraction, so the limit
+       can't be tightened to that figure plus 1 ohm without easing it. It stays at 25 ohm and
+       misses at ss_hot (pending). A stand-in of ours, core_ron with each finger terminal's
+       own resistors left out, holds the wiring at 22.6 ohm plus 1 ohm.
+     - core_ron and core_ron_wiring in signoff/core.toml
 
 Review cases of the first whole circuit
 ---------------------------------------
@@ -232,3 +275,87 @@ here, and the figures are in the design notes.
      - CI on two cores
      - The finger-merged extraction through signoff's extracted key.
      - timed peak runs; the CPU-minutes by deck in CI
+
+Review cases of the drawn core's wiring
+---------------------------------------
+
+The drawn core was read polygon by polygon with the peak runs' currents, and signoff's own
+resistance extraction of it was simulated. Each case has its fix or its run here, and the figures
+are in the design notes (core wiring).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - VSS and VDD were pins on the met1 tap rings, and the switch sources reached them through
+       via stacks 7 to 15 times over their limits (DR-16). 11 ohm put in VSS of the schematic
+       took core_ron at tt from 15.9 to 32.8 ohm and the peak from 14.41 to 11.95 dBm.
+     - pout_peak and pae_peak at ss_hot with the wiring's resistance
+     - Met3 and met4 straps over the source trunks, via arrays sized from the currents with 1.5
+       to spare, met5 straps whose ends are the pins at both sides of the cell. The rings carry
+       body current only.
+     - em bench (worst path 0.63 of the kit's limit at ff_hot); core_ron_wiring; the wiring's
+       resistance alone costs 0.11 to 0.12 dB of peak at tt and ss_hot
+   * - R2
+     - XP and XN trunks, the switch-drain risers and the met1 drain stripes over their limits
+       (DR-17).
+     - electromigration life of the output stage
+     - XN on met4 with a 6 um neck, XP on a 4 um met5 bus, the switch drains joined to the
+       cascode sources on met4 plates with 110 to 200 via3 cuts a unit, the cascode's stripes
+       doubled on met2. The switch's 5 um stripes are not doubled, because its buses leave
+       0.3 um between them. Met1 alone carries them at 0.62 of its limit.
+     - em bench at every corner
+   * - R3
+     - The core's own configuration extracted capacitance only, so core_ron saw an ideal VSS at
+       the devices.
+     - a wiring fault could pass core_ron
+     - parasitics "rc" on the core in signoff/core.toml. Its extraction holds about 18,800
+       resistors, and core_ron now reads 20.1 to 26.9 ohm.
+     - core_ron at every corner; core:spec:core_ron pending at ss_hot (26.9 ohm against 25)
+   * - R4
+     - signoff checks no current density.
+     - no check would see an overloaded strap or via
+     - The em bench, a check of ours. It simulates drv, core and match at A = 1 with ammeters
+       on every core port and reads each strap's width and each via array's cuts from the GDS
+       at the sections that layout/huncasc_core.py lists beside it. It compares them with the
+       average and RMS currents, against the limits read from the kit's tech LEF.
+     - row em_ratio at every corner; tests/test_em_bench.py (known strap and array, both
+       orders, missing or garbled GDS and LEF)
+   * - R5
+     - The peak on the resistance extraction was not run anywhere.
+     - the wiring's cost in peak power unseen
+     - make peak-rc runs it at every corner. It lies 0.72 to 0.76 dB below the
+       capacitance-only peak. The wiring accounts for 0.11 to 0.12 dB of that, and the
+       extraction's resistors from each finger's source and drain terminal to its stripe for
+       the rest. The whole-circuit benches therefore simulate a reduced resistance extraction:
+       the finger-merged core with one resistor for each terminal group, computed from the
+       whole extraction (layout/reduce_rc.py).
+     - make peak-rc; the reduced extraction gives the whole extraction's peak within 0.02 dB
+       at tt and ss_hot; tests/test_reduce_rc.py
+   * - R6
+     - core_ron's 25 ohm let 3.5 ohm of new wiring pass unseen (DR-23).
+     - a wiring regression could reach a release
+     - The limit stays at 25 ohm, since the rewired core's worst figure plus 1 ohm (27.9 ohm)
+       would ease it. core_ron_wiring, core_ron without the resistors from each finger
+       terminal to its stripe, is held to 22.6 plus 1 ohm.
+     - core_ron_wiring at every corner
+   * - R7
+     - No figure stated the harmonics. H3 is -37 to -43 dBc, and each output's 4.8 GHz common
+       mode lies 2 to 5 dB below its fundamental because the load is differential only.
+     - a user's balun and filter left unspecified
+     - The peak bench prints H2, H3, H3 power and the 2f0 common mode at every corner as
+       recorded figures, and the datasheet states what the balun and filter must reject, with
+       the split-load case (make split).
+     - goals of the peak bench; tests/test_rfmeas.py
+   * - R8
+     - The stress rows judge the last 16 cycles, while the first cycles of a burst are harder
+       (4.57 V of cascode drain-to-gate voltage at ff_hot in the first 2 ns).
+     - a burst's start could overstress the cascode or the switch
+     - Rows of our own hold the first 2 ns to the specification's 5.0 V and 1.98 V.
+     - rows vdg_cas_start and vds_sw_start at every corner

@@ -324,6 +324,39 @@ The stock flow drops the clock's duty cycle
    sky130hd has no falling-edge flop with set, so code[5], which resets to 1, is a rising-edge
    flop behind a clock inverter, and it is the slowest output path.
 
+The core's supply pins sat on its tap rings
+   The first drawing put VSS and VDD on the 0.41 um met1 tap rings, and the switch sources
+   reached them through two via stacks, 7 to 15 times over their limits. Nothing in CI saw it,
+   since every bench simulated a capacitance-only extraction. The core is now rewired for its
+   currents (core wiring, below), and the em bench checks every strap and via array on the
+   current paths.
+
+Doubled switch stripes broke met2 spacing
+   The first rewiring doubled the switch's stripes on met2 as well as the cascode's, which gave
+   84 via1 and 336 met2 spacing errors. The switch's 5 um fingers leave only 0.3 um between its
+   drain and source buses, so there is nowhere to double a stripe. Its met1 stripes alone carry
+   0.62 of their limit at ff_hot, and only the cascode's stripes are doubled.
+
+VDD islands overlapped the riser landings
+   The met4 islands over the p inverters' source trunk ran into the VDD risers' own via3
+   stacks, and the overlapping cuts merged into via3 shapes longer than 0.2 um. The islands now
+   stop short of the risers.
+
+The switch gate straps were over their RMS limit
+   The em bench's first run at ff_hot put the switch gate straps (met1 and met2, 0.41 um each)
+   at 1.01 of their RMS limit, from the gate charge that the final inverter moves each cycle.
+   Their met2 now reaches 1.0 um below the poly bar, which brings them to 0.46.
+
+core_ron misses at ss_hot on the resistance extraction
+   With the resistance extraction, core_ron reads 26.9 ohm at ss_hot against 25, although the
+   wiring from the drawn pins adds only about 1 ohm. Magic joins each finger's source and drain
+   terminal to its stripe through a resistor of its own, 16 to 90 ohm, larger for terminals
+   farther along the unit from where the stripe meets its bus. These hold the kit's licon
+   contact resistance (185 ohm a cut in its Magic tech file) and add 4.2 ohm to a half at
+   ss_hot. We have not found a drawing that lowers them without adding drain capacitance, so
+   core_ron stays pending at ss_hot (first attempt) and the whole-circuit benches simulate them
+   (core wiring, below).
+
 Block figures
 -------------
 
@@ -491,27 +524,27 @@ runs the model. The decks are:
 The model's AM-AM is compared with the transistors at the transistors' own calibrated code, so
 that the search's prediction is judged on its own (model_code against transistor_code).
 
-The figures of the CI run on commit 8191420 are below. The AM-AM error is the largest of the
+The figures of the CI run on commit c0b49ea are below. The AM-AM error is the largest of the
 eight levels, model less transistors, and the step is the model's own prediction at its code. The
-EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.05 %.
+EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.04 %.
 
 ========  ===========  ==========  ==========  =======  =========  ========  =========
 Corner    code, model  AM-AM       model step  EVM (%)  EVM, no    EVM, no   P at 5 %
           / circuit    error (dB)  (dB)                 table (%)  lead (%)  EVM (dBm)
 ========  ===========  ==========  ==========  =======  =========  ========  =========
-tt        49 / 50      -0.26       -0.25       1.20     15.8       2.66      9.27
-ss_cold   45 / 44      +0.17       -0.05       1.05     13.0       2.70      8.97
-ss_hot    56 / 56      -0.18       -0.17       1.05     14.7       3.27      8.19
-ff_hot    56 / 56      -0.12       -0.02       1.47     15.7       2.83      9.39
+tt        51 / 51      -0.17       -0.10       0.97     13.3       2.61      8.53
+ss_cold   46 / 46      +0.23       -0.13       1.02     12.5       2.82      8.16
+ss_hot    58 / 57      +0.26       -0.04       0.91     13.8       3.40      7.39
+ff_hot    58 / 58      -0.10       -0.02       1.22     14.2       2.72      8.66
 ========  ===========  ==========  ==========  =======  =========  ========  =========
 
 The buffer's lead (the 10 MHz tone's delay) was 1.87, 1.96, 2.50 and 1.83 ns, its small-step dead
 time 1.32 to 1.67 ns and lag 0.90 to 1.25 ns, and its slew 0.27 to 0.33 V/ns. The detector's
 output noise from .noise was 0.70 to 1.08 mV rms, and the comparator's offset was zero within the
 ramp's 0.13 mV resolution at every corner, since the corners carry no mismatch. Over 2000 searches
-with that noise the model's worst step was -0.47 dB (ss_cold). With the buffer's Miller capacitors
-drawn ten times too large (the planted fault) the lead grew to 7 to 8 ns, the transistor run
-calibrated to code 31, and the model's EVM rose to 3.93 % at ss_cold and 3.58 % at ss_hot.
+with that noise the model's worst step was -0.41 dB (ff_hot). With the buffer's Miller capacitors
+drawn ten times too large (the planted fault) the lead grew to 7.1 to 8.2 ns, the transistor run
+calibrated to code 31, and the model's EVM rose to 3.85 % at ss_cold and 3.39 % at ss_hot.
 
 Logic
 -----
@@ -574,42 +607,137 @@ deck there found code 45 against the crossing at 44.7, with a step of -0.08 dB.
 Whole circuit
 -------------
 
-These figures come from the CI run named in the datasheet (commit 8191420), with the core simulated
-from its finger-merged extraction. The system, amam and peak benches gave the same figures as the
-earlier run on commit 23bc97e, to within 0.00002 dB, although the long decks now drive only the
-stream that the mux selects.
+These figures come from the CI run on commit c0b49ea, with the core simulated from its
+finger-merged extraction with each terminal group's resistance (core wiring, below). The circuits
+and benches of the later commits are the same. Against the earlier capacitance-only extraction the
+peak is 0.74 to 0.77 dB lower and the calibration finds one or two codes higher.
 
 Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
 after a CLK edge, the slowest case), with CAL_SAT low. The found code and the step were:
 
-========  ==========  =================  =========  ===========
-Corner    found code  code sweep         step (dB)  AM-AM span
-                      crossing                      (dB)
-========  ==========  =================  =========  ===========
-tt        50          48.5               -0.02      34.9
-ss_cold   44          43.6               -0.20      34.2
-ss_hot    56          55.5               -0.13      34.1
-ff_hot    56          53.8               -0.01      34.7
-========  ==========  =================  =========  ===========
+========  ==========  =========  ===========
+Corner    found code  step (dB)  AM-AM span
+                                 (dB)
+========  ==========  =========  ===========
+tt        51          -0.13      34.0
+ss_cold   46          -0.08      31.8
+ss_hot    57          -0.17      32.6
+ff_hot    58          -0.00      34.6
+========  ==========  =========  ===========
 
-The code sweep drives VG from a stepped source at VB + code/64 V and the master at exactly 2.45 V,
-while the whole circuit reaches VG through the DAC and the buffer, whose offsets shift the found
-code by up to two codes against the sweep; the step itself stays within 0.2 dB. In the eight
-mismatch samples at tt the code was 49 to 51 and the step -0.36 to +0.18 dB. The strobe figures
-show VDET moving by at most 0.26 mV in the nanosecond before each strobe (0.36 mV in the mismatch
-samples), and the settle deck gives the residual directly.
+The code sweep's crossings (48.5, 43.6, 55.5 and 53.8 in the block figures above) were taken on
+the capacitance-only extraction and were not run again. In the eight mismatch samples at tt the
+code was 50 to 53 and the step -0.42 to +0.22 dB. The AM-AM span fell by 2.4 dB at ss_cold, to
+31.8 dB against the specification's 30, because the peak fell while the slave floor did not.
 
-Peak (on the extracted core): 13.48 to 14.72 dBm, PAE 26.7 to 31.6 %, 90.4 mW at tt, cascode
-drain-to-gate 4.19 V and switch drain-source 1.72 V at ff_hot. The peak run's first 2 ns from rest
-reach 4.57 V and 1.74 V at ff_hot. DC power at ff_hot is 101.4 mW, which no row bounds.
+Peak (on the reduced extraction): 12.66 to 13.94 dBm, PAE 22.9 to 27.2 %, 88.2 mW at tt, cascode
+drain-to-gate 3.52 V and switch drain-source 1.86 V at ff_hot. The peak run's first 2 ns from rest
+reach 3.81 V and 1.89 V at ff_hot, now held by rows of our own. DC power at ff_hot is 99.7 mW,
+which no row bounds.
 
-CPU time (DR-9, DR-14): in the CI run on commit 8191420 the decks' logs add up to 156.2
-CPU-minutes over 58 runs: system 74.4 (12 runs of 348 to 429 s), amam 35.2 (4 runs of 489 to
-569 s), model 27.1 (4 corners; its transistor run took 331 to 389 s and its four block decks 48 to
-52 s together), peak 5.1, buffer 1.2, and the faults 13.2 (two model runs and four buffer runs).
-The logic bench takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by
-the logs. The whole CI run took 28.9 minutes on 8 cores. A second CI run on commit 935a6c1 gave the same
-figures in 29.9 minutes and 157.7 CPU-minutes, and a third on commit f6b941c in 26.5 minutes and
-135.5 CPU-minutes; with every core busy, a run's time varies by about 15 %. Driving only the selected stream during
-calibration saved about 5 % of a system run; ngspice's device bypass saved 12 % more at tt but
-froze the buffer at ss_cold and is not used (see the failures above).
+CPU time (DR-9, DR-14): in the CI run on commit c0b49ea the huncasc decks' logs add up to 166.6
+CPU-minutes over 62 runs: system 77.7 (12 runs of 363 to 410 s), amam 35.1 (4 runs of 503 to
+563 s), model 31.9 (4 corners; its transistor run took up to 463 s), peak 5.8 (77 to 94 s), buffer
+1.4, em 0.5, and the faults 14.1. The core's configuration added 35.1 CPU-minutes: core_ron on the
+resistance extraction took 168 to 184 s a corner, and a first core_wiring, which simulated the
+whole extraction with its terminal resistors set to 0.1 mohm, took 276 to 512 s. core_wiring now
+simulates the reduced netlist in under a second. The logic bench takes about a second and the
+flow bench about 1.5 CPU-minutes, neither counted by the logs. The whole CI run took 40 minutes on
+8 cores. Against the run on commit 8191420 (156.2 CPU-minutes), the reduced extraction made the
+system, amam and model decks about 5 % slower, and core_ron's resistance extraction adds about
+12 CPU-minutes, so the run stands near 179 CPU-minutes against the 150 aimed at. Earlier runs on
+commits 935a6c1 and f6b941c took 157.7 and 135.5 CPU-minutes; with every core busy, a run's time
+varies by about 15 %. Driving only the selected stream during calibration saved about 5 % of a
+system run; ngspice's device bypass saved 12 % more at tt but froze the buffer at ss_cold and is
+not used (see the failures above).
+
+Core wiring
+-----------
+
+The switches return their source current through met3 trunks, met4 straps and via4 rows into a
+5 um met5 strap across the cell, whose two ends are the VSS pins. The p inverters' sources reach
+a met5 VDD strap the same way, and both supply pins must be connected on both sides. The switch
+drains reach the cascode sources on met4 plates, SDN in the middle and SDP outside it. XN leaves on
+a met4 plate and a 6 um neck, and XP on a 4 um met5 bus, both at the top edge. VG runs on a 2.4 um
+met3 strap to both sides of the cell, with its pin on the left. Every strap and via array on those
+paths was sized for its current with 1.5 to spare against the kit's limits at 90 C, from the tech
+LEF of its standard-cell library.
+
+The em bench checks this. It simulates drv, core and match at A = 1 as the peak bench drives
+them, with ammeters on every core port, and a kit diode with the cascode drain's area on a copy of
+each drain voltage for the junction current that the tap rings carry. At every section that the
+layout script lists beside the GDS it reads the strap's width or the via array's cuts from the
+GDS, and compares them with the average and RMS currents. Where a section's current can't be
+measured at a port, the check takes a bound. The switch-drain plates are charged with the cascode
+drain current, and the gate straps with twice VDD's mean square. In the CI run on commit c0b49ea
+the worst section stood at 0.60, 0.61, 0.59 and 0.63 of the kit's limit at tt, ss_cold, ss_hot and
+ff_hot. At ff_hot the currents were 16.6 mA average and 25.4 mA RMS in each drain, 37.5 mA average
+in VSS, 15.1 mA RMS in VG and 2.0 mA RMS of junction current a half, and the worst path of each
+kind:
+
+===================================  =====
+Path                                 ratio
+===================================  =====
+via4 under the VSS strap             0.63
+switch stripes at their buses        0.61
+gate straps and risers               0.45
+VG strap and vias                    0.42
+switch-to-cascode plates and vias    0.41
+XP and XN                            0.41
+cascode ring                         0.40
+switch sources' vias                 0.37
+VSS pins and strap                   0.37
+VDD vias and pins                    0.10
+===================================  =====
+
+core_ron on the layout of commit 43e8fb5, capacitance only (``signoff sim signoff/core.toml core
+-D par=c``), on the resistance extraction (bench core), and with each terminal group's
+resistance taken from where its current enters the wiring (bench core_wiring):
+
+========  ================  ==========  ===========
+Corner    capacitance only  resistance  wiring only
+========  ================  ==========  ===========
+tt        15.91             20.86       16.96
+ss_cold   14.89             20.09       15.93
+ss_hot    21.52             26.86       22.58
+ff_hot    19.17             24.08       20.26
+========  ================  ==========  ===========
+
+The drawn wiring thus adds about 1.0 ohm at every corner, of which about 0.4 ohm lies in VSS. At
+ss_hot the whole extraction with every resistor under 10 ohm shorted, which keeps the finger
+terminals' resistors alone, reads 25.75 ohm. The resistors from each finger's terminal to its
+stripe are therefore worth 4.2 ohm a half. They hold the licon contacts, and they grow with a
+terminal's distance along its unit (16 ohm near where the stripe meets its bus, up to 89 ohm at a
+unit's end stripe).
+
+Peak at A = 1 in dBm, with PAE in parentheses, from ``signoff sim signoff/huncasc.toml peak`` on
+the same layout. The columns are the finger-merged capacitance extraction, signoff's whole
+resistance extraction (``make peak-rc``, 413 to 495 s a run), the reduced one that the
+whole-circuit benches now simulate, and the reduced one with the wiring's resistance alone:
+
+========  ============  ============  ============  ============
+Corner    capacitance   resistance    reduced       wiring only
+========  ============  ============  ============  ============
+tt        14.54 (31.4)  13.81 (27.0)  13.80 (27.0)  14.43 (30.8)
+ss_cold   14.20 (31.0)  13.47 (27.3)
+ss_hot    13.43 (26.3)  12.68 (22.9)  12.66 (22.9)  13.31 (25.9)
+ff_hot    14.71 (29.3)  13.96 (24.7)
+========  ============  ============  ============  ============
+
+The wiring costs 0.11 to 0.12 dB, and the finger terminals' resistors the rest of the 0.72 to
+0.76 dB and 3.5 to 4.6 points of PAE. On the whole resistance extraction the ff_hot peak's cascode
+drain-to-gate voltage is 3.53 V and the switch drain-source voltage 1.87 V (4.03 V and 1.78 V
+capacitance-only).
+
+The reduced extraction (``layout/reduce_rc.py``, ``make extracted``) keeps the finger-merged
+devices and capacitors and puts one resistor in front of each merged terminal. For a net with a
+port, its value is the mean voltage of the group's finger terminals when 1 A leaves the port
+spread evenly over them. On a net without a port (the switch-to-cascode nodes, the switch gates)
+it is taken between that group and the net's first group. Its 26 resistors run from 0.53 ohm
+(cascode drains) to 224 ohm (the bleeders' drains), with 1.3 to 1.6 ohm for the switch sources
+and the cascode sources, and 31 ohm for the switch gates. It gives the whole extraction's peak
+within 0.02 dB at tt and ss_hot, at about a sixth of its run time. core_wiring reduces the same
+way, but reads each group's voltage where its current leaves the finger terminals' resistors and
+enters the wiring, weighted by that current. The network was not retuned. The rewired core's
+extra capacitance moves the capacitance-only peak by 0.01 to 0.06 dB against the first drawing's
+CI figures, and the contacts' loss can't be tuned away.

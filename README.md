@@ -82,13 +82,21 @@ slow, cold corner or the buffer at the fast one:
     make buffer CORNER=ff_hot
 
 The corners are tt, ss_cold, ss_hot and ff_hot. The logic's testbench and the OpenROAD flow have
-no corners of their own (`make logic`, `make flow`). The core's layout, its finger-merged
-extraction (which every bench that holds the core simulates), the block decks at the crossings of
-the operating range, and the datasheet's figures from the last sign-off run:
+no corners of their own (`make logic`, `make flow`). The core's layout and its extractions (every
+bench that holds the core simulates the finger-merged one with each terminal group's resistance
+reduced from the resistance extraction), the block decks at the crossings of the operating range,
+and the datasheet's figures from the last sign-off run:
 
     make layout extracted
     make crossing
     make plots LABEL="CI run, commit abc1234"
+
+Two runs are too long for CI and are recorded in the design notes: the peak bench on the core's
+whole resistance extraction at every corner (about 7 minutes a run), and the peak bench with the
+50 ohm load split into 25 ohm a side to ground (the output's common mode then has a load):
+
+    make peak-rc
+    make split
 
 The tests of the measurement, stimulus, model, flow and plot scripts:
 
@@ -96,7 +104,11 @@ The tests of the measurement, stimulus, model, flow and plot scripts:
 
 The project needs the `signoff` command, which judges every row of the specification at every
 corner (`signoff run signoff/huncasc.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`, with its reason. The other
+OPEN means that everything that failed is listed in `signoff/pending`, with its reason. signoff
+checks no current density, so two checks of our own stand beside it, each run by signoff as a
+bench with its row: the em bench (`make em CORNER=ff_hot`) holds every strap and via array of the
+drawn core's current paths to the kit's electromigration limits, and the core_wiring bench of
+`signoff/core.toml` holds the on-resistance that the core's wiring adds. The other
 tools are ngspice with its d_cosim and Icarus Verilog, on the SKY130 PDK under `$PDK_ROOT`,
 Magic, Netgen and KLayout for the drawn core, the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD and Yosys for the logic, and Python 3 with NumPy, gdstk, matplotlib and pytest.
@@ -106,7 +118,7 @@ OpenROAD and Yosys for the logic, and Python 3 with NumPy, gdstk, matplotlib and
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top `huncasc.spice` |
-| layout/ | the core's gdstk script, the finger merge of its extraction, and its picture |
+| layout/ | the core's gdstk script, which also lists its current paths for the em bench, the finger merge and resistance reduction of its extraction, and its picture |
 | rtl/ | the calibration and mode logic |
 | benches/ | the ngspice decks, the stimulus generator, the measurement scripts, the model bench's decks and runner, and the logic's testbenches |
 | model/ | the behavioural model: AM-AM and AM-PM in both modes, the calibration search, the OFDM replay |
