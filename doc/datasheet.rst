@@ -74,11 +74,12 @@ Results
 -------
 
 These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of
-commit 8191420, on 2026-12-22, with the verdict SIGNOFF PASS. The core was simulated from its
-finger-merged extraction and every other block from its schematic. The Status column is signoff's
-wording: it reads "on the schematic", while the run's notes list the cells simulated from
-schematics and the core is not among them. The EVM, average power and model rows are figures of
-the behavioural model, and its EVM is an estimate, not a measurement.
+commit 91e9646, on 2026-12-22, with the verdict SIGNOFF PASS. The core was simulated from its
+finger-merged extraction with each terminal group's resistance from the resistance extraction, and
+every other block from its schematic. The Status column is signoff's wording: it reads "on the
+schematic", while the run's notes list the cells simulated from schematics and the core is not
+among them. The EVM, average power and model rows are figures of the behavioural model, and its EVM
+is an estimate, not a measurement. The rows marked Recorded have no limit.
 
 .. list-table::
    :header-rows: 1
@@ -93,112 +94,112 @@ the behavioural model, and its EVM is an estimate, not a measurement.
      - Status
    * - Peak differential output power into 50 ohm, extracted core
      - at least 12
-     - 13.479
+     - 12.664
      - dBm
      - ss_hot
-     - 13.479
-     - 14.719
+     - 12.664
+     - 13.941
      - met on the schematic
    * - Power-added efficiency at peak, extracted core
      - at least 20
-     - 26.713
+     - 22.896
      - %
      - ss_hot
-     - 26.713
-     - 31.596
+     - 22.896
+     - 27.244
      - met on the schematic
    * - Total DC power at peak, all supplies, typical
      - at most 100
-     - 90.441
+     - 88.245
      - mW
      - tt
-     - 90.441
-     - 90.441
+     - 88.245
+     - 88.245
      - met on the schematic
    * - Largest cascode drain-to-gate voltage at peak, extracted core
      - at most 5
-     - 4.1943
+     - 3.5165
      - V
      - ff_hot
-     - 2.8103
-     - 4.1943
+     - 2.3067
+     - 3.5165
      - met on the schematic
    * - Largest switch drain-source voltage at peak, extracted core
      - at most 1.98
-     - 1.7222
+     - 1.8598
      - V
      - ff_hot
-     - 1.4776
-     - 1.7222
+     - 1.5818
+     - 1.8598
      - met on the schematic
    * - AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes)
      - at least 1
      - 1
-     -  
+     -
      - tt
      - 1
      - 1
      - met on the schematic
    * - Output span of that monotonic AM-AM, peak over lowest amplitude
      - at least 30
-     - 34.109
+     - 31.765
      - dB
-     - ss_hot
-     - 34.109
-     - 34.889
+     - ss_cold
+     - 31.765
+     - 34.6
      - met on the schematic
    * - Calibration finished, from the release of reset
      - at most 150
      - 133.16
      - ns
-     - ff_hot
+     - tt
      - 133.16
      - 133.16
      - met on the schematic
    * - Output step across the mode boundary after calibration
      - at least -1, at most 1
-     - -0.19989
+     - -0.17141
      - dB
-     - ss_cold
-     - -0.19989
-     - -0.0064869
+     - ss_hot
+     - -0.17141
+     - -0.0024605
      - met on the schematic
    * - The same step over a fixed-seed mismatch run, comparator and detector included
      - at least -1, at most 1
-     - -0.36184
+     - -0.42026
      - dB
-     - tt sample 6
-     - -0.36184
-     - 0.18399
+     - tt sample 2
+     - -0.42026
+     - 0.21758
      - met on the schematic
    * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
      - at most 3
-     - 1.053
+     - 1.0164
      - %
      - ss_cold
-     - 1.0474
-     - 1.053
+     - 0.91431
+     - 1.0164
      - met on the schematic
    * - Stretch: average output power with EVM under 5 %, on the model
      - at least 6
-     - 8.1901
+     - 7.3941
      - dBm
      - ss_hot
-     - 8.1901
-     - 9.393
+     - 7.3941
+     - 8.6554
      - met on the schematic (stretch)
    * - Model AM-AM against the transistors at eight amplitudes
      - at most 0.5
-     - 0.25567
+     - 0.25689
      - dB
-     - tt
-     - 0.1214
-     - 0.25567
+     - ss_hot
+     - 0.098555
+     - 0.25689
      - met on the schematic
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical
      - at least 1
      - 1
-     -  
+     -
      - tt
      - 1
      - 1
@@ -206,23 +207,23 @@ the behavioural model, and its EVM is an estimate, not a measurement.
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes)
      - at least 1
      - 1
-     -  
+     -
      - tt
      - 1
      - 1
      - met on the schematic
    * - Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates
      - at least 45
-     - 59.022
+     - 58.966
      - deg
      - ff_hot
-     - 59.022
-     - 64.033
+     - 58.966
+     - 63.992
      - met on the schematic
    * - Failures of the calibration logic's self-checking bench
      - at most 0
      - 0
-     -  
+     -
      - tt
      - 0
      - 0
@@ -230,7 +231,7 @@ the behavioural model, and its EVM is an estimate, not a measurement.
    * - Outputs unknown after reset in Icarus
      - at most 0
      - 0
-     -  
+     -
      - tt
      - 0
      - 0
@@ -238,7 +239,7 @@ the behavioural model, and its EVM is an estimate, not a measurement.
    * - Routing and DRC violations left by the flow
      - at most 0
      - 0
-     -  
+     -
      - tt
      - 0
      - 0
@@ -275,6 +276,70 @@ the behavioural model, and its EVM is an estimate, not a measurement.
      - 0.1232
      - 0.1232
      - met
+   * - Recorded: H2 of the differential output at peak, extracted core
+     - no limit
+     - -52.419
+     - dBc
+     - tt
+     - -57.63
+     - -46.019
+     - measured on the schematic (stretch)
+   * - Recorded: H3 of the differential output at peak, extracted core
+     - no limit
+     - -42.474
+     - dBc
+     - tt
+     - -44.461
+     - -39.231
+     - measured on the schematic (stretch)
+   * - Recorded: H3 power into the 50 ohm load at peak, extracted core
+     - no limit
+     - -28.678
+     - dBm
+     - tt
+     - -31.539
+     - -25.29
+     - measured on the schematic (stretch)
+   * - Recorded: 4.8 GHz common mode on each output at peak, extracted core
+     - no limit
+     - 0.47294
+     - V
+     - tt
+     - 0.37835
+     - 0.57019
+     - measured on the schematic (stretch)
+   * - Recorded: that common mode against the larger output's fundamental, extracted core
+     - no limit
+     - -4.2935
+     - dBc
+     - tt
+     - -5.3696
+     - -2.8449
+     - measured on the schematic (stretch)
+   * - Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core
+     - at most 5
+     - 3.8051
+     - V
+     - ff_hot
+     - 2.6494
+     - 3.8051
+     - met on the schematic
+   * - Largest switch drain-source voltage in the first 2 ns of a burst, extracted core
+     - at most 1.98
+     - 1.8904
+     - V
+     - ff_hot
+     - 1.6105
+     - 1.8904
+     - met on the schematic
+   * - Worst wiring section of the drawn core, current over the kit's electromigration limit at peak
+     - at most 1
+     - 0.6283
+     -
+     - ff_hot
+     - 0.5875
+     - 0.6283
+     - met on the schematic
 
 At the typical corner the found code is 51 and the step -0.13 dB. Over the eight mismatch samples
 the code is 50 to 53 and the step -0.42 to +0.22 dB. The first 2 ns of the peak run, from rest,
@@ -309,7 +374,7 @@ ss_hot   -56.3 dBc  -44.2 dBc  -31.5 dBm  0.378 V          -5.1 dBc
 ff_hot   -46.0 dBc  -39.2 dBc  -25.3 dBm  0.570 V          -2.8 dBc
 =======  =========  =========  =========  ===============  ===============
 
-These come from the peak bench of the CI run on commit c0b49ea, over the same 16 RF cycles before
+These come from the peak bench of the CI run on commit 91e9646, over the same 16 RF cycles before
 24 ns as the output power row, and CI records them as rows with no limit. H2 and H3 are those of
 OUTP - OUTN against its fundamental, and H3 in dBm is its power into the 50 ohm load. The common
 mode is the 4.8 GHz amplitude of (OUTP + OUTN) / 2, and in dBc it is compared with the larger of

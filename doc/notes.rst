@@ -353,8 +353,11 @@ core_ron misses at ss_hot on the resistance extraction
    terminal to its stripe through a resistor of its own, 16 to 90 ohm, larger for terminals
    farther along the unit from where the stripe meets its bus. These hold the kit's licon
    contact resistance (185 ohm a cut in its Magic tech file) and add 4.2 ohm to a half at
-   ss_hot. We have not found a drawing that lowers them without adding drain capacitance, so
-   core_ron stays pending at ss_hot (first attempt) and the whole-circuit benches simulate them
+   ss_hot. How much of their growth along a unit is physical, and how much is the way the
+   extraction joins a finger's terminal to its stripe, is not settled. Two licon columns on the
+   switch sources would halve their share without adding capacitance, but the drain and
+   switch-to-cascode stripes would need wider diffusion and a retuned network. core_ron stays
+   pending at ss_hot (first attempt), and the whole-circuit benches simulate these resistors
    (core wiring, below).
 
 Block figures
@@ -524,9 +527,9 @@ runs the model. The decks are:
 The model's AM-AM is compared with the transistors at the transistors' own calibrated code, so
 that the search's prediction is judged on its own (model_code against transistor_code).
 
-The figures of the CI run on commit c0b49ea are below. The AM-AM error is the largest of the
-eight levels, model less transistors, and the step is the model's own prediction at its code. The
-EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.04 %.
+The figures of the CI run on commit 91e9646 are below, and the run on commit c0b49ea gave the
+same. The AM-AM error is the largest of the eight levels, model less transistors, and the step
+is the model's own prediction at its code. The EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.04 %.
 
 ========  ===========  ==========  ==========  =======  =========  ========  =========
 Corner    code, model  AM-AM       model step  EVM (%)  EVM, no    EVM, no   P at 5 %
@@ -607,9 +610,9 @@ deck there found code 45 against the crossing at 44.7, with a step of -0.08 dB.
 Whole circuit
 -------------
 
-These figures come from the CI run on commit c0b49ea, with the core simulated from its
-finger-merged extraction with each terminal group's resistance (core wiring, below). The circuits
-and benches of the later commits are the same. Against the earlier capacitance-only extraction the
+These figures come from the CI run on commit 91e9646, with the core simulated from its
+finger-merged extraction with each terminal group's resistance (core wiring, below). The run on
+commit c0b49ea, with the same circuits and benches, gave the same figures. Against the earlier capacitance-only extraction the
 peak is 0.74 to 0.77 dB lower and the calibration finds one or two codes higher.
 
 Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
@@ -635,21 +638,25 @@ drain-to-gate 3.52 V and switch drain-source 1.86 V at ff_hot. The peak run's fi
 reach 3.81 V and 1.89 V at ff_hot, now held by rows of our own. DC power at ff_hot is 99.7 mW,
 which no row bounds.
 
-CPU time (DR-9, DR-14): in the CI run on commit c0b49ea the huncasc decks' logs add up to 166.6
-CPU-minutes over 62 runs: system 77.7 (12 runs of 363 to 410 s), amam 35.1 (4 runs of 503 to
-563 s), model 31.9 (4 corners; its transistor run took up to 463 s), peak 5.8 (77 to 94 s), buffer
-1.4, em 0.5, and the faults 14.1. The core's configuration added 35.1 CPU-minutes: core_ron on the
-resistance extraction took 168 to 184 s a corner, and a first core_wiring, which simulated the
-whole extraction with its terminal resistors set to 0.1 mohm, took 276 to 512 s. core_wiring now
-simulates the reduced netlist in under a second. The logic bench takes about a second and the
-flow bench about 1.5 CPU-minutes, neither counted by the logs. The whole CI run took 40 minutes on
-8 cores. Against the run on commit 8191420 (156.2 CPU-minutes), the reduced extraction made the
-system, amam and model decks about 5 % slower, and core_ron's resistance extraction adds about
-12 CPU-minutes, so the run stands near 179 CPU-minutes against the 150 aimed at. Earlier runs on
-commits 935a6c1 and f6b941c took 157.7 and 135.5 CPU-minutes; with every core busy, a run's time
-varies by about 15 %. Driving only the selected stream during calibration saved about 5 % of a
-system run; ngspice's device bypass saved 12 % more at tt but froze the buffer at ss_cold and is
-not used (see the failures above).
+CPU time (DR-9, DR-14): in the CI run on commit 91e9646 the huncasc decks' logs add up to 109.1
+CPU-minutes over 62 runs: system 50.1 (12 runs of 226 to 271 s), amam 23.3 (4 runs of 322 to
+393 s), model 20.4 (4 corners; its transistor run took up to 291 s), peak 3.5 (49 to 54 s), buffer
+0.9, em 0.3, and the faults 10.8. The core's configuration added 8.3 CPU-minutes, nearly all of it
+core_ron on the resistance extraction (118 to 128 s a corner); core_wiring simulates the reduced
+netlist in under a second. The logic bench takes about a second and the flow bench about 1.5
+CPU-minutes, neither counted by the logs. The whole CI run took 23.6 minutes on 8 cores.
+
+The earlier CI run on commit c0b49ea, on the same machine, with nothing else running that we
+started, took 40 minutes and 202 CPU-minutes: 166.6 for huncasc, every deck about 1.5 times as
+long as above (system 363 to 410 s, amam 503 to 563 s), and 35.1 for the core, whose first
+core_wiring simulated the whole extraction with its terminal resistors set to 0.1 mohm (276 to
+512 s a corner). The machine's speed thus moved by half between two runs of the same decks, so a
+single run's CPU-minutes can't show a change of a few percent. On the deck times of the faster run
+the whole CI stands near 120 CPU-minutes; on the slower one near 170, against the 150 aimed at.
+Earlier runs on commits 8191420, 935a6c1 and f6b941c took 156.2, 157.7 and 135.5 CPU-minutes.
+Driving only the selected stream during calibration saved about 5 % of a system run; ngspice's
+device bypass saved 12 % more at tt but froze the buffer at ss_cold and is not used (see the
+failures above).
 
 Core wiring
 -----------
@@ -669,7 +676,7 @@ each drain voltage for the junction current that the tap rings carry. At every s
 layout script lists beside the GDS it reads the strap's width or the via array's cuts from the
 GDS, and compares them with the average and RMS currents. Where a section's current can't be
 measured at a port, the check takes a bound. The switch-drain plates are charged with the cascode
-drain current, and the gate straps with twice VDD's mean square. In the CI run on commit c0b49ea
+drain current, and the gate straps with twice VDD's mean square. In the CI run on commit 91e9646
 the worst section stood at 0.60, 0.61, 0.59 and 0.63 of the kit's limit at tt, ss_cold, ss_hot and
 ff_hot. At ff_hot the currents were 16.6 mA average and 25.4 mA RMS in each drain, 37.5 mA average
 in VSS, 15.1 mA RMS in VG and 2.0 mA RMS of junction current a half, and the worst path of each

@@ -29,37 +29,42 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
 ## Results
 
 These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit
-8191420, on 2026-12-22, on an idle 8-core machine. The whole CI run took 28.9 minutes, and its
-decks' logs add up to 156 CPU-minutes. The verdict was SIGNOFF PASS, with every row met and the
-three planted faults caught, and the drawn core passed its own configuration, `signoff/core.toml`
-(DRC in KLayout and Magic, LVS, extraction, core_ron and the layout fault). The core was simulated
-from its finger-merged extraction and every other block from its schematic. The Status column is
+91e9646, on 2026-12-22, on an idle 8-core machine. The whole CI run took 23.6 minutes, and its
+decks' logs add up to 117 CPU-minutes (109.1 for huncasc and 8.3 for the core). The verdict on
+huncasc was SIGNOFF PASS, with every row met and the three planted faults caught. The drawn core's
+own configuration, `signoff/core.toml`, ended SIGNOFF OPEN: DRC in KLayout and Magic, LVS,
+extraction, the wiring's row core_ron_wiring and the layout fault passed, and core_ron on the
+resistance extraction misses its 25 ohm at ss_hot (26.9 ohm), as signoff/pending says. Every bench
+that holds the core simulated its finger-merged extraction with each terminal group's resistance
+from the resistance extraction, and every other block from its schematic. The Status column is
 signoff's own wording: it reads "on the schematic" because the other blocks are schematics, while
 its notes of the run list the cells simulated from schematics, and the core is not among them. The
 EVM, average power and model rows come from the behavioural model, whose EVM is an estimate. The
-pending list holds only two cases of the crossing runs, which move no row. A second CI run, on
-commit 935a6c1 (documents and a refactor that leaves the stimulus byte-identical), gave the same
-table and verdict in 29.9 minutes and 157.7 CPU-minutes, and a third, on commit f6b941c (the
-model bench's phasor taken from rfmeas), in 26.5 minutes and 135.5 CPU-minutes.
+rows marked Recorded have no limit. An earlier CI run on commit c0b49ea, with the same circuits
+and huncasc benches, gave the same figures in 40 minutes. Its decks' logs added up to 202
+CPU-minutes: 166.6 for huncasc, each deck about 1.5 times as long as in the later run on the same
+machine, and 35.1 for the core, whose first core_wiring bench simulated the whole resistance
+extraction. That run ended SIGNOFF FAIL on huncasc, because its harmonic figures were goals, which
+see only rows. They are rows with no limit now.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak differential output power into 50 ohm, extracted core | at least 12 | 13.479 | dBm | ss_hot | 13.479 | 14.719 | met on the schematic |
-| Power-added efficiency at peak, extracted core | at least 20 | 26.713 | % | ss_hot | 26.713 | 31.596 | met on the schematic |
-| Total DC power at peak, all supplies, typical | at most 100 | 90.441 | mW | tt | 90.441 | 90.441 | met on the schematic |
-| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 4.1943 | V | ff_hot | 2.8103 | 4.1943 | met on the schematic |
-| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.7222 | V | ff_hot | 1.4776 | 1.7222 | met on the schematic |
+| Peak differential output power into 50 ohm, extracted core | at least 12 | 12.664 | dBm | ss_hot | 12.664 | 13.941 | met on the schematic |
+| Power-added efficiency at peak, extracted core | at least 20 | 22.896 | % | ss_hot | 22.896 | 27.244 | met on the schematic |
+| Total DC power at peak, all supplies, typical | at most 100 | 88.245 | mW | tt | 88.245 | 88.245 | met on the schematic |
+| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 3.5165 | V | ff_hot | 2.3067 | 3.5165 | met on the schematic |
+| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.8598 | V | ff_hot | 1.5818 | 1.8598 | met on the schematic |
 | AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 34.109 | dB | ss_hot | 34.109 | 34.889 | met on the schematic |
-| Calibration finished, from the release of reset | at most 150 | 133.16 | ns | ff_hot | 133.16 | 133.16 | met on the schematic |
-| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.19989 | dB | ss_cold | -0.19989 | -0.0064869 | met on the schematic |
-| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.36184 | dB | tt sample 6 | -0.36184 | 0.18399 | met on the schematic |
-| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.053 | % | ss_cold | 1.0474 | 1.053 | met on the schematic |
-| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 8.1901 | dBm | ss_hot | 8.1901 | 9.393 | met on the schematic (stretch) |
-| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.25567 | dB | tt | 0.1214 | 0.25567 | met on the schematic |
+| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 31.765 | dB | ss_cold | 31.765 | 34.6 | met on the schematic |
+| Calibration finished, from the release of reset | at most 150 | 133.16 | ns | tt | 133.16 | 133.16 | met on the schematic |
+| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.17141 | dB | ss_hot | -0.17141 | -0.0024605 | met on the schematic |
+| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.42026 | dB | tt sample 2 | -0.42026 | 0.21758 | met on the schematic |
+| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.0164 | % | ss_cold | 0.91431 | 1.0164 | met on the schematic |
+| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 7.3941 | dBm | ss_hot | 7.3941 | 8.6554 | met on the schematic (stretch) |
+| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.25689 | dB | ss_hot | 0.098555 | 0.25689 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 59.022 | deg | ff_hot | 59.022 | 64.033 | met on the schematic |
+| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 58.966 | deg | ff_hot | 58.966 | 63.992 | met on the schematic |
 | Failures of the calibration logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations left by the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -67,6 +72,14 @@ model bench's phasor taken from rfmeas), in 26.5 minutes and 135.5 CPU-minutes.
 | Worst hold slack, slow corner, 5 % derate | at least 0 | 0.5204 | ns | tt | 0.5204 | 0.5204 | met |
 | Worst setup slack, fast corner, 5 % derate | at least 0 | 0.9228 | ns | tt | 0.9228 | 0.9228 | met |
 | Worst hold slack, fast corner, 5 % derate | at least 0 | 0.1232 | ns | tt | 0.1232 | 0.1232 | met |
+| Recorded: H2 of the differential output at peak, extracted core | no limit | -52.419 | dBc | tt | -57.63 | -46.019 | measured on the schematic (stretch) |
+| Recorded: H3 of the differential output at peak, extracted core | no limit | -42.474 | dBc | tt | -44.461 | -39.231 | measured on the schematic (stretch) |
+| Recorded: H3 power into the 50 ohm load at peak, extracted core | no limit | -28.678 | dBm | tt | -31.539 | -25.29 | measured on the schematic (stretch) |
+| Recorded: 4.8 GHz common mode on each output at peak, extracted core | no limit | 0.47294 | V | tt | 0.37835 | 0.57019 | measured on the schematic (stretch) |
+| Recorded: that common mode against the larger output's fundamental, extracted core | no limit | -4.2935 | dBc | tt | -5.3696 | -2.8449 | measured on the schematic (stretch) |
+| Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core | at most 5 | 3.8051 | V | ff_hot | 2.6494 | 3.8051 | met on the schematic |
+| Largest switch drain-source voltage in the first 2 ns of a burst, extracted core | at most 1.98 | 1.8904 | V | ff_hot | 1.6105 | 1.8904 | met on the schematic |
+| Worst wiring section of the drawn core, current over the kit's electromigration limit at peak | at most 1 | 0.6283 |  | ff_hot | 0.5875 | 0.6283 | met on the schematic |
 
 ## Running it
 
