@@ -470,7 +470,7 @@ def route(draw, rows, bleeders):
 
 def route_vss(draw, rows, trunks):
     """Switch sources up through met3 and met4 to the met5 strap, whose ends are the VSS pins."""
-    switch, inv_n = rows["switch"], rows["inv_n"]
+    switch = rows["switch"]
     source = switch.trunks(draw, "source", [(None, "VSS")])["VSS"]
     draw.via(VIA3, *source)
     draw.via(VIA4, *source)

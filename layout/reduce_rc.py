@@ -2,7 +2,6 @@
 """Reduces a resistance extraction to the finger-merged devices and one resistor for each terminal group."""
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 
