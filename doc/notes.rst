@@ -644,7 +644,8 @@ CPU-minutes over 62 runs: system 50.1 (12 runs of 226 to 271 s), amam 23.3 (4 ru
 0.9, em 0.3, and the faults 10.8. The core's configuration added 8.3 CPU-minutes, nearly all of it
 core_ron on the resistance extraction (118 to 128 s a corner); core_wiring simulates the reduced
 netlist in under a second. The logic bench takes about a second and the flow bench about 1.5
-CPU-minutes, neither counted by the logs. The whole CI run took 23.6 minutes on 8 cores.
+CPU-minutes, neither counted by the logs. The whole CI run took 23.6 minutes on 8 cores, and a
+last one on commit d63ce7c gave the same figures in 22.6 minutes and 114.1 CPU-minutes.
 
 The earlier CI run on commit c0b49ea, on the same machine, with nothing else running that we
 started, took 40 minutes and 202 CPU-minutes: 166.6 for huncasc, every deck about 1.5 times as

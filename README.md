@@ -45,7 +45,9 @@ and huncasc benches, gave the same figures in 40 minutes. Its decks' logs added 
 CPU-minutes: 166.6 for huncasc, each deck about 1.5 times as long as in the later run on the same
 machine, and 35.1 for the core, whose first core_wiring bench simulated the whole resistance
 extraction. That run ended SIGNOFF FAIL on huncasc, because its harmonic figures were goals, which
-see only rows. They are rows with no limit now.
+see only rows. They are rows with no limit now. A last run on commit d63ce7c, which removed an
+unused import and an unused binding and leaves the drawing unchanged, gave the same figures and
+verdicts in 22.6 minutes and 114 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
