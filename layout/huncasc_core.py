@@ -575,9 +575,9 @@ def route_sd(draw, rows, bleeders):
     link_y = snap(a_switch[3] + 0.6)
     link = (-a_switch[2] + 0.2, link_y, a_switch[2] - 0.2, link_y + TRACK)
     draw.rect(M3, *link)
-    for box in ((a_switch[2] - 1.8, link[1], a_switch[2] - 0.2, link[3]),):
-        draw.via(VIA3, *box)
-        draw.via(VIA3, *mirror(box))
+    joint = (a_switch[2] - 1.8, link[1], a_switch[2] - 0.2, link[3])
+    draw.via(VIA3, *joint)
+    draw.via(VIA3, *mirror(joint))
 
     # bleeder drains: up the sides on met3, then in under their plates
     track_x = snap(switch.outer[2] + 0.45)
