@@ -496,7 +496,7 @@ The core is drawn by ``layout/huncasc_core.py`` (``make layout``) and is DRC and
 kit's KLayout and Magic rules. From the bottom, the rows are the final inverters' PMOS and NMOS,
 the switches and the cascodes, each device split in two units and placed A B B A about the centre
 line, with field-poly dummies at the row ends and a tap ring around each row. The bleeders sit in
-their own rings beside the inverter rows. The cell measures 73.0 by 58.1 um.
+their own rings beside the inverter rows. The cell measures 88.0 by 58.1 um.
 
 The wiring is sized for the class-E currents with 1.5 to spare against the kit's electromigration
 limits at 90 C. The switch sources return through met3 and met4 into a met5 strap across the
@@ -508,14 +508,15 @@ those paths to the kit's limits at every corner, with the worst at 0.63 of its l
 
 Every bench that holds the core simulates its finger-merged extraction, with one resistor in front
 of each merged terminal taken from signoff's resistance extraction. That netlist gives the whole
-extraction's peak within 0.02 dB in a sixth of the time. Against capacitance alone the peak is
-0.74 to 0.77 dB lower, of which the drawn wiring is 0.11 to 0.12 dB and the contacts and diffusion
-of the fingers the rest (design notes, core wiring).
+extraction's peak within 0.03 dB in a sixth of the time. Against capacitance alone the peak is
+0.49 to 0.51 dB lower, nearly all of it in the contacts and diffusion of the fingers (design notes,
+core wiring). Every switch stripe and the cascode's source stripes carry two contact columns for
+that reason, and every via array is drawn in blocks of at most 2 um (5 um for via4).
 
 =====  ======  ========================================================
 Pin    Metal   Place
 =====  ======  ========================================================
-VSS    met5    both sides, 5 um wide, over the switch row
+VSS    met5    both sides, 12 um wide, over the switch row
 VDD    met5    both sides, 5 um wide, below the inverter rows
 XP     met5    top edge, a 4 um bus across the cascode row
 XN     met4    top edge, a 6 um neck at the centre line

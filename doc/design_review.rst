@@ -194,10 +194,10 @@ the case, and the figures it gave are in the design notes.
      - With 21.5 ohm capacitance-only at ss_hot, core_ron's 25 ohm let 3.5 ohm of new wiring
        pass unseen, about 0.5 dB of peak power.
      - a wiring regression could reach a release
-     - The rewired core reads 26.9 ohm at ss_hot on the resistance extraction, so the limit
-       can't be tightened to that figure plus 1 ohm without easing it. It stays at 25 ohm and
-       misses at ss_hot (pending). A stand-in of ours, core_ron with each finger terminal's
-       own resistors left out, holds the wiring at 22.6 ohm plus 1 ohm.
+     - The rewired core reads 24.6 ohm at ss_hot on the resistance extraction, so that
+       figure plus 1 ohm would ease the limit, which stays at 25 ohm. A row of ours,
+       core_ron with the resistors from each finger terminal to its stripe left out, holds the
+       wiring at its worst figure, 21.8 ohm, plus 1 ohm.
      - core_ron and core_ron_wiring in signoff/core.toml
 
 Review cases of the first whole circuit
@@ -309,15 +309,18 @@ are in the design notes (core wiring).
      - XN on met4 with a 6 um neck, XP on a 4 um met5 bus, the switch drains joined to the
        cascode sources on met4 plates with 110 to 200 via3 cuts a unit, the cascode's stripes
        doubled on met2. The switch's 5 um stripes are not doubled, because its buses leave
-       0.3 um between them. Met1 alone carries them at 0.62 of its limit.
+       0.3 um between them; they are 0.59 um wide on met1.
      - em bench at every corner
    * - R3
      - The core's own configuration extracted capacitance only, so core_ron saw an ideal VSS at
        the devices.
      - a wiring fault could pass core_ron
-     - parasitics "rc" on the core in signoff/core.toml. Its extraction holds about 18,800
-       resistors, and core_ron now reads 20.1 to 26.9 ohm.
-     - core_ron at every corner; core:spec:core_ron pending at ss_hot (26.9 ohm against 25)
+     - parasitics "rc" on the core in signoff/core.toml. On the first rewired drawing core_ron
+       read 20.1 to 26.9 ohm and missed at ss_hot. The second attempt drew every via array in
+       blocks, because the extraction takes a block of touching cuts at one point, and gave
+       every switch stripe and the cascode's source stripes two contact columns. core_ron now
+       reads 17.9 to 24.6 ohm.
+     - core_ron at every corner (24.6 ohm at ss_hot against 25)
    * - R4
      - signoff checks no current density.
      - no check would see an overloaded strap or via
@@ -330,20 +333,21 @@ are in the design notes (core wiring).
    * - R5
      - The peak on the resistance extraction was not run anywhere.
      - the wiring's cost in peak power unseen
-     - make peak-rc runs it at every corner. It lies 0.72 to 0.76 dB below the
-       capacitance-only peak. The wiring accounts for 0.11 to 0.12 dB of that, and the
-       extraction's resistors from each finger's source and drain terminal to its stripe for
-       the rest. The whole-circuit benches therefore simulate a reduced resistance extraction:
-       the finger-merged core with one resistor for each terminal group, computed from the
-       whole extraction (layout/reduce_rc.py).
-     - make peak-rc; the reduced extraction gives the whole extraction's peak within 0.02 dB
-       at tt and ss_hot; tests/test_reduce_rc.py
+     - make peak-rc runs it at every corner. On the first rewired drawing it lay 0.72 to 0.76
+       dB below the capacitance-only peak, with 0.11 to 0.12 dB of that in the wiring and the
+       rest in the extraction's resistors from each finger's source and drain terminal to its
+       stripe. With two-column stripes and blocked via arrays it lies 0.49 to 0.51 dB below,
+       and 0.13 to 0.18 dB above the first drawing's figure. The whole-circuit benches
+       simulate a reduced resistance extraction: the finger-merged core with one resistor for
+       each terminal group, computed from the whole extraction (layout/reduce_rc.py).
+     - make peak-rc; the reduced extraction gives the whole extraction's peak within 0.03 dB
+       at every corner; tests/test_reduce_rc.py
    * - R6
      - core_ron's 25 ohm let 3.5 ohm of new wiring pass unseen (DR-23).
      - a wiring regression could reach a release
-     - The limit stays at 25 ohm, since the rewired core's worst figure plus 1 ohm (27.9 ohm)
+     - The limit stays at 25 ohm, since the rewired core's worst figure plus 1 ohm (25.6 ohm)
        would ease it. core_ron_wiring, core_ron without the resistors from each finger
-       terminal to its stripe, is held to 22.6 plus 1 ohm.
+       terminal to its stripe, is held to its worst figure, 21.8 ohm, plus 1 ohm.
      - core_ron_wiring at every corner
    * - R7
      - No figure stated the harmonics. H3 is -37 to -43 dBc, and each output's 4.8 GHz common

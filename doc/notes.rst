@@ -347,18 +347,18 @@ The switch gate straps were over their RMS limit
    at 1.01 of their RMS limit, from the gate charge that the final inverter moves each cycle.
    Their met2 now reaches 1.0 um below the poly bar, which brings them to 0.46.
 
-core_ron misses at ss_hot on the resistance extraction
-   With the resistance extraction, core_ron reads 26.9 ohm at ss_hot against 25, although the
-   wiring from the drawn pins adds only about 1 ohm. Magic joins each finger's source and drain
-   terminal to its stripe through a resistor of its own, 16 to 90 ohm, larger for terminals
-   farther along the unit from where the stripe meets its bus. These hold the kit's licon
-   contact resistance (185 ohm a cut in its Magic tech file) and add 4.2 ohm to a half at
-   ss_hot. How much of their growth along a unit is physical, and how much is the way the
-   extraction joins a finger's terminal to its stripe, is not settled. Two licon columns on the
-   switch sources would halve their share without adding capacitance, but the drain and
-   switch-to-cascode stripes would need wider diffusion and a retuned network. core_ron stays
-   pending at ss_hot (first attempt), and the whole-circuit benches simulate these resistors
-   (core wiring, below).
+core_ron missed at ss_hot on the resistance extraction
+   On the first rewired drawing core_ron read 26.9 ohm at ss_hot against 25, although the
+   wiring from the drawn pins added only about 1 ohm. Two causes were found. The extraction
+   joins the touching cuts of a via array into one contact and takes its current at one point,
+   so the sources of each outer switch unit ran about 16 um along the met2 bus and the met3 trunk
+   to the middle of their arrays, 0.45 ohm of the P half's 1.08. The licons of the 0.29 um
+   stripes, one column of 185 ohm cuts (the kit's Magic tech file), held most of the rest. Every
+   via array is now drawn as blocks of at most 2 um (5 um for via4) with one cut left out between
+   them, which costs about a sixth of the cuts. Every switch stripe and the cascode's source
+   stripes are 0.63 um wide with two licon and mcon columns, while the cascode drains keep one
+   column for their capacitance at X. core_ron now reads 24.6 ohm at ss_hot (second attempt),
+   and the cell grew from 73.0 to 88.0 um in width.
 
 Block figures
 -------------
@@ -663,7 +663,8 @@ Core wiring
 -----------
 
 The switches return their source current through met3 trunks, met4 straps and via4 rows into a
-5 um met5 strap across the cell, whose two ends are the VSS pins. The p inverters' sources reach
+12 um met5 strap across the cell, whose two ends are the VSS pins (5 um on the first drawing; the
+wider strap took 0.08 ohm off each half's source wiring). The p inverters' sources reach
 a met5 VDD strap the same way, and both supply pins must be connected on both sides. The switch
 drains reach the cascode sources on met4 plates, SDN in the middle and SDP outside it. XN leaves on
 a met4 plate and a 6 um neck, and XP on a 4 um met5 bus, both at the top edge. VG runs on a 2.4 um
@@ -698,54 +699,72 @@ VSS pins and strap                   0.37
 VDD vias and pins                    0.10
 ===================================  =====
 
-core_ron on the layout of commit 43e8fb5, capacitance only (``signoff sim signoff/core.toml core
--D par=c``), on the resistance extraction (bench core), and with each terminal group's
-resistance taken from where its current enters the wiring (bench core_wiring):
+core_ron with capacitance only (``signoff sim signoff/core.toml core -D par=c``), on the
+resistance extraction (bench core), and with each terminal group's resistance taken from where its
+current enters the wiring (bench core_wiring), from the runs of ``signoff run signoff/core.toml``
+and the capacitance-only bench on the drawing with two-column stripes:
 
 ========  ================  ==========  ===========
 Corner    capacitance only  resistance  wiring only
 ========  ================  ==========  ===========
-tt        15.91             20.86       16.96
-ss_cold   14.89             20.09       15.93
-ss_hot    21.52             26.86       22.58
-ff_hot    19.17             24.08       20.26
+tt        15.91             18.69       16.23
+ss_cold   14.89             17.91       15.19
+ss_hot    21.52             24.61       21.81
+ff_hot    19.16             21.88       19.52
 ========  ================  ==========  ===========
 
-The drawn wiring thus adds about 1.0 ohm at every corner, of which about 0.4 ohm lies in VSS. At
-ss_hot the whole extraction with every resistor under 10 ohm shorted, which keeps the finger
-terminals' resistors alone, reads 25.75 ohm. The resistors from each finger's terminal to its
-stripe are therefore worth 4.2 ohm a half. They hold the licon contacts, and they grow with a
-terminal's distance along its unit (16 ohm near where the stripe meets its bus, up to 89 ohm at a
-unit's end stripe).
+The drawn wiring now adds 0.3 ohm at every corner, and the resistors from each finger's terminal
+to its stripe about 2.8 ohm more. The attempts at ss_hot on the resistance extraction were:
+
+=============================================================  ===========
+Drawing                                                        ss_hot ohm
+=============================================================  ===========
+first rewired drawing, one contact column a stripe             26.86
+switch stripes with two columns                                25.87
+and every via array in blocks with a cut left out between      24.97
+and the cascode's source stripes with two columns              24.61
+=============================================================  ===========
+
+With the whole extraction reduced, halving each terminal group's resistor in turn gave the weight
+of each group at ss_hot: the switch sources 1.29 ohm of core_ron, the switch-to-cascode node 1.09,
+the cascode drains 0.16 and the switch gates 0.15. Source resistance counts about twice, because it
+takes gate drive from the switch and the cascode. The via blocks brought the wiring of the P
+half's switch sources from 0.45 to 0.08 ohm. With 1 A from the cascode sources to the switch
+drains of one half, the cascode's terminal resistors took 0.59 ohm before their stripes were
+widened and 0.26 ohm after, and the switch drains' 0.57 ohm.
 
 Peak at A = 1 in dBm, with PAE in parentheses, from ``signoff sim signoff/huncasc.toml peak`` on
-the same layout. The columns are the finger-merged capacitance extraction, signoff's whole
-resistance extraction (``make peak-rc``, 413 to 495 s a run), the reduced one that the
-whole-circuit benches now simulate, and the reduced one with the wiring's resistance alone:
+the drawing with two-column stripes. The columns are the finger-merged capacitance extraction,
+signoff's whole resistance extraction (``make peak-rc``, about 7 minutes a run) and the reduced
+one that the whole-circuit benches simulate. The first rewired drawing's figures follow in the
+last two columns:
 
-========  ============  ============  ============  ============
-Corner    capacitance   resistance    reduced       wiring only
-========  ============  ============  ============  ============
-tt        14.54 (31.4)  13.81 (27.0)  13.80 (27.0)  14.43 (30.8)
-ss_cold   14.20 (31.0)  13.47 (27.3)
-ss_hot    13.43 (26.3)  12.68 (22.9)  12.66 (22.9)  13.31 (25.9)
-ff_hot    14.71 (29.3)  13.96 (24.7)
-========  ============  ============  ============  ============
+========  ============  ============  ============  ============  ============
+Corner    capacitance   resistance    reduced       first, cap.   first, res.
+========  ============  ============  ============  ============  ============
+tt        14.47 (30.4)  13.97 (27.3)  13.95 (27.2)  14.54 (31.4)  13.81 (27.0)
+ss_cold   14.12 (29.9)  13.63 (27.4)  13.60 (27.2)  14.20 (31.0)  13.47 (27.3)
+ss_hot    13.31 (25.0)  12.80 (22.8)  12.77 (22.6)  13.43 (26.3)  12.68 (22.9)
+ff_hot    14.65 (28.6)  14.14 (25.2)  14.11 (25.2)  14.71 (29.3)  13.96 (24.7)
+========  ============  ============  ============  ============  ============
 
-The wiring costs 0.11 to 0.12 dB, and the finger terminals' resistors the rest of the 0.72 to
-0.76 dB and 3.5 to 4.6 points of PAE. On the whole resistance extraction the ff_hot peak's cascode
-drain-to-gate voltage is 3.53 V and the switch drain-source voltage 1.87 V (4.03 V and 1.78 V
-capacitance-only).
+The resistance now costs 0.49 to 0.51 dB against 0.72 to 0.76 dB on the first drawing, while the
+wider stripes' capacitance took 0.06 to 0.12 dB and about one point of PAE off the
+capacitance-only figures, so the peak on the resistance extraction rose by 0.13 to 0.18 dB. The
+0.5 dB that remains is mostly the contacts of the fingers and can't be tuned away. On the whole
+resistance extraction the ff_hot peak's cascode drain-to-gate voltage is 3.54 V and the switch
+drain-source voltage 1.83 V (3.93 V and 1.71 V capacitance-only). DC power at ff_hot is 102 mW,
+which no row bounds (the specification holds DC power at the typical corner).
 
 The reduced extraction (``layout/reduce_rc.py``, ``make extracted``) keeps the finger-merged
 devices and capacitors and puts one resistor in front of each merged terminal. For a net with a
 port, its value is the mean voltage of the group's finger terminals when 1 A leaves the port
 spread evenly over them. On a net without a port (the switch-to-cascode nodes, the switch gates)
-it is taken between that group and the net's first group. Its 26 resistors run from 0.53 ohm
-(cascode drains) to 224 ohm (the bleeders' drains), with 1.3 to 1.6 ohm for the switch sources
-and the cascode sources, and 31 ohm for the switch gates. It gives the whole extraction's peak
-within 0.02 dB at tt and ss_hot, at about a sixth of its run time. core_wiring reduces the same
+it is taken between that group and the net's first group. Its 26 resistors run from 0.46 ohm
+(cascode drains) to 224 ohm (the bleeders' drains), with 0.66 ohm for the switch sources, 0.87 ohm
+for the cascode sources and 29 to 30 ohm for the switch gates. It gives the whole extraction's peak
+within 0.03 dB at every corner, at about a sixth of its run time. core_wiring reduces the same
 way, but reads each group's voltage where its current leaves the finger terminals' resistors and
-enters the wiring, weighted by that current. The network was not retuned. The rewired core's
-extra capacitance moves the capacitance-only peak by 0.01 to 0.06 dB against the first drawing's
-CI figures, and the contacts' loss can't be tuned away.
+enters the wiring, weighted by that current. The network was not retuned for the wider stripes,
+since their capacitance sits on the switch-to-cascode node and the grounded sources rather than at
+X.

@@ -33,6 +33,8 @@ LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 
 GRID = 0.005
 STRIPE = 0.29
+# two licon and mcon columns between gates
+WIDE_STRIPE = 0.63
 CUT = 0.17
 BUS_HEIGHT = 2.4
 
@@ -43,6 +45,9 @@ VIAS = {
     VIA3: (0.20, 0.20, 0.09, 0.065, M3, M4),
     VIA4: (0.80, 0.80, 0.19, 0.31, M4, M5),
 }
+
+# longest block of a via array between missing cuts
+SEGMENT = {VIA1: 2.0, VIA2: 2.0, VIA3: 2.0, VIA4: 5.0}
 
 
 def snap(value):
@@ -84,10 +89,25 @@ class Drawing:
                 self.rect(layer, x, y, x + size, y + size)
 
     def via(self, layer, x0, y0, x1, y1):
-        """Cuts of one via layer in a box, with both metals grown around them."""
+        """Cuts of one via layer in a box, with both metals grown around them.
+
+        A long array is drawn as blocks of at most SEGMENT with a missing cut between them, since
+        the extraction joins touching cuts into one contact and takes its current at one point.
+        """
         size, space, below, above, lower, upper = VIAS[layer]
         margin = max(below, above)
-        self.cuts(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+        x0c, y0c, x1c, y1c = x0 + margin, y0 + margin, x1 - margin, y1 - margin
+        length = SEGMENT[layer]
+        gap = size + space
+        nx = max(1, round((x1c - x0c + gap) / (length + gap)))
+        ny = max(1, round((y1c - y0c + gap) / (length + gap)))
+        wx = (x1c - x0c - (nx - 1) * gap) / nx
+        wy = (y1c - y0c - (ny - 1) * gap) / ny
+        for i in range(nx):
+            for j in range(ny):
+                bx = x0c + i * (wx + gap)
+                by = y0c + j * (wy + gap)
+                self.cuts(layer, bx, by, bx + wx, by + wy, size, space)
         self.rect(lower, x0, y0, x1, y1)
         self.rect(upper, x0, y0, x1, y1)
 
@@ -117,12 +137,13 @@ class Unit:
     bar below. With double on, every stripe is doubled on met2 between the buses.
     """
 
-    def __init__(self, draw, x0, y0, fingers, width, length, buses=True, double=False):
+    def __init__(self, draw, x0, y0, fingers, width, length, buses=True, double=False, stripes=(STRIPE, STRIPE)):
         assert fingers % 2 == 0
         self.x0, self.y0 = x0, y0
         self.fingers, self.width, self.length = fingers, width, length
-        pitch = length + STRIPE
-        self.x1 = snap(x0 + fingers * pitch + STRIPE)
+        self.widths = [stripes[i % 2] for i in range(fingers + 1)]
+        self.lefts = [snap(x0 + sum(self.widths[:i]) + i * length) for i in range(fingers + 1)]
+        self.x1 = snap(self.lefts[-1] + self.widths[-1])
         self.y1 = snap(y0 + width)
         draw.rect(DIFF, x0, y0, self.x1, self.y1)
 
@@ -135,31 +156,35 @@ class Unit:
                 draw.rect(M2, *m)
 
         # stripes
-        for i in range(fingers + 1):
-            left = snap(x0 + i * pitch)
-            centre = left + STRIPE / 2
-            draw.cuts(LICON, centre - CUT / 2, y0 + 0.04, centre + CUT / 2, self.y1 - 0.04, CUT, CUT)
-            draw.rect(LI, centre - CUT / 2, y0 - 0.04, centre + CUT / 2, self.y1 + 0.04)
-            draw.cuts(MCON, centre - CUT / 2, y0 + 0.06, centre + CUT / 2, self.y1 - 0.06, CUT, 0.19)
-            draw.rect(M1, centre - 0.13, y0 - 0.04, centre + 0.13, self.y1 + 0.04)
+        for i, (left, stripe) in enumerate(zip(self.lefts, self.widths)):
+            centre = left + stripe / 2
+            # licons keep 0.06 from the gates; two mcon columns need li1 a little wider
+            half = stripe / 2 - 0.06
+            wide = stripe > STRIPE
+            li = half + 0.01 if wide else half
+            metal = li + 0.03 if wide else 0.13
+            draw.cuts(LICON, centre - half, y0 + 0.04, centre + half, self.y1 - 0.04, CUT, CUT)
+            draw.rect(LI, centre - li, y0 - 0.04, centre + li, self.y1 + 0.04)
+            draw.cuts(MCON, centre - li - 0.01, y0 + 0.06, centre + li + 0.01, self.y1 - 0.06, CUT, 0.19)
+            draw.rect(M1, centre - metal, y0 - 0.04, centre + metal, self.y1 + 0.04)
             if buses:
                 bus = self.drain_bus if i % 2 else self.source_bus
-                draw.cuts(VIA1, centre - 0.075, bus[1] + 0.1, centre + 0.075, bus[3] - 0.1, 0.15, 0.17)
+                draw.cuts(VIA1, centre - metal + 0.055, bus[1] + 0.1, centre + metal - 0.055, bus[3] - 0.1, 0.15, 0.17)
             if double:
                 # met1 alone is over its limit where a stripe meets its bus
                 low = self.source_bus[3] + (0.14 if i % 2 else 0.0)
                 high = self.drain_bus[1] - (0.0 if i % 2 else 0.14)
-                draw.rect(M2, centre - 0.13, low, centre + 0.13, high)
-                draw.cuts(VIA1, centre - 0.075, low + 0.1, centre + 0.075, high - 0.1, 0.15, 0.17)
+                draw.rect(M2, centre - metal, low, centre + metal, high)
+                draw.cuts(VIA1, centre - metal + 0.055, low + 0.1, centre + metal - 0.055, high - 0.1, 0.15, 0.17)
 
         # gates joined by a contacted poly bar
-        gate_left = snap(x0 + STRIPE)
-        gate_right = snap(self.x1 - STRIPE)
+        gate_left = snap(x0 + self.widths[0])
+        gate_right = snap(self.x1 - self.widths[-1])
         bar_top = snap(y0 - 0.3)
         bar_bottom = snap(bar_top - 0.41)
-        for i in range(fingers):
-            left = snap(gate_left + i * pitch)
-            draw.rect(POLY, left, bar_top, left + length, self.y1 + 0.13)
+        for left, stripe in zip(self.lefts, self.widths[:-1]):
+            gate = snap(left + stripe)
+            draw.rect(POLY, gate, bar_top, gate + length, self.y1 + 0.13)
         self.gate_bar = (gate_left, bar_bottom, gate_right, bar_top)
         draw.poly_contact(*self.gate_bar)
 
@@ -182,12 +207,13 @@ def tap_ring(draw, inner, implant, ring=0.41):
 class Row:
     """Four units A B B A about x = 0, a field-poly dummy at each end, and a tap ring."""
 
-    def __init__(self, draw, y0, fingers, width, length, gap, kind, double=False):
-        pitch = length + STRIPE
-        unit_width = fingers * pitch + STRIPE
+    def __init__(self, draw, y0, fingers, width, length, gap, kind, double=False, stripes=(STRIPE, STRIPE)):
+        source, drain = stripes
+        unit_width = fingers * length + (fingers // 2 + 1) * source + fingers // 2 * drain
         starts = [-2 * unit_width - 1.5 * gap, -unit_width - 0.5 * gap, 0.5 * gap, unit_width + 1.5 * gap]
         self.double = double
-        self.units = [Unit(draw, snap(x), y0, fingers, width, length, double=double) for x in starts]
+        self.units = [Unit(draw, snap(x), y0, fingers, width, length, double=double, stripes=stripes)
+                      for x in starts]
         self.halves = {"P": [self.units[0], self.units[3]], "N": [self.units[1], self.units[2]]}
         self.x0 = self.units[0].x0
         self.x1 = self.units[3].x1
@@ -306,6 +332,9 @@ PLAN = [
     ("cascode", 20, 10.25, 0.5, 1.0, "hv"),
 ]
 DOUBLED = ("cascode",)
+# Source and drain stripes of two contact columns, since the licons' resistance degenerates the
+# switch and the cascode. The cascode's drains stay narrow for their capacitance at XP.
+STRIPES = {"switch": (WIDE_STRIPE, WIDE_STRIPE), "cascode": (WIDE_STRIPE, STRIPE)}
 
 # ring bottom below a row's diffusion: poly bar gap and height, the ring margin and width
 RING_BELOW = 0.3 + 0.41 + 1.6 + 0.41
@@ -316,16 +345,17 @@ RISERS = {
     "DN": (1.4, 1.0),
     "GN": (4.5, 1.0),
     "DP": (8.2, 1.0),
-    "GP": (14.85, 1.0),
+    "GP": (25.5, 1.0),
     "VDD": (32.5, 1.0),
 }
 
 # cell edges: the supply and VG pins sit on the sides, XP and XN on the top
-EDGE = 36.5
+EDGE = 44.0
 TOP_MARGIN = 2.2
 
 # met5 supply straps, the met5 XP bus and the met4 XN neck, each a current path to its pin
 SUPPLY_STRAP = 5.0
+VSS_STRAP = 12.0
 XP_BUS = 4.0
 XN_NECK = 6.0
 # VG's met3 strap, the gate bar included
@@ -344,7 +374,8 @@ def draw_core():
     top = 0.0
     for name, fingers, width, length, gap, kind in PLAN:
         y0 = snap(top + ROW_SPACING[kind] + RING_BELOW)
-        rows[name] = Row(draw, y0, fingers, width, length, gap, kind, double=name in DOUBLED)
+        rows[name] = Row(draw, y0, fingers, width, length, gap, kind, double=name in DOUBLED,
+                         stripes=STRIPES.get(name, (STRIPE, STRIPE)))
         top = rows[name].outer[3]
 
     # bleeders in the free corners under the switch row, P mirrored to the left
@@ -395,9 +426,8 @@ def stripe_layers(row):
 def stripe_line(row, region):
     """A cut line across the first inner stripe of the right B unit, just off its bus."""
     unit = row.units[2]
-    pitch = unit.length + STRIPE
     index = 1 if region == "drain" else 2
-    centre = unit.x0 + index * pitch + STRIPE / 2
+    centre = unit.lefts[index] + unit.widths[index] / 2
     y = unit.drain_bus[1] - 0.07 if region == "drain" else unit.source_bus[3] + 0.07
     return (centre - 0.2, y, centre + 0.2, y)
 
@@ -475,7 +505,7 @@ def route_vss(draw, rows, trunks):
     draw.via(VIA3, *source)
     draw.via(VIA4, *source)
     middle = (source[1] + source[3]) / 2
-    strap = (-EDGE, snap(middle - SUPPLY_STRAP / 2), EDGE, snap(middle + SUPPLY_STRAP / 2))
+    strap = (-EDGE, snap(middle - VSS_STRAP / 2), EDGE, snap(middle + VSS_STRAP / 2))
     draw.rect(M5, *strap)
     for side in (-1, 1):
         draw.label(M5, "VSS", side * (EDGE - 0.8), middle)

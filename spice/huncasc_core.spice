@@ -6,9 +6,10 @@ xn DN VG XN sdn VDD VSS huncasc_core_half
 .ends huncasc_core
 
 * Each device is drawn as two units of an even finger count, placed A B B A with the other
-* half's units. A unit has its source at both ends and its drains inside, and every source and
-* drain stripe is 0.29 um wide. Per stripe the area is 0.29 Wf and the perimeter 2 Wf + 0.58,
-* so a half with k drain stripes has ad = 0.29 Wf k and pd = (2 Wf + 0.58) k.
+* half's units. A unit has its source at both ends and its drains inside. A stripe of one
+* contact column is 0.29 um wide, one of two columns 0.63 um. Per stripe of width s the area
+* is s Wf and the perimeter 2 Wf + 2 s, so a half with k drain stripes has ad = s Wf k and
+* pd = (2 Wf + 2 s) k.
 .subckt huncasc_core_half D VG X SD VDD VSS
 
 * final inverter
@@ -24,8 +25,10 @@ xfi_p gate D VDD VDD sky130_fd_pr__pfet_01v8 w=130 l=0.15 nf=20 ad=18.85 as=22.6
 * (7.9 and 27.9 ohm per 100 um), 7 % of the 152 ohm class-E load. Wider devices buy less
 * on-resistance loss than their drain and gate capacitance cost.
 * Switch 2 x 20 fingers of 5 um, cascode 2 x 20 of 10.25 um (20 drain, 22 source stripes each).
-xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=31.9 pd=211.6 ps=232.76
-xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=40 ad=59.45 as=65.395 pd=421.6 ps=463.76
+* The licons' resistance degenerates both devices, so every switch stripe and the cascode's
+* sources take two contact columns; the cascode drains keep one for their capacitance at X.
+xsw SD gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=63 as=69.3 pd=225.2 ps=247.72
+xcas X VG SD VSS sky130_fd_pr__nfet_g5v0d10v5 w=410 l=0.5 nf=40 ad=59.45 as=142.065 pd=421.6 ps=478.72
 
 * idle bleeder
 * With no pulses the cascode leaks more than the off switch, so the switch drain drifts up to
