@@ -27,7 +27,18 @@ rinn sn inn 1k
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-xdut inp inn clk cmp vdd 0 huncasc_cmp
+xdut inp inn clk sleep cmp vdd 0 huncasc_cmp
+vsleep sleep_s 0 0
+rsleep sleep_s sleep 100
+
+* a copy asleep on a supply of its own, for the supply power in both states
+vvdds vdds 0 {vdd}
+rinps sp inps 1k
+rinns sn inns 1k
+xcinps inps 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinns inns 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsleep inps inns clk vdds cmps vdds 0 huncasc_cmp
+ccmps cmps 0 5f
 
 * estimated load: logic input bridge and wire
 ccmp cmp 0 5f
@@ -35,7 +46,7 @@ ccmp cmp 0 5f
 .csparam vsupply={vdd} tfirst={t0} tperiod={tclk} thighc={thigh}
 
 .control
-save v(clk) v(cmp) v(inn) v(inp)
+save v(clk) v(cmp) v(inn) v(inp) i(vvdd) i(vvdds)
 tran 2p 59n
 
 let vh = vsupply/2
@@ -121,6 +132,20 @@ if vmin < -1
 end
 let kick_mv = 1e3*max(vmax - vbefore, vbefore - vmin)
 
-print t_dec_08_ns t_dec_12_ns correct kick_mv
+* supply power over the four strobes, clocked and asleep
+let tp0 = tc
+let tp1 = tc + 4*period
+let iawake = bad
+let iasleep = bad
+meas tran iawake avg i(vvdd) from=$&tp0 to=$&tp1
+meas tran iasleep avg i(vvdds) from=$&tp0 to=$&tp1
+if iawake < -1 or iasleep < -1
+  echo "error: supply measures failed"
+  quit 1
+end
+let p_awake_uw = -1e6*vsupply*iawake
+let p_sleep_uw = -1e6*vsupply*iasleep
+
+print t_dec_08_ns t_dec_12_ns correct kick_mv p_awake_uw p_sleep_uw
 .endc
 .end

@@ -1,4 +1,4 @@
-* det: level, slope, settling, hold, common-mode rejection and strobe ripple of huncasc_det
+* det: level, slope, settling, hold, common-mode rejection, strobe ripple, power and wake-up of huncasc_det
 
 .param frf=2.4g trf={1/frf}
 .param aside=0.5
@@ -12,8 +12,10 @@
 .param cmmaster=0.50 cmslave=0.37
 .param tramp=3n
 
-* supply
+* supplies; the detector under test has its own, for its current
 vvdd vdd 0 {vdd}
+vvddd vddd 0 {vdd}
+vvdds vdds 0 {vdd}
 
 * corner sense, for the dB per LSB of each corner
 btemp tsense 0 v=temper
@@ -48,21 +50,23 @@ vclk clks 0 pulse(0 {vdd} {tclk0} 100p 100p {thigh-100p} {tclk})
 rclk clks clk 100
 vhold holds 0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
 rhold holds hold 100
+vsleep sleeps 0 0
+rsleep sleeps sleep 100
 
-xdut outp outn hold vdet vhold vdd 0 huncasc_det
-xcmp vdet vhold clk cmp vdd 0 huncasc_cmp
+xdut outp outn hold sleep vdet vhold vddd 0 huncasc_det
+xcmp vdet vhold clk sleep cmp vdd 0 huncasc_cmp
 
 * estimated load: logic input bridge and wire
 ccmp cmp 0 5f
 
-* Common-mode cases. Each detector sees the A_b signal with a 4.8 GHz common-mode tone of CM
-* volts a side at phase PH against the fundamental. The tone rises over 3 ns from a zero start,
-* since a tone switched on at full amplitude leaves a slowly decaying charge on the couplers.
-* HOLD stays low, so ON is not loaded by the hold capacitor.
-.subckt cmcase clk vdd cm=0 ph=0
-bsp sp 0 v = 2*{aside}*sin(2*pi*{frf}*time)
+* Common-mode cases. Each detector sees the A_b signal (or AMP a side) with a 4.8 GHz
+* common-mode tone of CM volts a side at phase PH against the fundamental. The tone rises over
+* 3 ns from a zero start, since a tone switched on at full amplitude leaves a slowly decaying
+* charge on the couplers. HOLD stays low.
+.subckt cmcase clk vdd cm=0 ph=0 amp={aside}
+bsp sp 0 v = 2*{amp}*sin(2*pi*{frf}*time)
 + + {cm}*sin(4*pi*{frf}*time + {ph}*pi/180)*(time < {tramp} ? 0.5 - 0.5*cos(pi*time/{tramp}) : 1)
-bsn sn 0 v = -2*{aside}*sin(2*pi*{frf}*time)
+bsn sn 0 v = -2*{amp}*sin(2*pi*{frf}*time)
 + + {cm}*sin(4*pi*{frf}*time + {ph}*pi/180)*(time < {tramp} ? 0.5 - 0.5*cos(pi*time/{tramp}) : 1)
 rsp sp outp 25
 rsn sn outn 25
@@ -71,10 +75,35 @@ cpadp outp 0 20f
 cpadn outn 0 20f
 vholdc holdc 0 0
 rholdc holdc hold 100
-xd outp outn hold vdet vhold vdd 0 huncasc_det
-xc vdet vhold clk cmp vdd 0 huncasc_cmp
+vsleepc sleepc 0 0
+rsleepc sleepc sleep 100
+xd outp outn hold sleep vdet vhold vdd 0 huncasc_det
+xc vdet vhold clk sleep cmp vdd 0 huncasc_cmp
 ccmp cmp 0 5f
 .ends cmcase
+
+* Power-down cases at A_b: one wakes when SLEEP falls at TWAKE, the other stays asleep with
+* its detector on a supply of its own.
+.param twake=4n
+.subckt sleepcase clk vdd vddx sleepwave=0
+bsp sp 0 v = 2*{aside}*sin(2*pi*{frf}*time)
+bsn sn 0 v = -2*{aside}*sin(2*pi*{frf}*time)
+rsp sp outp 25
+rsn sn outn 25
+rload outp outn 50
+cpadp outp 0 20f
+cpadn outn 0 20f
+vholdc holdc 0 0
+rholdc holdc hold 100
+bsleepc sleepc 0 v = {sleepwave} > 0.5 ? {vdd} : (time < {twake} ? {vdd} : (time < {twake} + 50p ? {vdd}*(1 - (time - {twake})/50p) : 0))
+rsleepc sleepc sleep 100
+xd outp outn hold sleep vdet vhold vddx 0 huncasc_det
+xc vdet vhold clk sleep cmp vdd 0 huncasc_cmp
+ccmp cmp 0 5f
+.ends sleepcase
+
+xwake clk vdd vdd sleepcase sleepwave=0
+xasleep clk vdd vdds sleepcase sleepwave=1
 
 xcmref clk vdd cmcase cm=0
 xcmm0 clk vdd cmcase cm={cmmaster} ph=0
@@ -85,14 +114,18 @@ xcms0 clk vdd cmcase cm={cmslave} ph=0
 xcms90 clk vdd cmcase cm={cmslave} ph=90
 xcms180 clk vdd cmcase cm={cmslave} ph=180
 xcms270 clk vdd cmcase cm={cmslave} ph=270
+xcmonly clk vdd cmcase cm={cmmaster} ph=0 amp=0
 
 .csparam tperiod={trf} tholdc={thold} tfirst={tclk0} tperiodclk={tclk} thighc={thigh}
-.csparam tstopc={tstop} vddc={vdd}
+.csparam tstopc={tstop} vddc={vdd} twakec={twake}
 
 .control
 save v(vdet) v(vhold) v(outp) v(outn) v(outpref) v(outnref) v(tsense)
 save xcmref.vdet xcmm0.vdet xcmm90.vdet xcmm180.vdet xcmm270.vdet
 save xcms0.vdet xcms90.vdet xcms180.vdet xcms270.vdet
+save xcmref.xd.op xcmref.xd.on xcmref.xd.gp xcmref.xd.gn
+save xcmonly.xd.op xcmonly.xd.on xcmonly.xd.gp xcmonly.xd.gn
+save xwake.vdet i(vvddd) i(vvdds)
 tran 2p $&tstopc
 
 let bad = -1e30
@@ -106,20 +139,20 @@ end
 let tc = v(tsense)[0]
 let db_per_lsb = 0
 if abs(tc - 27) < 1 and abs(vddc - 1.8) < 0.01
-  let db_per_lsb = 0.2205
+  let db_per_lsb = 0.2111
 end
 if abs(tc + 20) < 1 and abs(vddc - 1.71) < 0.01
-  let db_per_lsb = 0.2592
+  let db_per_lsb = 0.2147
 end
 if abs(tc - 85) < 1 and abs(vddc - 1.71) < 0.01
-  let db_per_lsb = 0.2034
+  let db_per_lsb = 0.1727
 end
 if abs(tc - 85) < 1 and abs(vddc - 1.89) < 0.01
-  let db_per_lsb = 0.2097
+  let db_per_lsb = 0.1872
 end
 * fast devices against high passives, cold, a crossing of the operating range
 if abs(tc + 20) < 1 and abs(vddc - 1.89) < 0.01
-  let db_per_lsb = 0.2085
+  let db_per_lsb = 0.2112
 end
 if db_per_lsb = 0
   echo "error: no dB per LSB for this corner"
@@ -307,7 +340,104 @@ foreach ph 0 90 180 270
   end
 end
 
+* Ripple at the strobe with each mode's tone, the largest over the four phases, over the RF
+* period that ends where CLK rises
+let strobe_ripple_master_mv = 0
+let strobe_ripple_slave_mv = 0
+foreach ph 0 90 180 270
+  let vm = bad
+  let vs = bad
+  meas tran vm pp xcmm{$ph}.vdet from=$&tsa to=$&tstrobe
+  meas tran vs pp xcms{$ph}.vdet from=$&tsa to=$&tstrobe
+  if vm < -1 or vs < -1
+    echo "error: strobe ripple measures failed at $ph degrees"
+    quit 1
+  end
+  if 1e3*vm > strobe_ripple_master_mv
+    let strobe_ripple_master_mv = 1e3*vm
+  end
+  if 1e3*vs > strobe_ripple_slave_mv
+    let strobe_ripple_slave_mv = 1e3*vs
+  end
+end
+
+* Pre-stage common-mode ratio: the 4.8 GHz common mode at the pre-stage outputs over that at
+* its gates (master tone alone), against the differential gain at A_b (no tone). Peak-to-peak
+* over five RF periods, late enough for the couplers to have settled.
+let tr1 = tc1
+let tr0 = tc1 - twin
+let cmout = (xcmonly.xd.op + xcmonly.xd.on)/2
+let cmin = (xcmonly.xd.gp + xcmonly.xd.gn)/2
+let dout = xcmref.xd.op - xcmref.xd.on
+let din = xcmref.xd.gp - xcmref.xd.gn
+let cmoutpp = bad
+let cminpp = bad
+let doutpp = bad
+let dinpp = bad
+meas tran cmoutpp pp cmout from=$&tr0 to=$&tr1
+meas tran cminpp pp cmin from=$&tr0 to=$&tr1
+meas tran doutpp pp dout from=$&tr0 to=$&tr1
+meas tran dinpp pp din from=$&tr0 to=$&tr1
+if cmoutpp < 0 or cminpp <= 0 or doutpp <= 0 or dinpp <= 0
+  echo "error: pre-stage ratio measures failed"
+  quit 1
+end
+let prestage_gain = doutpp/dinpp
+let prestage_cm_ratio = (cmoutpp/cminpp)/prestage_gain
+
+* supply current of the detector under test at A_b, HOLD low, before the fifth strobe
+let idet = bad
+meas tran idet avg i(vvddd) from=$&tc0 to=$&tc1
+if idet < -1
+  echo "error: supply current measure failed"
+  quit 1
+end
+let bias_ua = -1e6*idet
+let supply_mw = 1e3*vddc*(-idet)
+
+* current asleep, over the same window
+let islp = bad
+meas tran islp avg i(vvdds) from=$&tc0 to=$&tc1
+if islp < -1
+  echo "error: sleep current measure failed"
+  quit 1
+end
+let sleep_ua = -1e6*islp
+
+* Wake-up: from SLEEP falling to the last one-period average of VDET outside 1 % of its final
+* level, the average over five RF periods before the end
+let tw1 = tstopc - 0.2n
+let tw0 = tw1 - twin
+let vwfinal = bad
+meas tran vwfinal avg xwake.vdet from=$&tw0 to=$&tw1
+if vwfinal < -1
+  echo "error: wake-up final level measure failed"
+  quit 1
+end
+let wlast = twakec
+let ta = twakec
+while ta < tw0 - tperiod
+  let tb = ta + tperiod
+  let vwin = bad
+  meas tran vwin avg xwake.vdet from=$&ta to=$&tb
+  if vwin < -1
+    echo "error: wake-up measure failed"
+    quit 1
+  end
+  if abs(vwin - vwfinal) > 0.01*vwfinal
+    let wlast = tb
+  end
+  let ta = ta + tperiod
+end
+let wake_ns = 1e9*(wlast - twakec)
+if wlast > tw0 - 5n
+  echo "error: VDET did not settle after SLEEP fell"
+  quit 1
+end
+
 print vdet_lo_v vdet_ab_v vdet_hi_v slope_mv_db db_per_lsb lsb_mv ripple_mv strobe_ripple_mv settle_ns
 print vhold_v hold_offset_mv droop_mv vhold_peak_mv loss_db cm_worst_lsb ms_worst_lsb
+print strobe_ripple_master_mv strobe_ripple_slave_mv prestage_gain prestage_cm_ratio
+print bias_ua supply_mw sleep_ua wake_ns
 .endc
 .end

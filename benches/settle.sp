@@ -30,8 +30,10 @@ xdac venv vb vrefh code5 code4 code3 code2 code1 code0 slave vdac vdd vddh 0 hun
 xbuf vdac ibias vg vddh 0 huncasc_buf
 
 * detector and comparator, which loads VDET and kicks it at every strobe
-xdet outp outn hold vdet vhold vdd 0 huncasc_det
-xcmp vdet vhold clk cmp vdd 0 huncasc_cmp
+vsleep sleeps 0 0
+rsleep sleeps sleep 100
+xdet outp outn hold sleep vdet vhold vdd 0 huncasc_det
+xcmp vdet vhold clk sleep cmp vdd 0 huncasc_cmp
 
 * wire, as in the top
 cwslave slave 0 20f

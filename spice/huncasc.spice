@@ -13,8 +13,8 @@ xdac VENV VB VREFH CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 slave vdac VDD VDDH VSS h
 xbuf vdac IBIAS vg VDDH VSS huncasc_buf
 
 * calibration loop
-xdet OUTP OUTN hold vdet vhold VDD VSS huncasc_det
-xcmp vdet vhold CLK cmp VDD VSS huncasc_cmp
+xdet OUTP OUTN hold DONE vdet vhold VDD VSS huncasc_det
+xcmp vdet vhold CLK DONE cmp VDD VSS huncasc_cmp
 
 * Logic runs in Icarus. Bridges use one threshold, since a band between two makes a clock edge
 * count twice, and explicit delays, since XSPICE defaults to 1 ns.

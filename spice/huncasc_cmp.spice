@@ -1,10 +1,18 @@
 * huncasc_cmp: StrongARM comparator with NAND output latch
 
-.subckt huncasc_cmp INP INN CLK CMP VDD VSS
+.subckt huncasc_cmp INP INN CLK SLEEP CMP VDD VSS
 
-* clock buffer
-xmclk1n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sleep: the tail clock stays low, so the latch rests precharged and draws nothing
+xmsl1n awake SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsl1p awake SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwawake awake VSS 2f
+
+* Clock buffer. The first stage is a NAND with the wake signal, its series pair twice the
+* inverter's width, so CLK reaches the tail through as many gates as before.
+xmclk1n clkb CLK nclk VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmclk1s nclk awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xmclk1p clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclk1w clkb awake VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclk2n clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclk2p clki clkb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwclki clki VSS 4f

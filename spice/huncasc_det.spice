@@ -1,96 +1,117 @@
-* huncasc_det: differential Gilbert-cell envelope detector with track and hold
+* huncasc_det: balanced diode-bridge envelope detector with DC gain, hold and power-down
 
-.subckt huncasc_det OUTP OUTN HOLD VDET VHOLD VDD VSS
+.subckt huncasc_det OUTP OUTN HOLD SLEEP VDET VHOLD VDD VSS
 
-* Bias string, 25 uA at tt. The taps put the tail source near 0.37 V, the lower drains near
-* 0.56 V and the gate of the cascode 0.15 V above the tail resistor.
-xr1 VDD nu VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
-xr2 nu nl VSS sky130_fd_pr__res_high_po w=0.35 l=9.2
-xr3 nl nc VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xmb nc nc nrb VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18  $ 1/15 of the cascode, same density
-xrtb nrb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24  $ 15 times the tail resistor
-xcnu nu VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcnl nl VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcnc nc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwnu nu VSS 5f
-cwnl nl VSS 5f
-cwnc nc VSS 5f
+* sleep control
+xms1n slb SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1p slb SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2n sl slb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2p sl slb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwsl sl VSS 3f
+cwslb slb VSS 3f
 
-* Couplers. 29 fF into 0.5 pF and the gate passes 5 % of each output, so the cell sees about
-* 50 mV of differential amplitude and 25 mV of the second-harmonic common mode at A_b. A larger
-* share raises the slope, but the common-mode error grows faster than the signal.
-xcclp OUTP glp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xccln OUTN gln sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcslp glp VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcsln gln VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xrblp nl glp VSS sky130_fd_pr__res_high_po w=0.35 l=10  $ 11 kohm, 6 ns to the gate bias
-xrbln nl gln VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xccup OUTP gup sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xccun OUTN gun sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcsup gup VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcsun gun VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xrbup nu gup VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrbun nu gun VSS sky130_fd_pr__res_high_po w=0.35 l=10
-cwglp glp VSS 3f
-cwgln gln VSS 3f
-cwgup gup VSS 3f
-cwgun gun VSS 3f
+* current reference, 20 uA at tt
+xmsr rs sl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrref rs nb VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 47 kohm for VDD less one VGS
+xmnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ low overdrive, so the 0.2 V sinks stay saturated
+xmnbo nb sl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp pb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
+xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, headroom above VL at 1.71 V
+xmpbo pb slb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cwnb nb VSS 5f
+cwpb pb VSS 5f
 
-* Common-mode replica. The two outputs meet on one node, so it carries the common mode alone,
-* at about 0.14 of the outputs. Through 27 fF it supplies the charging current of the tail
-* node, which otherwise flows through the pair, splits with the signal and reads as amplitude.
-* The shunt was set in the det testbench at tt for the least move over the four phases.
-xccmp OUTP cm sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xccmn OUTN cm sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xccms cm VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xrcm nl cm VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xcx cm s sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-cwcm cm VSS 3f
+* Gate bias of the pre-stage: an eighth-width replica of one pair device over sixteen times the
+* tail resistance, so the tail sits where the replica's source does.
+xmsg rg sl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrgb rg vg0 VSS sky130_fd_pr__res_high_po w=0.35 l=34.5  $ 38 kohm, 19 uA
+xmrep vg0 vg0 vs0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrep vs0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19  $ 16 times RT2 in parallel with RT + RCM
+xmvgo vg0 sl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvg0 vg0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cwvg0 vg0 VSS 5f
+cwvs0 vs0 VSS 3f
 
-* lower pair
-* 3.9 uA/um, gm/ID about 18. Drains on the outer and odd strips, so the tail node gets only
-* the four inner source strips.
-xm1 d1 glp s VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=32.9 ps=2.32
-xm2 d2 gln s VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=32.9 ps=2.32
+* Couplers, about 0.1 of each output at the gates
+xccp OUTP gp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xccn OUTN gn sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xcsp gp VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcsn gn VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xrgp vg0 gp VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ 10 kohm, far above the gate's 250 ohm at 2.4 GHz
+xrgn vg0 gn VSS sky130_fd_pr__res_high_po w=0.35 l=9
+cwgp gp VSS 3f
+cwgn gn VSS 3f
+
+* Common-mode replica. Both outputs meet on one MIM node, and the tail returns partly to it
+* through RT, so that the tail current stays put while the 4.8 GHz common mode moves the source
+* node. The node runs at (1 + RT/R2) times the gates' share, and CX from it supplies the charging
+* current of the source junctions. A tail current that followed the common mode would modulate
+* the pair's gain and turn the tone into an amplitude error that depends on its phase.
+xcrp OUTP cm sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xcrn OUTN cm sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xcrs cm VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ set at tt for no move at 90 and 270 degrees
+xcx cm s sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ set at tt for no move at 0 and 180 degrees
+xrcm cm VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.4 kohm, far above the node's 160 ohm at 4.8 GHz
+cwcm cm VSS 5f
+
+* pre-stage, 150 uA a side
+xm1 op gp s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=18.32  $ gain about 3 into the bridges at 2.4 GHz
+xm2 on gn s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=18.32
+xrt s cm VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.4 kohm
+xrt2 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.4  $ 1.8 kohm
 cws s VSS 2f
-
-* Tail, 375 uA. A resistor below the cascode keeps the current linear in the tail voltage: a
-* transistor there shifted the total current with the common mode by 0.05 %, which the
-* single-ended output reads as a level change.
-xmc s nc c VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=2.32 ps=47.9
-xrt c VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.5  $ 390 ohm, 0.15 V
-cwc c VSS 2f
-
-* commutating quad
-* Sources on the inner strips of each device. Shares the upper couplers' signal, so the
-* quad multiplies the lower pair's current by the same differential input.
-xm3 op gup d1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=5.22 as=3.48 pd=19.74 ps=1.16
-xm4 on gun d1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=5.22 as=3.48 pd=19.74 ps=1.16
-xm5 op gun d2 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=5.22 as=3.48 pd=19.74 ps=1.16
-xm6 on gup d2 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=5.22 as=3.48 pd=19.74 ps=1.16
-cwd1 d1 VSS 3f
-cwd2 d2 VSS 3f
-
-* Loads and first pole. ON carries half the tail less the squared signal and OP half the tail
-* plus it, so ON - OP is the squared amplitude and the tail current itself cancels.
-xrlp VDD op VSS sky130_fd_pr__res_high_po w=1.41 l=19.5
-xrln VDD on VSS sky130_fd_pr__res_high_po w=1.41 l=19.5
-xc1 on VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc1p op VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cwon on VSS 5f
+xrlp VDD op VSS sky130_fd_pr__res_high_po w=0.69 l=12  $ 5.3 kohm, outputs near 1.0 V
+xrln VDD on VSS sky130_fd_pr__res_high_po w=0.69 l=12
 cwop op VSS 5f
+cwon on VSS 5f
 
-* Output stage. The pair turns ON - OP into VDET, so a shift of the total current, which moves
-* ON and OP alike, does not reach the comparator. 375 uA a side, gm about 5.6 mS, into 860 ohm
-* from a 1.27 k / 2.67 k divider: gain 2.4 and 0.3 ns with the comparator's 0.3 pF.
-xm7 VDD on t2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1.74 ps=22.32
-xm8 VDET op t2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1.74 ps=22.32
-xmt2 t2 nc c2 VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=4.64 ps=86.22  $ 30 times the replica
-xrt2 c2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.7  $ 1/30 of the replica's resistor
-xrup VDD VDET VSS sky130_fd_pr__res_high_po w=1.41 l=5.2
-xrdn VDET VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.9
-cwt2 t2 VSS 3f
-cwc2 c2 VSS 2f
+* Upper bridge. Diode-connected PMOS with the well on the source, so no device sees body
+* effect and both bridges follow one law.
+xmu1 vu vu op op sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ 3 uA, near weak inversion
+xmu2 vu vu on on sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
+xcu vu VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 54 fF, about 0.35 ns with 6 uA
+xmbu vu nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=6.38 ps=6.38  $ 6 uA
+cwvu vu VSS 3f
+
+* lower bridge
+xml1 op op vl vl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
+xml2 on on vl vl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
+xcl vl VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ as the upper one
+xmbl vl pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 ad=2.09 as=2.09 pd=15.0 ps=15.0  $ bridge 6 uA and drops 12 uA
+cwvl vl VSS 3f
+
+* Replica drops. Two devices at the bridge's current density take the lower envelope down by
+* two diode drops, to the upper envelope's level, so the drops and their drift cancel ahead of
+* the DC amplifier.
+xmsh1 vm vm vl vl sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=34.32  $ 12 uA, the bridge's density
+xmsh2 vlr vlr vm vm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=34.32
+xmbs vlr nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18  $ 12 uA
+cwvm vm VSS 2f
+cwvlr vlr VSS 3f
+
+* DC amplifier. The degeneration keeps the pair linear over the whole envelope difference
+* (about 0.25 V at A_b + 3 dB), and a sink takes most of the standing current out of XA, so the
+* gain of about 2 does not come with a large pedestal. XA rises with the amplitude.
+xmta ta pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=26.32  $ 60 uA
+xrsa ta sa VSS sky130_fd_pr__res_high_po w=0.35 l=3.6  $ 3.9 kohm
+xrsb ta sb VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
+xma xa vlr sa sa sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.53 pd=31.16 ps=32.32  $ wide for gm, so the degeneration sets the gain
+xmb xb vu sb sb sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.53 pd=31.16 ps=32.32
+xrla xa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47  $ 52 kohm
+xrlb xb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47
+xmka xa nb VSS VSS sky130_fd_pr__nfet_01v8 w=13.2 l=1 nf=2 ad=1.91 as=3.83 pd=13.8 ps=14.4  $ 33 uA
+xmkb xb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ 20 uA, keeps XB low enough for its device to stay saturated
+cwta ta VSS 3f
+cwsa sa VSS 2f
+cwsb sb VSS 2f
+cwxa xa VSS 3f
+cwxb xb VSS 3f
+
+* output follower, 120 uA
+xmfs VDET pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=50.0 ps=54.0
+xmf VSS xa VDET VDET sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0  $ about 0.6 kohm out, for the comparator's kick
 cwvdet VDET VSS 20f
 
 * hold control
@@ -99,9 +120,8 @@ xmh1p holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmh2n holdi holdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh2p holdi holdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Hold switch. The hold capacitor loads VDET only while HOLD is high, and 1.8 pF on 860 ohm
-* tracks in 1.6 ns. Low-threshold devices, because a standard transmission gate barely
-* conducts near 1 V at ss_cold with 1.71 V. Half-size dummies take back the channel charge.
+* Hold switch. Low-threshold devices, because a standard transmission gate barely conducts
+* near 1 V at ss_cold with 1.71 V. Half-size dummies take back the channel charge.
 xmsn VDET holdi VHOLD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp VDET holdb VHOLD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdumn VHOLD holdb VHOLD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -21,7 +21,9 @@ rinn sn inn 1k
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-xdut inp inn clk cmp vdd 0 huncasc_cmp
+xdut inp inn clk sleep cmp vdd 0 huncasc_cmp
+vsleep sleep_s 0 0
+rsleep sleep_s sleep 100
 ccmp cmp 0 5f
 
 .csparam t_stop={t0 + 34*tclk}

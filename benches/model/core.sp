@@ -37,7 +37,9 @@ cpadn outn 0 20f
 xdrv pwm_p pwm_n pws_p pws_n slave dp dn vdd 0 huncasc_drv
 xcore dp dn vg xp xn vdd 0 huncasc_core
 xmatch xp xn outp outn vdrain 0 huncasc_match
-xdet outp outn hold vdet vhold vdd 0 huncasc_det
+vsleep sleeps 0 0
+rsleep sleeps sleep 100
+xdet outp outn hold sleep vdet vhold vdd 0 huncasc_det
 
 * wire, as in the top
 cwslave slave 0 20f

@@ -34,8 +34,10 @@ rclk clks clk 100
 vholdsrc holds 0 {vdd}
 rhold holds hold 100
 
-xdut outp outn hold vdet vhold vdd 0 huncasc_det
-xcmp vdet vhold clk cmp vdd 0 huncasc_cmp
+vsleep sleeps 0 0
+rsleep sleeps sleep 100
+xdut outp outn hold sleep vdet vhold vdd 0 huncasc_det
+xcmp vdet vhold clk sleep cmp vdd 0 huncasc_cmp
 ccmp cmp 0 5f
 
 .csparam t_stop={6*tlevel}
