@@ -7,9 +7,17 @@ TABLES ?= tables
 # every bench of signoff/huncasc.toml: make BENCH CORNER=NAME runs one at one corner
 BENCHES = peak system amam buffer model pa drv codesweep dac ripple powerup det cmp settle em
 
-.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing split flow peak-rc clean
+.PHONY: all rtl stim tables test $(BENCHES) logic layout extracted picture plots crossing split flow peak-rc pydeps clean
 
-all: rtl stim
+all: pydeps rtl stim
+
+# the Python packages of requirements.txt, installed where missing
+pydeps: build/.pydeps
+
+build/.pydeps: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/huncasc_ctrl.vvp
 
@@ -19,21 +27,21 @@ build/rtl/huncasc_ctrl.vvp: rtl/huncasc_ctrl.sv
 
 stim: build/stim/.done
 
-build/stim/.done: benches/stimulus.py
+build/stim/.done: benches/stimulus.py | build/.pydeps
 	mkdir -p $(@D)
 	$(PYTHON) benches/stimulus.py build/stim
 	touch $@
 
 layout: build/gds/huncasc_core.gds
 
-build/gds/huncasc_core.gds: layout/huncasc_core.py
+build/gds/huncasc_core.gds: layout/huncasc_core.py | build/.pydeps
 	$(PYTHON) layout/huncasc_core.py --out $@
 
 # the datasheet's figures from the last sign-off run: make plots LABEL="CI run, commit abc1234"
 LABEL ?=
 RUN ?= build/signoff/huncasc
 PLOTS ?= doc/plots
-plots: stim
+plots: pydeps stim
 	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --out $(PLOTS)
 
 # the layout picture of the datasheet, committed with this generator
@@ -64,10 +72,10 @@ peak-rc: all build/extracted/huncasc_core_rc.spice
 		-D core=build/extracted/huncasc_core_rc.spice --out build/signoff/peak_rc
 
 # gm/ID and inverter delay tables, committed with this generator
-tables:
+tables: pydeps
 	$(PYTHON) tables/generate.py $(TABLES)
 
-test:
+test: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # make system is the main job: the whole circuit calibrating and amplifying at one corner

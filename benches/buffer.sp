@@ -42,10 +42,20 @@ xcore vdd vdd vg xp xn vdd 0 huncasc_core
 vxp xp 0 {vdrain}
 vxn xn 0 {vdrain}
 
-* a second copy with its loop opened for .ac by lbreak and cbreak, input held at a VG level
+* a copy wired as huncasc_buf, OUT to INM through the probe, on its own core and a VG level
+* vprobe's + end faces INM and iprobe injects at OUT, the convention benches/loopprobe.py expects.
+ibias3 ibias3 0 10u
+vloopin loopin_s 0 2.45
+rprobein loopin_s probein 20
+xampp probein vgpi ibias3 vgp vddh 0 huncasc_buf_amp
+vprobe vgpi vgp dc 0 ac 0
+iprobe 0 vgp dc 0 ac 0
+xcorep vdd vdd vgp xp xn vdd 0 huncasc_core
+
+* a third copy with its loop opened for .ac by lbreak and cbreak, for a cross-check only
 * rclose shuts that loop again for the transient, since an open copy left in it makes the steps crawl.
 ibias2 ibias2 0 10u
-vloopin loopin 0 2.45
+rloopin loopin_s loopin 20
 xamp loopin inm ibias2 vgl vddh 0 huncasc_buf_amp
 lbreak vgl inm 1k
 rclose vgl inm 1e12
@@ -61,39 +71,44 @@ alterparam vbset = $&vbtrim
 set vbtrim = "$&vbtrim"
 reset
 
-* loop gain at VG = 1.3 V (slave) and at VREFH (master), the lower margin counts
-save v(vgl) v(inm)
-set pmw = 360
-set ugw = 1e12
+* loop gain at VG = 1.3 V (slave) and at VREFH (master), from the probe's two runs at each level
+* benches/loopprobe.py combines the runs and prints pm_deg, ugf_mhz and pm_break_deg.
+set wr_singlescale
+set wr_vecnames
 foreach level 1.3 2.45
   alter vloopin dc = $level
-  ac dec 40 1k 10g
-  let loop = -v(vgl)/v(inm)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  let ugf = -1
-  let phu = 0
-  meas ac ugf when loopdb=0 fall=1
-  meas ac phu find loopph at=ugf
-  if ugf < 0
-    echo "buffer: no unity-gain crossing"
+
+  * probe copy at the level
+  save v(vgp)
+  op
+  let offset = abs(v(vgp) - $level)
+  if offset > 0.05
+    echo "buffer: probe copy sits at $&v(vgp) V for a $level V level, no loop gain taken"
     quit 1
   end
-  let pm = 180 + phu
-  let pmw = $pmw
-  let ugw = $ugw
-  if pm < pmw
-    let pmw = pm
-  end
-  if ugf < ugw
-    let ugw = ugf
-  end
-  set pmw = "$&pmw"
-  set ugw = "$&ugw"
+
+  * voltage run, with the loop-broken copy beside it
+  save v(vgp) v(vgpi) i(vprobe) v(vgl) v(inm)
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 1k 10g
+  let probe_out = v(vgp)
+  let probe_in = v(vgpi)
+  let probe_i = i(vprobe)
+  let break_out = v(vgl)
+  let break_in = v(inm)
+  wrdata probe_v_{$level}.txt probe_out probe_in probe_i break_out break_in
+
+  * current run
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  let probe_out = v(vgp)
+  let probe_in = v(vgpi)
+  let probe_i = i(vprobe)
+  wrdata probe_i_{$level}.txt probe_out probe_in probe_i
+  alter iprobe acmag = 0
 end
-let pm_deg = $pmw
-let ugf_mhz = $ugw/1e6
-print pm_deg ugf_mhz
 alter rclose = 1
 alter cbreak = 1e-12
 

@@ -26,7 +26,11 @@ BUFFER_CODE = 48
 BUFFER_STEP = (30e-9, 60e-9)
 BUFFER_LEVELS = (30e-9, 60e-9, 80e-9, 100e-9, 120e-9)
 BUFFER_TONE = (230e-9, 330e-9)
-BUFFER_SLEW = (335e-9, 360e-9)
+BUFFER_SLEW_UP = (335e-9, 360e-9)
+BUFFER_SLEW_DOWN = (360e-9, 385e-9)
+MIN_SLEW_V_PER_NS = 0.01
+# names of the transistor code and its neighbours in the printed EVM figures
+NEIGHBOURS = {-1: "lsb_below", 0: "transistor_code", 1: "lsb_above"}
 DET_LEVEL = 6.5e-9
 DET_LEVELS = 6
 
@@ -108,7 +112,8 @@ def low_width(data, name, start, stop, level):
 
 
 def core_tables(data, schedule, vdd):
-    master, slave = [], []
+    """Master rows at VREFH, slave rows, and master rows with VG from the tap (the grid)."""
+    master, slave, grid = [], [], []
     for window in schedule["windows"]:
         start = window["start_ns"] * 1e-9
         stop = window["stop_ns"] * 1e-9
@@ -117,13 +122,16 @@ def core_tables(data, schedule, vdd):
                "vg": mean(data, "vg", start, stop), "vb": mean(data, "vb", start, stop),
                "tap": window["tap_v"], "pw_in": window["pw_in_ps"]}
         row["pw_dp"] = low_width(data, "dp", start, stop, vdd / 2) * 1e12
-        (slave if window["mode"] == "slave" else master).append(row)
+        if window["mode"] == "slave":
+            slave.append(row)
+        else:
+            (master if window["tap_v"] is None else grid).append(row)
     if len(master) < 3 or len(slave) < 3:
         raise MeasureError("the core deck needs three levels or more in each mode")
 
     # phases relative to the master output at A = 1, unwrapped along each table
     reference = max(master, key=lambda row: row["pw_in"])["phase"]
-    for rows in (master, slave):
+    for rows in (master, slave, grid):
         for row in rows:
             row["phase"] = (row["phase"] - reference + 180.0) % 360.0 - 180.0
     master.sort(key=lambda row: row["pw_in"])
@@ -132,11 +140,36 @@ def core_tables(data, schedule, vdd):
         unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
         for row, phase in zip(rows, unwrapped):
             row["phase"] = float(phase)
-    return master, slave
+    return master, slave, grid
+
+
+def grid_table(rows, master):
+    """The master rows off VREFH as a table against VG (rows) and width (columns).
+
+    Each VG level is the mean of its windows' VG. Each width is the DP width of the master row at
+    VREFH with the same input width, since DP comes out a few ps narrower with VG low and the
+    model finds the column from the drv table, which the VREFH rows make.
+    """
+    taps = sorted({row["tap"] for row in rows})
+    widths = sorted({row["pw_in"] for row in rows})
+    cells = {(row["tap"], row["pw_in"]): row for row in rows}
+    if len(taps) < 2 or len(widths) < 2 or len(cells) != len(rows) or len(rows) != len(taps) * len(widths):
+        raise MeasureError(f"the core deck's master grid of {len(rows)} windows is not two or more "
+                           "VG levels by two or more widths, each once")
+    at_vrefh = {row["pw_in"]: row["pw_dp"] for row in master}
+    missing = [width for width in widths if width not in at_vrefh]
+    if missing:
+        raise MeasureError(f"no master level at VREFH has the grid's input width {missing[0]:.4g} ps")
+    return {
+        "vg_v": [float(np.mean([cells[tap, width]["vg"] for width in widths])) for tap in taps],
+        "pw_ps": [at_vrefh[width] for width in widths],
+        "vout_v": [[cells[tap, width]["vout"] for width in widths] for tap in taps],
+        "phase_deg": [[cells[tap, width]["phase"] for width in widths] for tap in taps],
+    }
 
 
 def buffer_response(data):
-    """DC transfer, delay of a 10 MHz tone (the lead), delay and lag of a small step, and slew.
+    """DC transfer, delay of a 10 MHz tone (the lead), delay and lag of a small step, and slews.
 
     The DC transfer is VG over the VB source against the ideal tap, code/64 of the envelope
     source's span, so it holds the string's source drops and the buffer's offset alike.
@@ -185,10 +218,20 @@ def buffer_response(data):
     figures["tau_ns"] = tau * 1e9
     figures["dead_ns"] = max(times[0.5] - tau * math.log(2), 0.0) * 1e9
 
-    start, stop = BUFFER_SLEW
-    grid, average = rfmeas.period_average(data, "vg", start + 1e-9, stop, 1e-9)
-    figures["slew_v_per_ns"] = float(np.max(np.abs(np.diff(average)) / np.diff(grid))) * 1e-9
+    figures["slew_up_v_per_ns"] = slew_v_per_ns(data, *BUFFER_SLEW_UP, rising=True)
+    figures["slew_down_v_per_ns"] = slew_v_per_ns(data, *BUFFER_SLEW_DOWN, rising=False)
     return figures
+
+
+def slew_v_per_ns(data, start, stop, rising):
+    """Fastest rise (or fall) of VG's 1 ns moving average from start to stop."""
+    grid, average = rfmeas.period_average(data, "vg", start + 1e-9, stop, 1e-9)
+    rate = np.diff(average) / np.diff(grid) * 1e-9
+    fastest = float(np.max(rate if rising else -rate))
+    if fastest < MIN_SLEW_V_PER_NS:
+        raise MeasureError(f"VG does not {'rise' if rising else 'fall'} at {MIN_SLEW_V_PER_NS} V/ns or more "
+                           f"from {start:.4g} to {stop:.4g} s")
+    return fastest
 
 
 def detector_table(data):
@@ -236,7 +279,7 @@ def comparator_offset(data, vdd):
 def parameters(runs, corner, vdd):
     core = read_wrdata(runs["core"] / "core.txt")
     schedule = json.loads((ROOT / "build" / "stim" / "model_core.json").read_text())
-    master, slave = core_tables(core, schedule, vdd)
+    master, slave, grid = core_tables(core, schedule, vdd)
     buffer = buffer_response(read_wrdata(runs["buffer"] / "buffer.txt"))
     checks = {"buffer_fit_residual_mv": buffer.pop("fit_residual_mv")}
     vout, vdet = detector_table(read_wrdata(runs["det"] / "det.txt"))
@@ -250,6 +293,7 @@ def parameters(runs, corner, vdd):
                         "phase_deg": [row["phase"] for row in master]},
         "core_slave": {"vg_v": [row["vg"] for row in slave], "vout_v": [row["vout"] for row in slave],
                        "phase_deg": [row["phase"] for row in slave]},
+        "core_master_vg": grid_table(grid, master),
         "buffer": {"vb_v": float(np.mean([row["vb"] for row in slave])), **buffer},
         "detector": {"vout_v": vout, "vdet_v": vdet, "noise_v_rms": noise_rms(runs["det_log"])},
         "comparator": {"offset_v": comparator_offset(read_wrdata(runs["cmp"] / "cmp.txt"), vdd)},
@@ -259,6 +303,7 @@ def parameters(runs, corner, vdd):
 # the model against the transistors
 
 def transistor_levels(folder):
+    """Found code, and the amplitudes with the output in dBm and its phase in degrees at each."""
     data = read_wrdata(folder / "rf.txt")
     schedule = json.loads((ROOT / "build" / "stim" / "model_amam.json").read_text())
     calibration = rfmeas.calibration(data, schedule)
@@ -266,7 +311,10 @@ def transistor_levels(folder):
         raise MeasureError("the transistor run did not calibrate (DONE low or CAL_SAT high)")
     level = rfmeas.levels(data, schedule)
     amplitudes = [window["amplitude"] for window in schedule["windows"]]
-    return int(calibration["code"]), amplitudes, [level[window["name"]] for window in schedule["windows"]]
+    phases = [math.degrees(np.angle(phasor(data, "vout", window["start_ns"] * 1e-9, schedule["cycles"])))
+              for window in schedule["windows"]]
+    return (int(calibration["code"]), amplitudes, [level[window["name"]] for window in schedule["windows"]],
+            phases)
 
 
 def amam_error(predicted, measured):
@@ -296,7 +344,8 @@ def main(argv):
         path = folder / "params.json"
         path.write_text(json.dumps(values, indent=1) + "\n")
         p = load(path)
-        code, amplitudes, measured = transistor_levels(runs["amam"])
+        code, amplitudes, measured, phases = transistor_levels(runs["amam"])
+        correction = pa.correction(p, code, amplitudes, measured, phases)
     except (MeasureError, ParameterError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -313,19 +362,35 @@ def main(argv):
         figures[f"a{k}_transistor_dbm"] = theirs
         figures[f"a{k}_model_dbm"] = float(ours)
     figures["amam_err_db"], figures["amam_err_signed_db"] = amam_error(predicted, measured)
+    for k, shift in enumerate(correction.shift_deg):
+        figures[f"a{k}_ampm_err_deg"] = -float(shift)
+    figures["ampm_err_deg"] = float(np.max(np.abs(correction.shift_deg)))
 
+    # the model corrected onto the transistors, at their code and one LSB either side, through
+    # the table of the uncorrected model at its own code, as a chip would be programmed
+    honest = replay.on_transistors(p, calibration["code"], code, correction)
+    figures["evm_pct"] = honest["evm_pct"]
+    figures["evm_code"] = honest["code"]
+    for c, point in honest["points"].items():
+        figures[f"evm_{NEIGHBOURS[c - code]}_pct"] = point["evm_pct"]
+    figures["pavg_dbm"] = honest["pavg_dbm"]
+
+    # the model alone, at its own code with its own exact inverse as the table
     replayed = replay.figures(p, code=calibration["code"])
-    for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
+    for name in ("evm_ideal_table_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
         figures[name] = replayed[name]
     # the same replay on a second seed, so the frame's length can be judged at each corner
     figures["evm_seed_spread_pct"] = replay.seed_spread_pct(p, code=calibration["code"])[2]
     # With no drive under 5 % the stretch figure does not exist; it is left out and said so,
     # and the other figures still stand.
-    if replayed["pavg_evm5_dbm"] is None:
-        print("model: no drive gives EVM under 5 %, so pavg_evm5_dbm is not printed", file=sys.stderr)
-    else:
-        figures["pavg_evm5_dbm"] = replayed["pavg_evm5_dbm"]
-    for name in ("lead_ns", "dead_ns", "tau_ns", "slew_v_per_ns", "gain", "offset_v"):
+    for name, value in (("pavg_evm5_dbm", honest["pavg_evm5_dbm"]),
+                        ("pavg_evm5_ideal_table_dbm", replayed["pavg_evm5_ideal_table_dbm"])):
+        if value is None:
+            print(f"model: no drive gives EVM under 5 %, so {name} is not printed", file=sys.stderr)
+        else:
+            figures[name] = value
+    for name in ("lead_ns", "dead_ns", "tau_ns", "slew_up_v_per_ns", "slew_down_v_per_ns", "gain",
+                 "offset_v"):
         figures[f"buffer_{name}"] = values["buffer"][name]
     figures["det_noise_mv"] = values["detector"]["noise_v_rms"] * 1e3
     figures["cmp_offset_mv"] = values["comparator"]["offset_v"] * 1e3

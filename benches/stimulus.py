@@ -309,7 +309,7 @@ def write_settle(folder):
 
 # Core deck of the model: drv, core and match without the DAC, the buffer and the logic. The bench
 # sets SLAVE and VG itself. Slave levels run first, from VG near the top of the string down to VB,
-# then the master widths from A = 1 down to just below A_b.
+# then the master widths from A = 1 down to just below A_b, all at VREFH.
 MODEL_TAPS = [1.55, 1.0, 0.8, 0.62, 0.47, 0.35, 0.25, 0.17, 0.11, 0.065, 0.035, 0.015, 0.0]
 MODEL_WIDTHS = [1.0, 0.93, 0.86, 0.79, 0.72, 0.64, 0.57, 0.5, 0.45]
 MODEL_CYCLES = 6
@@ -317,8 +317,15 @@ MODEL_FIRST = 8e-9
 MODEL_SLAVE_STEP = 4e-9
 MODEL_MASTER_STEP = 4e-9
 
+# Master widths with VG held below VREFH, for the output while VG slews up after a mode change.
+# Both ends of the master range at four taps above VB, in an order that moves VG 0.35 V at most
+# a step. A slew after a mode change starts near VB + 0.7 V, so the rows are closest above it.
+MODEL_GRID_TAPS = [1.05, 0.875, 0.7, 0.35]
+MODEL_GRID_WIDTHS = [1.0, 0.5]
+MODEL_GRID_STEP = 5e-9
 
-def write_model_core(folder):
+
+def model_core_levels():
     levels = []
     t = 0.0
     for k, tap in enumerate(MODEL_TAPS):
@@ -336,8 +343,20 @@ def write_model_core(folder):
         levels.append({"mode": "master", "tap_v": None, "amplitude": amplitude,
                        "start": t, "stop": t + length})
         t += length
+
+    for k, amplitude in enumerate(MODEL_GRID_WIDTHS):
+        taps = MODEL_GRID_TAPS if k % 2 == 0 else MODEL_GRID_TAPS[::-1]
+        for tap in taps:
+            levels.append({"mode": "master", "tap_v": tap * V_SPAN, "amplitude": amplitude,
+                           "start": t, "stop": t + MODEL_GRID_STEP})
+            t += MODEL_GRID_STEP
+    return levels, t_master
+
+
+def write_model_core(folder):
+    levels, t_master = model_core_levels()
     # a short tail, so the last window ends inside the run
-    t_stop = t + 0.1e-9
+    t_stop = levels[-1]["stop"] + 0.1e-9
 
     def level_at(t):
         for level in levels:
@@ -357,8 +376,12 @@ def write_model_core(folder):
     select = [(0.0, 1), (t_master, 0)]
     text.append(pwl("vslave", "slave_s", "0", staircase_points(select, t_stop, CTRL_EDGE), True))
     text.append(f"rslave slave_s slave {R_CTRL:g}")
-    taps = [(level["start"], level["tap_v"]) for level in levels if level["mode"] == "slave"]
-    text.append("* VG above VB in slave mode, stacked on the VB source so that it follows the trim")
+    on_tap = [(level["start"], level["tap_v"] is not None) for level in levels]
+    on_tap = [step for k, step in enumerate(on_tap) if k == 0 or step[1] != on_tap[k - 1][1]]
+    text.append("* VG from the tap when high, from VREFH when low")
+    text.append(pwl("vtapsel", "tapsel", "0", staircase_points(on_tap, t_stop, CTRL_EDGE), True))
+    taps = [(level["start"], level["tap_v"]) for level in levels if level["tap_v"] is not None]
+    text.append("* VG above VB, stacked on the VB source so that it follows the trim")
     text.append(pwl("vtap", "tap_s", "vbsrc", staircase_points(taps, t_stop, 100e-12), False))
     text.append(f".param t_stop={t_stop * 1e9:.4f}n t_master={t_master * 1e9:.4f}n")
     (folder / "model_core.inc").write_text("\n".join(text) + "\n")

@@ -20,7 +20,8 @@ the tenth falling edge after the release, at most 133.3 ns later, and CAL_SAT ri
 search ended at code 0 or 63. SLAVE, HOLD, DONE, CAL_SAT and CODE each come from a flop of their
 own. After DONE, SLAVE = slave_q OR (DONE AND MODE), and slave_q falls one CLK cycle after DONE, so
 that only one input of that gate changes on any edge and MODE reaches SLAVE through gates only,
-aligned with the pulse streams.
+aligned with the pulse streams. A low MODE is therefore obeyed only from the first falling CLK edge
+after DONE rises. While DONE is high the detector's bias and the comparator's clock are off, and both wake when RST_N falls.
 
 The baseband keeps A = A_b during reset and calibration, with both pulse streams running and
 VENV = VB + 1.0 V. In slave mode it sets VENV = VB + (A / A_b) 1.0 V and leads VENV by the VENV-to-VG
@@ -40,14 +41,15 @@ VREFH         in    VDDH     cascode gate in master mode, 2.45 V
 IBIAS         in    VDDH     10 uA drawn out of the pin by a current sink
 CLK           in    VDD      75 MHz (f_RF / 32), high for 25 % of the period
 RST_N         in    VDD      asynchronous reset; calibration runs at its release
-MODE          in    VDD      after calibration, 1 selects slave mode and 0 master mode
+MODE          in    VDD      1 selects slave mode and 0 master mode, from the first
+                             falling CLK edge after DONE rises
 OUTP, OUTN    out   RF       into 50 ohm differential
 DONE          out   VDD      calibration finished
 CAL_SAT       out   VDD      calibration ended at code 0 or 63
 CODE[5:0]     out   VDD      calibrated code
-VDD           pwr            1.71 to 1.89 V, logic, driver  and detector
-VDRAIN        pwr            1.7 to 1.9 V, PA drains throug h the matching network
-VDDH          pwr            3.0 to 3.6 V, DAC and cascode- gate buffer
+VDD           pwr            1.71 to 1.89 V, logic, driver and detector
+VDRAIN        pwr            1.7 to 1.9 V, PA drains through the matching network
+VDDH          pwr            3.0 to 3.6 V, DAC and cascode-gate buffer
 VSS           pwr            ground
 ============  ====  =======  ==========================================================
 
@@ -453,13 +455,71 @@ simulates at each corner, in the same run: the driver with the extracted core an
 network over nine pulse widths in master mode and thirteen VG levels in slave mode (amplitude and
 phase of the fundamental), the DAC and buffer (DC transfer, delay and lag of a small step, slew,
 and the VENV-to-VG delay of a 10 MHz tone), the detector's transfer around A_b and its output
-noise from .noise, and the comparator's offset. The model composes AM-AM and AM-PM from these
-tables, runs the six-bit search with the detector noise and comparator offset, and replays 64-QAM
+noise from .noise, and the comparator's offset. The master-mode widths at A = 1 and A_b are also
+run with VG 0.35 to 1.05 V above VB, for the output while VG slews up to VREFH after a mode
+change, and the buffer's rising and falling slews are measured apart. The model composes AM-AM and
+AM-PM from these tables, runs the six-bit search with the detector noise and comparator offset, and replays 64-QAM
 OFDM: 52 subcarriers on a 64-point FFT at 20 MHz, 128 symbols from a fixed seed, 10 times
 raised-cosine upsampling (roll-off 0.15), one model step an RF cycle, a 100-point predistortion
 table of AM-AM and AM-PM, and alignment by the least-error fractional delay and complex gain. The
 drive puts A = 1 at 10 dB above the signal's rms, and the few samples beyond are clipped. VENV
 leads the pulse streams by the delay that the buffer deck measures (1.8 to 2.5 ns).
+
+The predistortion table is the inverse of the model's AM-AM and AM-PM at the code that the model's
+own noiseless search finds, as a chip's table would be made before it is calibrated. The EVM row
+does not replay that table on the same model. It replays it on the model corrected onto the
+transistor run's AM-AM and AM-PM at its eight amplitudes, at the transistor run's calibrated code
+and at one LSB either side, and reports the worst of the three. The figure therefore holds the
+model's own error, the boundary step and a one-LSB spread of the found code. It leaves out a wider
+spread of the code, drive above the nominal peak and VG ripple, and it remains an estimate. The
+model bench also prints the average output power at the row's drive (pavg_dbm) and the old figure
+with the model's exact inverse (evm_ideal_table_pct).
+
+Detector
+--------
+
+The detector taps OUTP and OUTN through MIM couplers of about 0.1 and amplifies their difference in
+a resistively loaded pair (gain 2.8 to 3.8 at 2.4 GHz). The pair's tail is split between VSS and a
+node that carries the outputs' common mode, so the 4.8 GHz common-mode tone of each output (about
+half the differential fundamental) moves the tail's both ends together and does not modulate the
+pair's gain. The pair passes 0.03 to 0.05 of the tone into its differential output. Its outputs
+drive a balanced bridge of diode-connected PMOS devices: one pair charges an upper envelope
+capacitor with the larger output, the other a lower one with the smaller. Their difference holds
+the envelope twice, and any product odd in the common mode enters both alike and cancels. Two
+replica drops bring the lower envelope to the upper one's level, a degenerated PMOS pair amplifies
+the difference, and a PMOS follower drives VDET and, through the hold switch, the 1.8 pF hold
+capacitor. The offset of the chain is common to the live and the held reading.
+
+================================  ====================  =====================
+Figure (det deck)                 worst                 at
+================================  ====================  =====================
+slope at A_b                      27.9 mV/dB            ss_hot (42.1 at tt)
+common-mode tone, four phases     0.23 LSB              ff_rc_high
+master's tone against slave's     0.07 LSB              ff_rc_high
+pre-stage common-mode ratio       0.046                 ff_rc_high
+settling to 1 %                   8.0 ns                ss_cold, ss_hot
+droop before a strobe             0.63 mV               ff_hot
+output loss                       0.0013 dB             ss_cold, ss_hot
+supply power                      1.45 mW               ff_hot
+wake-up to 1 %                    120 ns                ff_hot
+================================  ====================  =====================
+
+The figures come from the det deck's runs named in the design notes (block figures). The slope at
+ss_hot, the level at A_b + 3 dB at the cold corners, the settling and the wake-up miss the plan's
+figures and stand in the pending list. After a calibration the detector sleeps, so a new
+calibration needs RST_N low for longer than the wake-up.
+
+Stability
+---------
+
+The buffer_stability row is the phase margin of the cascode-gate buffer's loop gain, measured in
+the closed loop at the loop's own operating point. A copy of the buffer, wired at unity gain as
+the top wires it and loaded by both cascode gates, carries a probe between its output and its
+inverting input: a 0 V source in series and a current source to ground. Two .ac runs inject
+through each in turn, and ``benches/loopprobe.py`` combines them by Middlebrook's double injection
+into the loop gain T. The margin is read at T's first fall through 0 dB, at VG = 1.3 V and 2.45 V,
+and the lower one counts. The margin of the same loop opened by a 1 kH inductor is printed beside
+it as a cross-check where that measurement is clean.
 
 Blocks
 ------
@@ -479,10 +539,12 @@ dac           64-segment poly string from VB to VENV, 8 by 8 nfet_05v0_nvt tap t
               level shifters, VREFH through a pfet_g5v0d10v5 in master mode
 buf           folded native-NMOS input, class-AB Miller output, 13 pF VG bypass, held off until
               IBIAS flows
-det           Gilbert-cell squarer of OUTP - OUTN behind 5 % MIM couplers, a common-mode
-              replica feeding its tail, a differential output stage, and a low-threshold hold
-              switch onto 1.8 pF
-cmp           StrongARM on nfet_01v8_lvt inputs with sampling capacitors and a NAND latch
+det           diode envelope detector: 0.1 MIM couplers, a resistively loaded pair on a split
+              tail, a balanced bridge of diode-connected PMOS onto upper and lower envelope
+              capacitors, a DC amplifier and a follower, and a low-threshold hold switch onto
+              1.8 pF; asleep while DONE is high
+cmp           StrongARM on nfet_01v8_lvt inputs with sampling capacitors and a NAND latch; its
+              tail clock held low while DONE is high
 ctrl          SystemVerilog, synchroniser, search and mode gating, run in ngspice through Icarus
 ============  ==============================================================================
 

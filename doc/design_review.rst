@@ -9,11 +9,10 @@ DR-11. After the first whole circuit showed the detector's fault, the changed pl
 detector, a flop for every calibration output, direct settling evidence and the cost of the
 extracted core) was read by one fresh reviewer with only the specification and that plan, which
 added DR-12 to DR-15. Once the specification stood, the drawn core was read with the peak runs'
-currents and the changed plan by a fresh reviewer, which added DR-16 to DR-23. The table holds
-DR-16, DR-17, DR-22 and DR-23, on the core's wiring. DR-18 to DR-21 (the diode detector, its slope
-and its common-mode reading, and the run's CPU time) are taken up with the detector's work, and the
-diode detector stands in the pending list until then. Every fix below is in the design except
-DR-23's tightened limit, which the table explains; no limit of the specification was eased.
+currents and the changed plan by a fresh reviewer, which added DR-16 to DR-23: the core's wiring,
+the diode detector with its slope and its common-mode reading, and the run's CPU time. Every fix
+below is in the design except DR-23's tightened limit, which the table explains; no limit of the
+specification was eased.
 
 Severity says what the fault would have blocked. The last column names the test or run that covers
 the case, and the figures it gave are in the design notes.
@@ -181,6 +180,40 @@ the case, and the figures it gave are in the design notes.
        out at the top edge. The switch drains reach the cascode sources on met4 plates with
        110 and 200 via3 cuts a unit. The cascode's stripes are doubled on met2.
      - em bench at every corner (em_ratio)
+   * - DR-18
+     - The specification's Blocks section names a diode envelope detector with a hold
+       capacitor, and the detector was a Gilbert-cell squarer with a track and hold.
+     - one of the five analog blocks not built as specified
+     - A diode detector (DR-19, DR-20): 0.1 MIM couplers, a resistively loaded pair on a split
+       resistor tail, a balanced bridge of diode-connected PMOS devices onto an upper and a
+       lower envelope capacitor, replica drops, a DC amplifier and a follower into the hold
+       switch. It sleeps while DONE is high.
+     - det deck's common-mode cases at every corner and at ff_rc_high; every system row at
+       every corner and seed
+   * - DR-19
+     - Square-law diodes alone give 2 to 4 mV/dB, so the comparator's 3 mV offset sigma would
+       be about 1 dB a sigma.
+     - the mismatch row
+     - Gain between the envelope capacitors and the hold switch (a pre-stage ahead of the
+       bridge and a DC amplifier after it), whose offset is common to the live and the held
+       reading.
+     - det deck prints the slope at A_b at every corner
+   * - DR-20
+     - A diode's cubic term reads the common mode by its phase, about r (c/a) x cos(phi) / 2
+       for one envelope, and diodes on the single-ended outputs read a^2 + c^2.
+     - boundary_step and the mismatch row
+     - A linear pre-stage whose common-mode-to-differential ratio at 4.8 GHz is 0.03 to 0.05,
+       and the balanced bridge, whose difference cancels the odd-order term. The tail is split
+       between VSS and a common-mode replica node, so that the tail current does not follow
+       the common mode.
+     - det deck's four phases and master-against-slave tones at every corner and at
+       ff_rc_high; the pre-stage's ratio printed at each
+   * - DR-21
+     - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes.
+     - CI on a two-core machine
+     - The run was brought to 114 to 121 CPU-minutes by the earlier work (selected-stream
+       drive, the reduced extraction); each addition is timed on the deck logs of a CI run.
+     - the CPU-minutes by deck that CI prints
    * - DR-22
      - The current-density check left out VG and the rings. The cascodes' gate capacitance
        sends RF current into VG (17.5 mA RMS for both halves at ff_hot), against 6.1 mA for a
@@ -363,3 +396,116 @@ are in the design notes (core wiring).
      - a burst's start could overstress the cascode or the switch
      - Rows of our own hold the first 2 ns to the specification's 5.0 V and 1.98 V.
      - rows vdg_cas_start and vds_sw_start at every corner
+
+Review cases of the diode detector
+----------------------------------
+
+The detector was rebuilt as the specification names it, and the search was checked against the
+code sweep at every corner. The figures are in the design notes (detector, whole circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The detector was a Gilbert-cell squarer (DR-18). Square-law diodes alone give 2 to 4
+       mV/dB (DR-19), diodes on the single-ended outputs read a^2 + c^2, and one envelope reads
+       the common mode by its phase (DR-20).
+     - the mismatch row and boundary_step; one of the five analog blocks not as specified
+     - A diode detector as the plan's det row names it: 0.1 MIM couplers, a resistively
+       loaded pair whose 4.8 GHz common-mode-to-differential ratio is 0.03 to 0.05, a tail split
+       between VSS and a common-mode replica node, a balanced bridge of diode-connected PMOS
+       devices onto an upper and a lower envelope capacitor, replica drops, a degenerated DC
+       amplifier and a follower into the hold switch. The Gilbert squarer is gone. The slope
+       (27.9 mV/dB at ss_hot), the level at A_b + 3 dB at ss_cold and ff_rc_high, the settling
+       and the wake-up miss the plan's figures, so diode_detector stays pending (first attempt).
+     - det deck at every corner and at ff_rc_high (common-mode moves 0.23 LSB at most); system
+       deck at every corner and over 8 mismatch seeds; settle deck
+   * - R2
+     - ff_hot found code 56 against a code-sweep crossing at 53.8, 2.2 codes above it, while a
+       truncating search should stop within one LSB below.
+     - a search that rounds up would put the step on the wrong side
+     - The crossings had been taken on the capacitance-only extraction and the found codes on
+       the reduced resistance extraction. Run again on the same extraction, the crossings
+       moved up by 2.0 to 3.5 codes. The code sweep's master output at A_b also lies 0.05 to
+       0.18 dB below the system deck's, whose pulse streams come from the stimulus, and that
+       is 0.3 to 1.0 code. In the system deck's own terms, the slave output at the found code
+       lies 0.02 to 0.21 dB below the master output at every corner, within one LSB below, as
+       a truncating search leaves it. So the search is right, and no change was made.
+     - system deck's step_db, and the code sweep, at every corner (design notes, whole circuit)
+   * - R3
+     - MODE is obeyed only from the first falling CLK edge after DONE, which the Ports table
+       did not say. The detector draws about 1 to 2 mW and serves only during calibration.
+     - a user's mode change lost for up to a CLK cycle; PAE counting a block that does nothing
+     - The Ports table says when MODE is obeyed. DONE puts the detector to sleep (every bias
+       current off) and stops the comparator's tail clock, which a NAND with the wake signal
+       now drives in place of the clock buffer's first inverter.
+     - det deck's sleep and wake cases; cmp deck prints its supply power clocked and asleep
+
+Review cases of the sign-off's figures
+--------------------------------------
+
+Three figures of the sign-off rested on a measurement that could mislead, and the run's CPU time
+had no headroom. The figures are in the design notes (block figures, model, whole circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The buffer's margin came from a loop opened by a 1 kH inductor, which gave no valid
+       margin at ff_hot_low on an earlier tree and turns to noise at ss_rc_low on this one.
+     - buffer_stability judged on a broken measurement
+     - A closed-loop probe (a series source and a shunt current source, two .ac runs combined
+       by Middlebrook's double injection) on a copy of the buffer wired as in the top, at VG =
+       1.3 V and 2.45 V. The opened loop is printed beside it as a cross-check. The pending row
+       crossing_buffer_ac is gone: the probe reads 55.6 to 64.6 deg at the three crossings.
+     - buffer deck at every corner (buffer_stability); tests/test_loopprobe.py (a loop of
+       known margin, both injection sides and run orders, a loop past the phase wrap, several
+       crossings, missing and garbled files); the buf_miller_slip fault
+   * - R2
+     - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes (DR-21).
+     - CI on a two-core machine
+     - The earlier work brought the run to 114 to 121 CPU-minutes on an idle machine (CI runs
+       on commits d63ce7c and 35af473): each long deck drives only the selected stream during
+       calibration, and the core is simulated from the reduced extraction. This work's
+       additions, the probe's copy of the buffer and the model's slew windows and three-code
+       replay, are timed by deck in CI.
+     - CPU-minutes by deck in CI (design notes, whole circuit)
+   * - R3
+     - The EVM row replayed the model through its own exact inverse at its own code, so the
+       boundary step, the code's spread and the model's error never reached it.
+     - an EVM figure that could not fail for those causes
+     - The table is built from the uncorrected model at its own search code. The replay runs
+       on the model corrected onto the transistor run's AM-AM and AM-PM at its eight
+       amplitudes, at the transistor run's code and one LSB either side, and evm_pct is the
+       worst of the three. The old figure is printed as evm_ideal_table_pct, and the average
+       output power at the row's drive as pavg_dbm. pavg_evm5 takes the lowest of the three
+       codes too.
+     - model bench at every corner (evm at ss_cold and ss_hot); tests/test_model.py; the
+       buf_miller_large fault
+   * - R4
+     - While VG slews up after a mode change the model scaled the master output by the slave
+       curve's ratio, which no run measured, and it used the rising slew for both directions.
+     - EVM blind to the master output with VG below VREFH
+     - The model bench's core deck also runs A = 1 and A_b with VG 0.35, 0.7, 0.875 and 1.05 V
+       above VB, and the model reads the master output from that table. The buffer deck steps
+       both ways, and the lag takes separate rising and falling limits.
+     - model bench at every corner; tests/test_model.py and tests/test_model_bench.py
+   * - R5
+     - Only .ci/run installed gdstk and pytest, unpinned, so the README's commands failed on a
+       fresh Python.
+     - a new user could not build or test
+     - requirements.txt pins the packages; every make target installs what is missing into
+       the python3 it runs, and the README's test command is make test, which .ci/run calls.
+     - make test from a fresh virtual environment with none of the packages (346 tests passed)

@@ -364,52 +364,103 @@ Block figures
 -------------
 
 Each figure below was printed by ``signoff sim signoff/huncasc.toml BENCH --corner CORNER
---samples 0`` on 2026-12-22, with the core simulated from its finger-merged extraction and the
-Gilbert-cell detector, unless a paragraph names another run.
+--samples 0``, with the core simulated from its reduced resistance extraction and the diode
+detector, unless a paragraph names another run or an earlier drawing.
 
-Code sweep (DR-2), slave mode at A_b with PW_s = 185 ps against master mode at A_b:
+Code sweep (DR-2), slave mode at A_b with PW_s = 185 ps against master mode at A_b, on the drawing
+with two-column stripes (ff_rc_high from the crossing configuration):
 
-========  =============  ===================  ==============  ==========  =========
-Corner    VB (V)         master at A_b (dBm)  crossing code   dB/LSB      floor (dB)
-========  =============  ===================  ==============  ==========  =========
-tt        0.744          10.65                48.5            0.22        31.6
-ss_cold   0.860          10.79                43.6            0.26        32.0
-ss_hot    0.714          10.18                55.5            0.20        32.4
-ff_hot    0.613          9.71                 53.8            0.21        30.8
-========  =============  ===================  ==============  ==========  =========
+==========  =============  ===================  ==============  ==========  =========
+Corner      VB (V)         master at A_b (dBm)  crossing code   dB/LSB      floor (dB)
+==========  =============  ===================  ==============  ==========  =========
+tt          0.744          10.88                51.5            0.211       33.4
+ss_cold     0.860          10.55                45.6            0.215       31.4
+ss_hot      0.714          9.97                 57.6            0.173       32.9
+ff_hot      0.613          10.11                57.3            0.187       32.9
+ff_rc_high  0.757          12.37                47.9            0.211       32.7
+==========  =============  ===================  ==============  ==========  =========
 
+On the capacitance-only extraction of the first drawing the crossings were at codes 48.5, 43.6,
+55.5 and 53.8; on the reduced resistance extraction of this drawing they lie 2.0 to 3.5 codes
+higher.
 The floor is the slave output at code 0 below the master output at A_b.
 
-Detector (DR-3, DR-12), 0.5 V a side at A_b through 25 ohm a side into the PA's load. VDET is read at
-A_b - 3 dB, A_b and A_b + 3 dB. The LSB is the deck's slope times the code sweep's dB/LSB, and the
-moves are the largest over the four phases of a 0.5 V common-mode tone at 4.8 GHz, and between the
-master's tone (0.50 V) and the slave's (0.37 V) at each phase:
+Detector (DR-18 to DR-20), the diode detector, 0.5 V a side at A_b through 25 ohm a side into the
+PA's load, from ``signoff sim signoff/huncasc.toml det`` and, for ff_rc_high, ``signoff sim
+benches/crossing/huncasc_crossing.toml det``. VDET is read at A_b - 3 dB, A_b and A_b + 3 dB. The
+LSB is the deck's slope times the code sweep's dB per LSB, and the moves are the largest over the
+four phases of a 0.5 V common-mode tone at 4.8 GHz (tone), and between the master's tone (0.50 V)
+and the slave's (0.37 V) at each phase (modes). These runs took the dB per LSB of the first drawing's
+code sweep; the code sweep on the drawing with two-column stripes gives 0.211, 0.215, 0.173, 0.187
+and 0.211 dB per LSB, which scales the moves by 1.05, 1.21, 1.18, 1.12 and 0.99 (the last two
+columns):
 
-========  =====================  =====  ======  ==========  ===========  =======  ======  ======
-Corner    VDET (V)               mV/dB  LSB mV  tone (LSB)  modes (LSB)  strobe   settle  droop
-                                                                         pp (mV)  (ns)    (mV)
-========  =====================  =====  ======  ==========  ===========  =======  ======  ======
-tt        1.049 / 1.092 / 1.145  16.1   3.54    0.160       0.049        11.5     3.44    0.17
-ss_cold   1.031 / 1.079 / 1.112  13.5   3.49    0.107       0.036        9.0      4.79    0.02
-ss_hot    0.974 / 1.013 / 1.067  15.4   3.14    0.113       0.042        7.9      4.48    0.10
-ff_hot    1.063 / 1.090 / 1.135  12.0   2.53    0.225       0.069        9.7      2.60    0.68
-========  =====================  =====  ======  ==========  ===========  =======  ======  ======
+==========  =====================  =====  ==========  ===========  ======  ===========  ===========
+Corner      VDET (V)               mV/dB  tone (LSB)  modes (LSB)  settle  tone, scaled modes,
+                                                                   (ns)    (LSB)        scaled
+==========  =====================  =====  ==========  ===========  ======  ===========  ===========
+tt          0.898 / 1.000 / 1.150  42.1   0.049       0.015        6.9     0.051        0.016
+ss_cold     1.019 / 1.132 / 1.265  41.1   0.078       0.024        8.0     0.094        0.029
+ss_hot      0.841 / 0.904 / 1.008  27.9   0.143       0.041        8.0     0.168        0.048
+ff_hot      0.811 / 0.880 / 0.999  31.3   0.161       0.043        5.4     0.180        0.048
+ff_rc_high  0.950 / 1.077 / 1.238  48.0   0.229       0.067        7.0     0.226        0.066
+==========  =====================  =====  ==========  ===========  ======  ===========  ===========
 
-Every move is within the quarter LSB budgeted (about 0.05 dB). The output loss is 0.002 to
-0.003 dB, and the detector loads each output with about 0.10 pF alike in common mode and
-differential mode (a scratch .ac run at tt). The first detector's strobe ripple was about 40 mV.
+==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
+Corner      droop   hold offset  VHOLD peak   strobe ripple      pre-stage  loss    supply       wake-up
+            (mV)    (mV)         (mV)         master/slave (mV)  cm ratio   (dB)    (mW)         (ns)
+==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
+tt          0.35    0.15         2.92         0.21 / 0.19        0.034     0.0010  1.08         57.5
+ss_cold     0.12    -1.83        2.12         0.14 / 0.12        0.033     0.0013  0.80         70.8
+ss_hot      0.18    -0.83        2.02         0.11 / 0.09        0.037     0.0013  0.83         71.7
+ff_hot      0.63    0.92         4.14         0.20 / 0.18        0.041     0.0008  1.45         120.4
+ff_rc_high  0.54    0.36         3.31         0.23 / 0.20        0.046     0.0013  1.11         70.8
+==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
 
-Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V, from
-the first circuit's runs on 2026-12-21 (the comparator has not changed since):
+Every common-mode move is within the quarter LSB, the Gilbert squarer's worst of 0.268 LSB at
+ff_rc_high among them, and the strobe ripple is alike in both modes. Four figures of the plan's
+det row are not met, and the diode_detector row stays in the pending list with them: the slope at
+ss_hot (27.9 mV/dB against 30), the level at A_b + 3 dB at ss_cold and ff_rc_high (1.265 V and
+1.238 V against 1.2 V), the settling (5.4 to 8.0 ns against 2 ns, where the DC amplifier's 52 kohm
+output node is the slow pole), and the VHOLD peak (2.0 to 4.1 mV against 2 mV, the comparator's
+kickback through the hold switch, which the Gilbert detector's deck also showed at 3.2 mV). The
+settle deck's two strobes a trial show what the slow settling leaves: at tt the residual between
+a trial's two strobes is 0.10 LSB at most. Wake-up from SLEEP falling to VDET within 1 % takes 57
+to 120 ns, set by the pre-stage's gate bias; asleep the detector draws 1.2 uA at most. A second
+round on the detector (the gate bias kept alive while asleep, charge-balancing dummies on the
+gates, a switched tail) was under way and is not in this design. Each run of the det deck takes
+15 to 19 minutes on one thread.
 
-========  ============  ============  =======  ===========
-Corner    0.8 V (ns)    1.2 V (ns)    correct  kick (mV)
-========  ============  ============  =======  ===========
-tt        0.679         0.482         1        1.18
-ss_cold   0.903         0.629         1        0.92
-ss_hot    0.833         0.621         1        0.93
-ff_hot    0.573         0.413         1        1.48
-========  ============  ============  =======  ===========
+The first cut of the diode detector went through these attempts, each in a short scratch deck:
+
+- Bridge devices of W 2 um at 10 uA sat in moderate inversion and rectified a fifth of what an
+  exponential diode would; W 8 um at 3 uA rectifies about half.
+- The mirrors on pfet_01v8 left the lower bridge's source in triode (1.33 V of VSG); they are
+  pfet_01v8_lvt.
+- An undegenerated DC pair reached a gain of only 1.2, and one that mirrored half of one side's
+  current into the other reached 2.8 but clipped at A_b + 3 dB. The degenerated pair with
+  pedestal sinks replaced both, at a gain of about 2, the rest of the slope coming from the
+  pre-stage's gain of 2.8 to 3.8 ahead of the bridge.
+- The tail returned to the common-mode node alone left 2 mV at 0 and 180 degrees (0.4 LSB), the
+  source junctions' charging current. A 75 ohm replica resistor cancelled it at tt only (0.34 to
+  0.62 LSB at the other corners). The tail split between VSS and the replica node, with 8 fF from
+  that node to the sources, replaced it.
+
+Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V, and
+its supply power clocked at 75 MHz and asleep (SLEEP high, the tail clock held low), from
+``signoff sim signoff/huncasc.toml cmp`` with the NAND clock stage:
+
+========  ============  ============  =======  =========  ==============  =============
+Corner    0.8 V (ns)    1.2 V (ns)    correct  kick (mV)  clocked (uW)    asleep (uW)
+========  ============  ============  =======  =========  ==============  =============
+tt        0.675         0.478         1        1.18       66              8.0
+ss_cold   0.900         0.626         1        0.92       57              6.6
+ss_hot    0.832         0.618         1        0.93       61              7.3
+ff_hot    0.567         0.408         1        1.48       77              11.5
+========  ============  ============  =======  =========  ==============  =============
+
+Asleep, the comparator's sampling switches still follow CLK, which is what remains. The NAND in
+place of the clock buffer's first inverter moved the decision times by 6 ps at most.
 
 The input pair is nfet_01v8_lvt, so at 0.8 V and ss_cold it has 0.22 V of overdrive, short of the
 0.3 V budgeted; no 1.8 V NMOS in the kit has a lower threshold. The 1 mV decision within 1 ns, which
@@ -423,16 +474,24 @@ and the rest is the tree (about 1 kohm a level) recovering from gate charge. The
 that the DAC has settled well before every strobe (at most 0.006 LSB), so the budget miss costs
 nothing.
 
-Buffer, unity gain on both cascode gates and the 13 pF bypass:
+Buffer, unity gain on both cascode gates and the 13 pF bypass. The margin and the unity-gain
+frequency are the closed-loop probe's (the lower of VG = 1.3 V and 2.45 V), with the loop opened by
+a 1 kH inductor beside them as a cross-check:
 
-=======  ========  =========  ==========  ===========  ===========  =============
-Corner   PM (deg)  UGF (MHz)  power (mW)  slew (V/ns)  settle (ns)  VENV-VG (ns)
-=======  ========  =========  ==========  ===========  ===========  =============
-tt       61.0      118.3      7.0         0.20         5.95         1.88
-ss_cold  60.3      114.9      4.9         0.20         5.51         1.97
-ss_hot   64.0      86.9       5.7         0.16         6.32         2.51
-ff_hot   59.0      115.8      8.8         0.20         6.59         1.83
-=======  ========  =========  ==========  ===========  ===========  =============
+=======  ========  =========  ===========  ==========  ===========  ===========  =============
+Corner   PM (deg)  UGF (MHz)  PM, opened   power (mW)  slew (V/ns)  settle (ns)  VENV-VG (ns)
+=======  ========  =========  ===========  ==========  ===========  ===========  =============
+tt       60.7      118.0      60.7         7.0         0.20         5.95         1.88
+ss_cold  60.1      114.6      60.1         4.9         0.20         5.51         1.97
+ss_hot   63.8      86.7       63.9         5.7         0.16         6.32         2.51
+ff_hot   58.8      115.5      58.8         8.8         0.20         6.59         1.83
+=======  ========  =========  ===========  ==========  ===========  ===========  =============
+
+The probe's arithmetic (``benches/loopprobe.py``) is tested on a two-pole loop of kit resistors and
+capacitors around a behavioural gain stage, whose margin an opened copy gives as 62.86 deg at 5.26
+MHz; the probe reads 62.86 deg at 5.26 MHz. The slew column is the slower of a half-scale rise and
+fall. The model bench's buffer deck fits the two apart, 0.27 to 0.33 V/ns rising and 0.19 to 0.21
+V/ns falling, and the model now slews each way at its own rate.
 
 Settling is to 1/2 LSB after a half-scale step, now within the 7 ns budgeted. The unity-gain
 frequency at ss_hot (87 MHz), the margin at ff_hot (59.0 deg) and the slew (0.16 to 0.20 V/ns
@@ -512,13 +571,15 @@ models and the listed cells, builds the parameter file ``params.json`` in its ru
 runs the model. The decks are:
 
 - the driver, the extracted core and the matching network, with the detector as the outputs'
-  load, over nine pulse widths in master mode and thirteen VG levels in slave mode. VG is driven
+  load, over nine pulse widths in master mode and thirteen VG levels in slave mode, then the
+  widths at A = 1 and A_b with VG 0.35, 0.7, 0.875 and 1.05 V above VB, which give the master
+  output while VG slews up to VREFH after a mode change (40 ns more of the 136 ns run). VG is driven
   behind 50 ohm onto a copy of the buffer's 13 pF bypass, so every level settles in a nanosecond.
   A first version drove the buffer's input instead, and its 5 ns levels had not settled at ss_hot
   (VG up to 13 mV high), which put the model 0.56 dB above the transistors there;
 - the DAC and the buffer on the cascode gates: the DC transfer at five levels of code 48, a
   0.2 V step for the dead time and lag, the 10 MHz tone of the buffer testbench for the lead, and
-  the step to VREFH for the slew;
+  the steps to VREFH and back to the tap for the rising and falling slews;
 - the detector at six levels from A_b - 9 dB to A_b + 4 dB, and its output noise from .noise at
   its operating point with no RF (an estimate);
 - the comparator on an up-and-down ramp of 0.25 mV steps, for its offset;
@@ -526,6 +587,14 @@ runs the model. The decks are:
 
 The model's AM-AM is compared with the transistors at the transistors' own calibrated code, so
 that the search's prediction is judged on its own (model_code against transistor_code).
+
+The EVM row does not trust the model's own inverse. The predistortion table is made from the
+uncorrected model at the code its noiseless search finds, as a chip would be programmed. The
+replay then runs on the model corrected onto the transistor run's AM-AM and AM-PM at its eight
+amplitudes, at the transistor run's code and one LSB either side, and evm_pct is the worst of
+the three. The correction is interpolated in log A between the points of each mode and held
+outside them, so it may jump at A_b as the transistors' step does. The old figure, the model
+played through its own exact inverse, is still printed as evm_ideal_table_pct.
 
 The figures of the CI run on commit 91e9646 are below, and the run on commit c0b49ea gave the
 same. The AM-AM error is the largest of the eight levels, model less transistors, and the step
@@ -586,8 +655,8 @@ drv         80 ps passes, 104 ps as     80 ps passes, 104 ps as     80 ps passes
 core and    13.64 dBm, PAE 32.2 %,      13.45 dBm, 30.5 %,          15.57 dBm, 38.1 %,
 match (pa)  3.45 V, 1.68 V              3.44 V, 1.54 V              3.92 V, 1.67 V
 dac         2.52 ns, monotonic          2.60 ns, monotonic          2.41 ns, monotonic
-buf         no valid margin from the    55.9 deg, 98.6 MHz          64.8 deg, 145.4 MHz
-            loop-broken .ac (below)
+buf         57.0 deg, 101.6 MHz         55.6 deg, 98.3 MHz          64.6 deg, 145.1 MHz
+            (closed-loop probe)         (closed-loop probe)         (closed-loop probe)
 det         tone 0.185 LSB, window      tone 0.21 LSB, window       tone 0.268 LSB, window
             0.97 to 1.03 V              0.96 to 1.04 V              1.13 to 1.22 V
 cmp         1 mV in 0.61 ns at 0.8 V    1 mV in 0.86 ns at 0.8 V    1 mV in 0.52 ns at 0.8 V
@@ -599,13 +668,15 @@ crossings at codes 54.5 and 53.7, and 44.7 at ff_rc_high) the moves above are 0.
 The buffer and det figures are from the current buffer and detector; the others are from the
 extracted core before the buffer was recompensated, which they do not contain.
 
-Two cases stand in the pending list. At ff_hot_low the buffer deck's loop-broken .ac gives
-noise above a few MHz, a unity crossing that jumps between 5 and 8 MHz with the level, and 0 deg.
-A closed-loop .ac of the same buffer at that corner (a scratch deck, 13 pF load) is clean and peaks
-by 2.3 dB at 63 MHz at both 1.3 V and 2.45 V, which points to about 50 to 55 deg, and the same
-deck's transient steps settle in 7.6 ns, so the measurement is suspect rather than the buffer. At
-ff_rc_high the detector's worst common-mode move is 0.268 LSB against a quarter LSB; the system
-deck there found code 45 against the crossing at 44.7, with a step of -0.08 dB.
+The buffer's margins come from the closed-loop probe of the buffer deck (``benches/loopprobe.py``),
+run at the three crossings with the drawn core's two-column stripes. The loop opened by a 1 kH
+inductor had given no valid margin at ff_hot_low on an earlier tree (0 deg at a crossing that jumped
+between 5 and 8 MHz). On this tree it gives 57.1 deg there, within 0.05 deg of the probe, but turns
+to noise at ss_rc_low with 1.3 V (twelve unity crossings), where the probe reads 55.6 deg. Its
+result thus depends on what else the circuit holds, while the probe stays clean, so the row is
+judged on the probe and the loop-broken figure is only printed beside it. The half-scale step
+settles in 7.67 ns at ff_hot_low and 8.17 ns at ss_rc_low, over the 7 ns budgeted; no row covers
+the crossings, and the settle deck's two strobes a trial absorb it at the specification's corners.
 
 Whole circuit
 -------------

@@ -31,19 +31,25 @@ def main(argv=None):
     print(f"model_step_worst_db = {calibration['step_worst_db']:.4f}")
 
     figures = replay.figures(p, symbols=args.symbols, code=code)
-    for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
+    for name in ("evm_ideal_table_pct", "evm_no_pd_pct", "evm_no_lead_pct"):
         print(f"{name} = {figures[name]:.4f}")
+
+    # one LSB either side through the same table; no transistor run corrects the model here
+    points = {c: replay.Replay(p, c, args.symbols, table_code=code).point()
+              for c in replay.neighbour_codes(p, code)}
+    print(f"evm_lsb_pct = {replay.worst(points)[1]['evm_pct']:.4f}")
     if args.seed_check:
         first, second, spread = replay.seed_spread_pct(p, symbols=args.symbols, code=code)
         print(f"evm_seed2_pct = {second:.4f}")
         print(f"evm_seed_spread_pct = {spread:.4f}")
     print(f"model_seconds = {time.perf_counter() - start:.2f}", file=sys.stderr)
 
-    if figures["pavg_evm5_dbm"] is None:
+    if figures["pavg_evm5_ideal_table_dbm"] is None:
         print(f"model: no drive from {replay.DRIVE_LOW_DB} to {replay.DRIVE_HIGH_DB} dB gives EVM "
-              f"under {replay.EVM_LIMIT_PCT} %, so pavg_evm5_dbm has no value", file=sys.stderr)
+              f"under {replay.EVM_LIMIT_PCT} %, so pavg_evm5_ideal_table_dbm has no value",
+              file=sys.stderr)
         return 1
-    print(f"pavg_evm5_dbm = {figures['pavg_evm5_dbm']:.4f}")
+    print(f"pavg_evm5_ideal_table_dbm = {figures['pavg_evm5_ideal_table_dbm']:.4f}")
     return 0
 
 

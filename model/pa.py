@@ -1,5 +1,6 @@
 """Static and dynamic behaviour of huncasc from its block tables, and the calibration search."""
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -30,6 +31,47 @@ def master(p, a):
             np.interp(width, p.master_pw_ps, p.master_phase_deg))
 
 
+def master_at_vg(p, a, vg):
+    """(vout_v, phase_deg) of the master mode at amplitude a with VG at vg, as while VG slews up."""
+    width = core_width_ps(p, a)
+    vout, phase = master(p, a)
+    gain_db, shift_deg = grid_ratio(p, width, vg)
+    return vout * 10 ** (gain_db / 20), phase + shift_deg
+
+
+def grid_ratio(p, width, vg):
+    """Output of the core_master_vg grid over core_master at the same width, in dB and degrees.
+
+    VREFH adds a row of 0 dB and 0 degrees. Each width column is linear in VG up to that row and
+    the columns are linear in width, held at the end columns outside. Below the lowest row the
+    gain follows the slave curve's slope, the only table that reaches down there, and the phase
+    is held.
+    """
+    vg = np.minimum(np.asarray(vg, dtype=float), p.vrefh_v)
+    rows = np.append(p.grid_vg_v, p.vrefh_v)
+    top_vout = interp_db(p.grid_pw_ps, p.master_pw_ps, p.master_vout_v)
+    top_phase = np.interp(p.grid_pw_ps, p.master_pw_ps, p.master_phase_deg)
+    gain = np.vstack([20 * np.log10(p.grid_vout_v / top_vout), np.zeros(len(p.grid_pw_ps))])
+    shift = np.vstack([wrap_deg(p.grid_phase_deg - top_phase), np.zeros(len(p.grid_pw_ps))])
+
+    lowest = p.grid_vg_v[0]
+    below_db = 20 * np.log10(slave_at_vg(p, np.minimum(vg, lowest))[0] / slave_at_vg(p, lowest)[0])
+    gain_db = below_db + across_width(p, width, [np.interp(vg, rows, column) for column in gain.T])
+    shift_deg = across_width(p, width, [np.interp(vg, rows, column) for column in shift.T])
+    return gain_db, shift_deg
+
+
+def across_width(p, width, columns):
+    """Linear interpolation between the grid's width columns, held at the ends."""
+    width = np.asarray(width, dtype=float)
+    hats = np.eye(len(p.grid_pw_ps))
+    return sum(np.interp(width, p.grid_pw_ps, hat) * column for hat, column in zip(hats, columns))
+
+
+def wrap_deg(phase):
+    return (np.asarray(phase, dtype=float) + 180.0) % 360.0 - 180.0
+
+
 # slave mode
 
 def venv_over_vb(p, a):
@@ -53,15 +95,19 @@ def slave(p, a, code):
 
 # both modes
 
-def static(p, a, code):
-    """Complex output (volts peak, table phase) of the settled PA at amplitude a."""
+def static(p, a, code, correction=None):
+    """Complex output (volts peak, table phase) of the settled PA at amplitude a.
+
+    With a correction, the output is taken onto the transistor run's AM-AM and AM-PM.
+    """
     a = np.asarray(a, dtype=float)
     vout_m, phase_m = master(p, a)
     vout_s, phase_s = slave(p, a, code)
     in_master = a >= p.a_b
     vout = np.where(in_master, vout_m, vout_s)
     phase = np.where(in_master, phase_m, phase_s)
-    return vout * np.exp(1j * np.radians(phase))
+    out = vout * np.exp(1j * np.radians(phase))
+    return out if correction is None else out * correction_factor(p, correction, a)
 
 
 def amam_dbm(p, amplitudes, code):
@@ -71,6 +117,60 @@ def amam_dbm(p, amplitudes, code):
 
 def ampm_deg(p, amplitudes, code):
     return np.degrees(np.angle(static(p, amplitudes, code)))
+
+
+# correction onto the transistors
+
+@dataclass(frozen=True)
+class Correction:
+    """Transistor output over the model's at a few amplitudes, in dB and degrees."""
+    amplitude: np.ndarray
+    gain_db: np.ndarray
+    shift_deg: np.ndarray
+
+
+def correction(p, code, amplitudes, dbm, phase_deg):
+    """Correction that takes the model at code onto transistor levels (dBm) and phases (degrees).
+
+    Both phases are taken against their own value at the highest amplitude, so that the
+    transistor run's absolute phase drops out.
+    """
+    points = [np.asarray(values, dtype=float) for values in (amplitudes, dbm, phase_deg)]
+    if len({len(values) for values in points}) != 1:
+        raise ValueError("amplitudes, levels and phases of the transistor run differ in length")
+    if not all(np.all(np.isfinite(values)) for values in points):
+        raise ValueError("a transistor level, phase or amplitude is not a number")
+    order = np.argsort(points[0])
+    a, measured_dbm, measured_deg = (values[order] for values in points)
+    if a[0] <= 0 or np.any(np.diff(a) <= 0):
+        raise ValueError("transistor amplitudes must be positive and distinct")
+
+    model = static(p, a, code)
+    model_deg = np.degrees(np.angle(model))
+    return Correction(a, measured_dbm - power_dbm(np.abs(model), p.r_load_ohm),
+                      wrap_deg(measured_deg - measured_deg[-1] - model_deg + model_deg[-1]))
+
+
+def correction_factor(p, correction, a):
+    """Complex factor of the correction at amplitude a.
+
+    Each mode takes only its own points: linear in log A between them, held at the end values
+    outside. The two modes can then meet at A_b with the step that the transistors show there.
+    """
+    shape = np.shape(a)
+    a = np.atleast_1d(np.asarray(a, dtype=float))
+    gain_db = np.zeros_like(a)
+    shift_deg = np.zeros_like(a)
+    for in_master in (False, True):
+        points = (correction.amplitude >= p.a_b) == in_master
+        if not np.any(points):
+            raise ValueError(f"the correction has no point in {'master' if in_master else 'slave'} mode")
+        inside = (a >= p.a_b) == in_master
+        x = np.log(np.maximum(a[inside], 1e-12))
+        xp = np.log(correction.amplitude[points])
+        gain_db[inside] = np.interp(x, xp, correction.gain_db[points])
+        shift_deg[inside] = np.interp(x, xp, correction.shift_deg[points])
+    return (10 ** (gain_db / 20) * np.exp(1j * np.radians(shift_deg))).reshape(shape)
 
 
 # calibration
@@ -135,14 +235,15 @@ def buffer_response(p, source, dt_ns, warmup_ns=200.0):
     # half a step more, so that each step holds the input of its middle rather than its end
     delayed = delay(source, p.dead_ns / dt_ns + 0.5)
     alpha = 1.0 - math.exp(-dt_ns / p.tau_ns) if p.tau_ns > 0 else 1.0
-    limit = p.slew_v_per_ns * dt_ns
+    rise = p.slew_up_v_per_ns * dt_ns
+    fall = p.slew_down_v_per_ns * dt_ns
     warmup = delayed[-min(len(delayed), int(warmup_ns / dt_ns) + 1):]
-    start = lag(warmup, alpha, limit, warmup[0])[-1]
-    return lag(delayed, alpha, limit, start)
+    start = lag(warmup, alpha, rise, fall, warmup[0])[-1]
+    return lag(delayed, alpha, rise, fall, start)
 
 
-def lag(values, alpha, limit, state):
-    """First-order lag y += alpha (x - y), each move clipped to +-limit, from state.
+def lag(values, alpha, rise, fall, state):
+    """First-order lag y += alpha (x - y), each move clipped to -fall..+rise, from state.
 
     Stretches where no move reaches the limit are the linear filter from the state at their
     start and are computed a chunk at a time. The slewing samples between them run one by one.
@@ -164,7 +265,8 @@ def lag(values, alpha, limit, state):
         else:
             linear = x.copy()
         previous = np.concatenate([[state], linear[:-1]])
-        over = np.flatnonzero(np.abs(alpha * (x - previous)) > limit)
+        move = alpha * (x - previous)
+        over = np.flatnonzero((move > rise) | (move < -fall))
         take = over[0] if len(over) else stop - i
         out[i:i + take] = linear[:take]
         if take:
@@ -174,9 +276,9 @@ def lag(values, alpha, limit, state):
         # plain floats: the slewing samples run one by one until a move is linear again
         while i < n:
             move = (values[i] - state) * alpha
-            if -limit <= move <= limit:
+            if -fall <= move <= rise:
                 break
-            state += limit if move > 0 else -limit
+            state += rise if move > 0 else -fall
             out[i] = state
             i += 1
     return out
@@ -203,19 +305,15 @@ def resample(values, factor_up, factor_down=1):
     return np.fft.ifft(out) * (m / n)
 
 
-def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
+def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True, correction=None):
     """Complex output (volts peak) of the PA for a cyclic baseband record |x| <= 1 at rate_hz.
 
     The record is interpolated inside to one sample an RF cycle (unless oversample is given),
     since the pulse width, position and mode change once a cycle and the mode-change slews of VG
     last a few cycles. The output is brought back to rate_hz. The mode follows A < A_b at once,
-    like the pulse streams, while VENV leads them by lead_ns (none if lead is False). The result
-    is cyclic like the record.
-
-    In master mode with VG still below the top of the core_slave grid, the cascode limits the
-    output: it is scaled by out_slave(VG) / out_slave(VG_top) where that is below 1. That is an
-    estimate, since no block run covers a master-mode width with VG off VREFH. If the grid runs
-    above VREFH, VREFH stands for VG_top, so that the settled master output stays on core_master.
+    like the pulse streams, while VENV leads them by lead_ns (none if lead is False). In master
+    mode VG may still be slewing up to VREFH, and the output is read from the core_master_vg
+    grid. A correction is applied at each sample's amplitude. The result is cyclic like the record.
     """
     if oversample is None:
         oversample = max(1, round(p.f_rf_hz / rate_hz))
@@ -232,11 +330,11 @@ def dynamic(p, baseband, rate_hz, code, oversample=None, lead=True):
     vg = buffer_response(p, source, dt_ns)
 
     vout_s, phase_s = slave_at_vg(p, vg)
-    vout_m, phase_m = master(p, a)
-    vout_top = slave_at_vg(p, min(p.vrefh_v, p.slave_vg_v[-1]))[0]
-    vout_m = vout_m * np.minimum(1.0, vout_s / vout_top)
+    vout_m, phase_m = master_at_vg(p, a, vg)
     vout = np.where(in_slave, vout_s, vout_m)
     phase = np.where(in_slave, phase_s, phase_m)
 
     out = vout * np.exp(1j * np.radians(phase)) * carrier
+    if correction is not None:
+        out = out * correction_factor(p, correction, a)
     return resample(out, 1, oversample)

@@ -13,6 +13,7 @@ class ParameterError(Exception):
 
 NUMBER = "number"
 TABLE = "table"
+GRID = "grid"
 TEXT = "text"
 
 SCHEMA = {
@@ -25,9 +26,11 @@ SCHEMA = {
     "drv": {"pw_in_ps": TABLE, "pw_out_ps": TABLE},
     "core_master": {"pw_ps": TABLE, "vout_v": TABLE, "phase_deg": TABLE},
     "core_slave": {"vg_v": TABLE, "vout_v": TABLE, "phase_deg": TABLE},
+    "core_master_vg": {"vg_v": TABLE, "pw_ps": TABLE, "vout_v": GRID, "phase_deg": GRID},
     "buffer": {
         "vb_v": NUMBER, "gain": NUMBER, "offset_v": NUMBER, "lead_ns": NUMBER,
-        "dead_ns": NUMBER, "tau_ns": NUMBER, "slew_v_per_ns": NUMBER,
+        "dead_ns": NUMBER, "tau_ns": NUMBER, "slew_up_v_per_ns": NUMBER,
+        "slew_down_v_per_ns": NUMBER,
     },
     "detector": {"vout_v": TABLE, "vdet_v": TABLE, "noise_v_rms": NUMBER},
     "comparator": {"offset_v": NUMBER},
@@ -49,7 +52,7 @@ POSITIVE_COLUMNS = [
 POSITIVE_NUMBERS = [
     ("constants", "f_rf_hz"), ("constants", "a_b"), ("constants", "pw_s_ps"),
     ("constants", "v_span_v"), ("constants", "vrefh_v"), ("constants", "r_load_ohm"),
-    ("buffer", "gain"), ("buffer", "slew_v_per_ns"),
+    ("buffer", "gain"), ("buffer", "slew_up_v_per_ns"), ("buffer", "slew_down_v_per_ns"),
 ]
 
 NON_NEGATIVE_NUMBERS = [
@@ -77,13 +80,18 @@ class Params:
     slave_vg_v: np.ndarray
     slave_vout_v: np.ndarray
     slave_phase_deg: np.ndarray
+    grid_vg_v: np.ndarray
+    grid_pw_ps: np.ndarray
+    grid_vout_v: np.ndarray
+    grid_phase_deg: np.ndarray
     vb_v: float
     buffer_gain: float
     buffer_offset_v: float
     lead_ns: float
     dead_ns: float
     tau_ns: float
-    slew_v_per_ns: float
+    slew_up_v_per_ns: float
+    slew_down_v_per_ns: float
     det_vout_v: np.ndarray
     det_vdet_v: np.ndarray
     det_noise_v_rms: float
@@ -117,11 +125,20 @@ def _check(node, schema, where):
                 raise ParameterError(f"{name}: expected text")
         elif kind == NUMBER:
             _number(value, name)
-        else:
+        elif kind == GRID:
             if not isinstance(value, list) or len(value) < 2:
-                raise ParameterError(f"{name}: expected a list of two numbers or more")
-            for i, item in enumerate(value):
-                _number(item, f"{name}[{i}]")
+                raise ParameterError(f"{name}: expected a list of two rows or more")
+            for i, row in enumerate(value):
+                _list(row, f"{name}[{i}]")
+        else:
+            _list(value, name)
+
+
+def _list(value, name):
+    if not isinstance(value, list) or len(value) < 2:
+        raise ParameterError(f"{name}: expected a list of two numbers or more")
+    for i, item in enumerate(value):
+        _number(item, f"{name}[{i}]")
 
 
 def _number(value, name):
@@ -145,6 +162,20 @@ def from_dict(data):
                                      f"{group}.{abscissa} has {length}")
         if np.any(np.diff(data[group][abscissa]) <= 0):
             raise ParameterError(f"{group}.{abscissa} is not strictly ascending")
+
+    grid = data["core_master_vg"]
+    for key in ("vg_v", "pw_ps"):
+        if np.any(np.diff(grid[key]) <= 0):
+            raise ParameterError(f"core_master_vg.{key} is not strictly ascending")
+    for key in ("vout_v", "phase_deg"):
+        shape = [len(row) for row in grid[key]]
+        if shape != [len(grid["pw_ps"])] * len(grid["vg_v"]):
+            raise ParameterError(f"core_master_vg.{key} must have a row of {len(grid['pw_ps'])} "
+                                 f"values for each of the {len(grid['vg_v'])} VG levels")
+    if min(min(row) for row in grid["vout_v"]) <= 0:
+        raise ParameterError("core_master_vg.vout_v has a value at or below zero")
+    if grid["vg_v"][-1] >= data["constants"]["vrefh_v"]:
+        raise ParameterError("core_master_vg.vg_v must lie below constants.vrefh_v")
 
     for group, key in POSITIVE_COLUMNS:
         if min(data[group][key]) <= 0:
@@ -184,13 +215,18 @@ def from_dict(data):
         slave_vg_v=array("core_slave", "vg_v"),
         slave_vout_v=array("core_slave", "vout_v"),
         slave_phase_deg=array("core_slave", "phase_deg"),
+        grid_vg_v=array("core_master_vg", "vg_v"),
+        grid_pw_ps=array("core_master_vg", "pw_ps"),
+        grid_vout_v=array("core_master_vg", "vout_v"),
+        grid_phase_deg=array("core_master_vg", "phase_deg"),
         vb_v=float(buffer["vb_v"]),
         buffer_gain=float(buffer["gain"]),
         buffer_offset_v=float(buffer["offset_v"]),
         lead_ns=float(buffer["lead_ns"]),
         dead_ns=float(buffer["dead_ns"]),
         tau_ns=float(buffer["tau_ns"]),
-        slew_v_per_ns=float(buffer["slew_v_per_ns"]),
+        slew_up_v_per_ns=float(buffer["slew_up_v_per_ns"]),
+        slew_down_v_per_ns=float(buffer["slew_down_v_per_ns"]),
         det_vout_v=array("detector", "vout_v"),
         det_vdet_v=array("detector", "vdet_v"),
         det_noise_v_rms=float(data["detector"]["noise_v_rms"]),

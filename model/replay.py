@@ -15,13 +15,19 @@ BISECTIONS = 5
 
 
 class Replay:
-    """One frame and one calibrated code, played through the dynamic PA model."""
+    """One frame and one calibrated code, played through the dynamic PA model.
 
-    def __init__(self, p, code, symbols=SYMBOLS, seed=SEED):
+    The predistortion table is the inverse of the uncorrected model at table_code (the replay's
+    own code unless given), while the PA may carry a correction onto the transistors.
+    """
+
+    def __init__(self, p, code, symbols=SYMBOLS, seed=SEED, table_code=None, correction=None):
         self.p = p
         self.code = code
+        self.correction = correction
         self.frame = ofdm.make_frame(symbols, seed)
-        self.lut = ofdm.predistorter(lambda a: pa.static(p, a, code))
+        table_code = code if table_code is None else table_code
+        self.lut = ofdm.predistorter(lambda a: pa.static(p, a, table_code))
 
     def output(self, drive_db=0.0, predistort=True, lead=True):
         """PA output for the frame with its peak drive_db above A = 1.
@@ -35,7 +41,8 @@ class Replay:
         x = self.frame.waveform * 10 ** ((drive_db - PEAK_TO_RMS_DB) / 20)
         drive = self.lut(x) if predistort else x
         drive = np.minimum(np.abs(drive), 1.0) * np.exp(1j * np.angle(drive))
-        return pa.dynamic(self.p, drive, self.frame.rate_hz, self.code, lead=lead)
+        return pa.dynamic(self.p, drive, self.frame.rate_hz, self.code, lead=lead,
+                          correction=self.correction)
 
     def point(self, drive_db=0.0, predistort=True, lead=True):
         out = self.output(drive_db, predistort, lead)
@@ -74,17 +81,50 @@ class Replay:
 
 
 def figures(p, symbols=SYMBOLS, seed=SEED, code=None):
-    """The replay figures at the calibrated code (the noiseless search unless code is given).
+    """The replay figures of the model alone at its calibrated code (the noiseless search unless
+    code is given), with the table made from the same model at the same code.
 
     Every EVM here comes from the behavioural model and is an estimate, not a measurement.
     """
     code = pa.search(p) if code is None else code
     replay = Replay(p, code, symbols, seed)
     return {
-        "evm_pct": replay.point()["evm_pct"],
+        "evm_ideal_table_pct": replay.point()["evm_pct"],
         "evm_no_pd_pct": replay.point(predistort=False)["evm_pct"],
         "evm_no_lead_pct": replay.point(lead=False)["evm_pct"],
-        "pavg_evm5_dbm": replay.pavg_at_evm(),
+        "pavg_evm5_ideal_table_dbm": replay.pavg_at_evm(),
+    }
+
+
+def neighbour_codes(p, code):
+    """The code and one LSB either side of it, inside the code range."""
+    return [c for c in (code - 1, code, code + 1) if 0 <= c < p.codes]
+
+
+def worst(points):
+    """The code whose point has the highest EVM, and that point."""
+    code = max(points, key=lambda c: points[c]["evm_pct"])
+    return code, points[code]
+
+
+def on_transistors(p, table_code, code, correction, symbols=SYMBOLS, seed=SEED):
+    """EVM of the model corrected onto the transistor run, at its code and one LSB either side.
+
+    Every code is played through the table of the uncorrected model at table_code, so that the
+    model's own error, the boundary step and the spread of the found code all reach the EVM.
+    Returns each code's point at the row's drive, the worst of them, and the lowest power at 5 %
+    EVM over the codes (None if some code has no drive under 5 %).
+    """
+    replays = {c: Replay(p, c, symbols, seed, table_code, correction) for c in neighbour_codes(p, code)}
+    points = {c: replay.point() for c, replay in replays.items()}
+    worst_code, worst_point = worst(points)
+    powers = [replay.pavg_at_evm() for replay in replays.values()]
+    return {
+        "points": points,
+        "code": worst_code,
+        "evm_pct": worst_point["evm_pct"],
+        "pavg_dbm": worst_point["pavg_dbm"],
+        "pavg_evm5_dbm": None if None in powers else min(powers),
     }
 
 

@@ -65,7 +65,8 @@ def test_garbled_json_fails(tmp_path):
 @pytest.mark.parametrize("group,key", [
     (None, "generator"), (None, "corner"), (None, "buffer"), ("constants", "a_b"),
     ("constants", "code_bits"), ("drv", "pw_out_ps"), ("core_master", "phase_deg"),
-    ("core_slave", "vg_v"), ("buffer", "lead_ns"), ("buffer", "slew_v_per_ns"),
+    ("core_slave", "vg_v"), ("buffer", "lead_ns"), ("buffer", "slew_up_v_per_ns"),
+    ("buffer", "slew_down_v_per_ns"), ("core_master_vg", "vout_v"), ("core_master_vg", "pw_ps"),
     ("detector", "noise_v_rms"), ("comparator", "offset_v"),
 ])
 def test_missing_key_fails(tmp_path, case, group, key):
@@ -135,6 +136,22 @@ def test_non_positive_amplitude_fails(tmp_path, case, group, key, value):
         params.load(write(tmp_path, data))
 
 
+@pytest.mark.parametrize("change,message", [
+    (lambda grid: grid["vout_v"][1].append(1.3), "must have a row of 2 values"),
+    (lambda grid: grid["phase_deg"].pop(), "must have a row of 2 values"),
+    (lambda grid: grid["vout_v"].__setitem__(0, 0.4), "expected a list"),
+    (lambda grid: grid["vout_v"][2].__setitem__(1, "1.2"), "expected a number"),
+    (lambda grid: grid["vout_v"][0].__setitem__(0, 0.0), "at or below zero"),
+    (lambda grid: grid["vg_v"].reverse(), "not strictly ascending"),
+    (lambda grid: grid["vg_v"].__setitem__(2, 2.45), "below constants.vrefh_v"),
+])
+def test_garbled_master_grid_fails(tmp_path, case, change, message):
+    data = copy.deepcopy(case)
+    change(data["core_master_vg"])
+    with pytest.raises(params.ParameterError, match=message):
+        params.load(write(tmp_path, data))
+
+
 def test_cli_fails_with_a_message(tmp_path, case):
     data = copy.deepcopy(case)
     del data["detector"]["vdet_v"]
@@ -189,6 +206,128 @@ def test_amam_power(p):
     dbm = pa.amam_dbm(p, amplitudes, 47)
     volts = np.abs(pa.static(p, amplitudes, 47))
     assert dbm == pytest.approx(10 * np.log10(volts ** 2 / 100 / 1e-3), abs=1e-9)
+
+
+# master mode while VG slews
+
+@pytest.mark.parametrize("row", [0, 1, 2])
+@pytest.mark.parametrize("column", [0, 1])
+def test_master_grid_reproduces_its_points(p, row, column):
+    width, vg = p.grid_pw_ps[column], p.grid_vg_v[row]
+    gain_db, shift_deg = pa.grid_ratio(p, width, vg)
+    top = pa.interp_db(width, p.master_pw_ps, p.master_vout_v)
+    top_phase = np.interp(width, p.master_pw_ps, p.master_phase_deg)
+    assert float(top * 10 ** (gain_db / 20)) == pytest.approx(p.grid_vout_v[row, column], rel=1e-9)
+    assert float(top_phase + shift_deg) == pytest.approx(p.grid_phase_deg[row, column], abs=1e-9)
+
+
+def test_master_grid_meets_the_master_table_at_vrefh(p):
+    for a in (0.5, 0.77, 1.0):
+        vout, phase = pa.master_at_vg(p, a, [p.vrefh_v, p.vrefh_v + 0.1])
+        assert vout == pytest.approx([float(pa.master(p, a)[0])] * 2, rel=1e-12)
+        assert phase == pytest.approx([float(pa.master(p, a)[1])] * 2, abs=1e-12)
+
+
+def test_master_grid_is_linear_in_vg_and_width(p):
+    # halfway between the rows at 1.1 and 1.45 V and between the two widths, in dB and degrees
+    gain, shift = [], []
+    for width in p.grid_pw_ps:
+        top = pa.interp_db(width, p.master_pw_ps, p.master_vout_v)
+        top_phase = np.interp(width, p.master_pw_ps, p.master_phase_deg)
+        gain.append(np.mean(20 * np.log10(p.grid_vout_v[:2, list(p.grid_pw_ps).index(width)] / top)))
+        shift.append(np.mean(p.grid_phase_deg[:2, list(p.grid_pw_ps).index(width)] - top_phase))
+    gain_db, shift_deg = pa.grid_ratio(p, np.mean(p.grid_pw_ps), 1.275)
+    assert float(gain_db) == pytest.approx(np.mean(gain), abs=1e-9)
+    assert float(shift_deg) == pytest.approx(np.mean(shift), abs=1e-9)
+    # held at the end columns outside the widths
+    assert pa.grid_ratio(p, 80.0, 1.275)[0] == pytest.approx(gain[0], abs=1e-9)
+    assert pa.grid_ratio(p, 260.0, 1.275)[0] == pytest.approx(gain[1], abs=1e-9)
+
+
+def test_master_grid_follows_the_slave_slope_below_its_lowest_row(p):
+    width = p.grid_pw_ps[1]
+    lowest = float(pa.grid_ratio(p, width, 1.1)[0])
+    below = float(pa.grid_ratio(p, width, 0.9)[0])
+    slope = 20 * math.log10(float(pa.slave_at_vg(p, 0.9)[0]) / float(pa.slave_at_vg(p, 1.1)[0]))
+    assert below == pytest.approx(lowest + slope, abs=1e-9)
+    assert float(pa.grid_ratio(p, width, 0.9)[1]) == pytest.approx(float(pa.grid_ratio(p, width, 1.1)[1]))
+
+
+# correction onto the transistors
+
+# eight amplitudes as in the model bench, six of them in slave mode
+AMPLITUDES = [0.02, 0.035, 0.0612, 0.1069, 0.187, 0.327, 0.5719, 1.0]
+
+
+def transistor_points(p, code):
+    """Levels and phases that differ from the model by a known gain and phase at each amplitude."""
+    gain = np.array([0.8, -0.4, 0.3, -0.2, 0.5, -0.6, 0.25, -0.1])
+    shift = np.array([12.0, -5.0, 3.0, 0.0, -7.0, 9.0, 2.0, 0.0])
+    model = pa.static(p, AMPLITUDES, code)
+    dbm = pa.power_dbm(np.abs(model), p.r_load_ohm) + gain
+    # an absolute rotation of the whole run must drop out
+    phase = np.degrees(np.angle(model)) + shift + 123.0
+    return dbm, phase, gain, shift
+
+
+@pytest.mark.parametrize("order", [list(range(8)), list(range(8))[::-1], [3, 7, 0, 5, 1, 6, 2, 4]])
+def test_correction_reproduces_the_transistor_points(p, order):
+    code = 45
+    dbm, phase, gain, shift = transistor_points(p, code)
+    take = lambda values: [values[k] for k in order]
+    correction = pa.correction(p, code, take(AMPLITUDES), take(dbm), take(phase))
+    assert correction.gain_db == pytest.approx(gain, abs=1e-9)
+    assert correction.shift_deg == pytest.approx(shift, abs=1e-9)
+    corrected = pa.static(p, AMPLITUDES, code, correction)
+    assert pa.power_dbm(np.abs(corrected), p.r_load_ohm) == pytest.approx(dbm, abs=1e-9)
+    relative = np.degrees(np.angle(corrected / corrected[-1]))
+    assert relative == pytest.approx(phase - phase[-1], abs=1e-9)
+
+
+def test_correction_is_linear_in_log_amplitude_and_flat_outside_each_mode(p):
+    code = 45
+    dbm, phase, gain, shift = transistor_points(p, code)
+    correction = pa.correction(p, code, AMPLITUDES, dbm, phase)
+    between = math.sqrt(0.187 * 0.327)
+    factor = pa.correction_factor(p, correction, [0.01, between, 0.45, 0.5, 0.55, 1.2])
+    gain_db = 20 * np.log10(np.abs(factor))
+    assert gain_db == pytest.approx([0.8, (0.5 - 0.6) / 2, -0.6, 0.25, 0.25, -0.1], abs=1e-9)
+    assert np.degrees(np.angle(factor)) == pytest.approx([12.0, 1.0, 9.0, 2.0, 2.0, 0.0], abs=1e-9)
+    scalar = pa.correction_factor(p, correction, 0.45)
+    assert np.shape(scalar) == () and complex(scalar) == pytest.approx(complex(factor[2]))
+
+
+@pytest.mark.parametrize("spoil", ["nan_level", "short_phase", "no_master", "repeated", "zero"])
+def test_garbled_transistor_points_fail(p, spoil):
+    code = 45
+    amplitudes = list(AMPLITUDES)
+    dbm, phase, _, _ = transistor_points(p, code)
+    dbm, phase = list(dbm), list(phase)
+    if spoil == "nan_level":
+        dbm[3] = float("nan")
+    elif spoil == "short_phase":
+        phase = phase[:-1]
+    elif spoil == "repeated":
+        amplitudes[2] = amplitudes[3]
+    elif spoil == "zero":
+        amplitudes[0] = 0.0
+    with pytest.raises(ValueError):
+        if spoil == "no_master":
+            correction = pa.correction(p, code, amplitudes[:6], dbm[:6], phase[:6])
+            pa.correction_factor(p, correction, [0.3, 0.8])
+        else:
+            pa.correction(p, code, amplitudes, dbm, phase)
+
+
+def test_dynamic_carries_the_correction(p):
+    code = 45
+    dbm, phase, _, _ = transistor_points(p, code)
+    correction = pa.correction(p, code, AMPLITUDES, dbm, phase)
+    for a in (0.187, 0.5719):
+        x = np.full(400, a * np.exp(0.7j))
+        out = pa.dynamic(p, x, 200e6, code, correction=correction)
+        expected = pa.static(p, a, code, correction) * np.exp(0.7j)
+        assert np.max(np.abs(out - expected)) < 1e-6
 
 
 # calibration search
@@ -250,27 +389,33 @@ def test_buffer_small_step_is_dead_time_and_lag(p):
     assert (at_tau - 1.0) / 0.01 == pytest.approx(1 - math.exp(-1), abs=0.01)
 
 
-def test_buffer_large_step_slews(p):
+@pytest.mark.parametrize("low,high", [(1.0, 2.45), (2.45, 1.0)])
+def test_buffer_large_steps_slew_at_their_own_rates(p, low, high):
+    # 0.3 V/ns up and 0.22 V/ns down in the case; a swapped pair misses by 36 %
     dt = 0.005
-    source = np.full(40000, 1.0)
-    source[10000:] = 2.45
+    source = np.full(40000, low)
+    source[10000:] = high
     vg = pa.buffer_response(p, source, dt)
     start = 10000 + p.dead_ns / dt
     rate = (vg[int(start + 2.0 / dt)] - vg[int(start + 1.0 / dt)]) / 1.0
-    assert rate == pytest.approx(p.slew_v_per_ns, rel=0.01)
-    assert vg[-1] == pytest.approx(2.45, abs=1e-4)
+    expected = p.slew_up_v_per_ns if high > low else -p.slew_down_v_per_ns
+    assert rate == pytest.approx(expected, rel=0.01)
+    assert vg[-1] == pytest.approx(high, abs=1e-4)
 
 
-def test_lag_matches_the_sample_by_sample_recursion():
+@pytest.mark.parametrize("rise,fall", [(0.08, 0.03), (0.03, 0.08)])
+def test_lag_matches_the_sample_by_sample_recursion(rise, fall):
     rng = np.random.default_rng(3)
     values = np.repeat(rng.uniform(0.7, 2.45, 300), rng.integers(1, 60, 300))
-    alpha, limit, state = 0.19, 0.08, 1.2
-    out = pa.lag(values, alpha, limit, state)
+    alpha, state = 0.19, 1.2
+    out = pa.lag(values, alpha, rise, fall, state)
     expected = []
     for target in values:
-        state += max(-limit, min(limit, alpha * (target - state)))
+        state += max(-fall, min(rise, alpha * (target - state)))
         expected.append(state)
     assert np.max(np.abs(out - np.array(expected))) < 1e-9
+    assert np.max(np.diff(out)) == pytest.approx(rise, rel=1e-9)
+    assert np.min(np.diff(out)) == pytest.approx(-fall, rel=1e-9)
 
 
 @pytest.mark.parametrize("a", [0.3, 0.8])
@@ -305,7 +450,7 @@ def test_mode_change_is_limited_by_the_slewing_cascode(p):
     # one sample a cycle, so the model runs without resampling; the sampled step is taken at
     # its middle, and a slow slew keeps that half-sample convention inside the tolerance. The
     # lead is off, since a led VENV would reach its top before the mode changes
-    q = p.but(slew_v_per_ns=0.1)
+    q = p.but(slew_up_v_per_ns=0.1)
     count = 2400
     a = np.full(count, 0.3)
     a[1200:] = 0.8
@@ -313,12 +458,12 @@ def test_mode_change_is_limited_by_the_slewing_cascode(p):
     dt = 1e9 / q.f_rf_hz
     tap = float(pa.tap_vg(q, pa.venv_over_vb(q, 0.3), 47))
     master = float(pa.master(q, 0.8)[0])
-    top = q.slave_vout_v[-1]
     assert out[1199] == pytest.approx(float(pa.slave(q, 0.3, 47)[0]), rel=1e-6)
     for ns in (1.0, 3.0, 6.0):
         index = 1200 + int(round((q.dead_ns + ns) / dt))
-        vg = tap + q.slew_v_per_ns * ((index - 1199.5) * dt - q.dead_ns)
-        expected = master * float(pa.slave_at_vg(q, vg)[0]) / top
+        vg = tap + q.slew_up_v_per_ns * ((index - 1199.5) * dt - q.dead_ns)
+        expected = float(pa.master_at_vg(q, 0.8, vg)[0])
+        assert expected < 0.95 * master
         assert out[index] == pytest.approx(expected, rel=0.03)
     assert out[1200 + int(40 / dt)] == pytest.approx(master, rel=1e-4)
 
@@ -398,12 +543,56 @@ def test_replay_ranks_predistortion_and_lead(short_replay):
     assert short_replay.point(lead=False)["evm_pct"] > 1.5 * with_pd
 
 
+@pytest.mark.parametrize("evm", [[1.2, 2.5, 1.9], [1.9, 2.5, 1.2], [2.5, 1.2, 1.9], [1.2, 1.9, 2.5]])
+def test_worst_of_three_codes(evm):
+    points = {c: {"evm_pct": value, "pavg_dbm": 10.0 + k} for k, (c, value) in enumerate(zip((43, 44, 45), evm))}
+    code, point = replay.worst(points)
+    assert point["evm_pct"] == 2.5
+    assert code == (43, 44, 45)[evm.index(2.5)]
+    assert point["pavg_dbm"] == 10.0 + evm.index(2.5)
+
+
+def test_neighbour_codes_stay_in_range(p):
+    assert replay.neighbour_codes(p, 44) == [43, 44, 45]
+    assert replay.neighbour_codes(p, 0) == [0, 1]
+    assert replay.neighbour_codes(p, 63) == [62, 63]
+
+
+def test_on_transistors_plays_each_code_through_one_table(p, monkeypatch):
+    made = []
+
+    class Recorder(replay.Replay):
+        def __init__(self, p, code, symbols, seed, table_code, correction):
+            made.append((code, table_code, correction))
+            self.code = code
+
+        def point(self):
+            return {"evm_pct": {43: 2.0, 44: 1.5, 45: 2.7}[self.code], "pavg_dbm": self.code / 10}
+
+        def pavg_at_evm(self):
+            return {43: 7.0, 44: 7.5, 45: 6.8}[self.code]
+
+    monkeypatch.setattr(replay, "Replay", Recorder)
+    result = replay.on_transistors(p, 47, 44, "correction")
+    assert made == [(43, 47, "correction"), (44, 47, "correction"), (45, 47, "correction")]
+    assert (result["code"], result["evm_pct"], result["pavg_dbm"]) == (45, 2.7, 4.5)
+    assert result["pavg_evm5_dbm"] == 6.8
+
+
+def test_table_from_another_code_costs_evm(p):
+    code = pa.search(p)
+    own = replay.Replay(p, code, symbols=24).point()["evm_pct"]
+    lower = replay.Replay(p, code - 1, symbols=24, table_code=code).point()["evm_pct"]
+    assert lower > own + 0.1
+
+
 def test_cli_prints_every_figure():
     run = subprocess.run([sys.executable, "-m", "model", str(CASE), "--symbols", "16"], cwd=ROOT,
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-    for name in ("evm_pct", "evm_no_pd_pct", "evm_no_lead_pct", "pavg_evm5_dbm", "model_code",
+    for name in ("evm_ideal_table_pct", "evm_lsb_pct", "evm_no_pd_pct", "evm_no_lead_pct",
+                 "pavg_evm5_ideal_table_dbm", "model_code",
                  "model_step_db", "model_step_worst_db"):
         assert math.isfinite(float(figures[name]))
     assert int(figures["model_code"]) == pa.search(params.load(CASE))

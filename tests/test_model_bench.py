@@ -97,6 +97,11 @@ SLAVE_LEVELS = [("slave", 0.4, 0.9, 0.8, -15.0, 185.0),
 MASTER_LEVELS = [("master", 150.0, 2.45, 1.9, 160.0, 140.0),
                  ("master", 208.3, 2.45, 2.2, 170.0, 200.0),
                  ("master", 120.0, 2.45, 1.5, -175.0, 110.0)]
+# master widths with VG from the tap: (tap, input width), VG, amplitude, phase, DP width
+GRID_LEVELS = [("grid", (1.05, 208.3), 2.05, 1.6, 150.0, 197.0),
+               ("grid", (0.7, 208.3), 1.70, 1.1, 140.0, 196.0),
+               ("grid", (0.7, 120.0), 1.71, 0.7, 170.0, 107.0),
+               ("grid", (1.05, 120.0), 2.04, 0.9, 175.0, 108.0)]
 
 
 def core_run(levels, length=3e-9):
@@ -111,16 +116,17 @@ def core_run(levels, length=3e-9):
         columns["vb"][inside] = 0.75 + 0.01 * k
         columns["dp"][inside] = pulses(time[inside], low * 1e-12)
         start = k * length + 0.3e-9
-        windows.append({"mode": mode, "tap_v": setting if mode == "slave" else None,
-                        "pw_in_ps": setting if mode == "master" else 185.0,
-                        "start_ns": start * 1e9, "stop_ns": (start + 6 * T_RF) * 1e9})
+        tap, width = {"slave": (setting, 185.0), "master": (None, setting), "grid": setting}[mode]
+        windows.append({"mode": "slave" if mode == "slave" else "master", "tap_v": tap,
+                        "pw_in_ps": width, "start_ns": start * 1e9, "stop_ns": (start + 6 * T_RF) * 1e9})
     return {"time": time, **columns}, {"f_rf_hz": F0, "cycles": 6, "windows": windows}
 
 
 @pytest.mark.parametrize("master", [MASTER_LEVELS, MASTER_LEVELS[::-1]])
 def test_core_tables_sorted_and_relative_to_the_widest_master(master):
     data, schedule = core_run(SLAVE_LEVELS + master)
-    master_rows, slave_rows = model_bench.core_tables(data, schedule, VDD)
+    master_rows, slave_rows, grid_rows = model_bench.core_tables(data, schedule, VDD)
+    assert grid_rows == []
 
     assert [row["pw_in"] for row in master_rows] == [120.0, 150.0, 208.3]
     assert [row["pw_dp"] for row in master_rows] == pytest.approx([110.0, 140.0, 200.0], abs=0.2)
@@ -144,6 +150,37 @@ def test_core_tables_with_two_levels_in_a_mode_fail(levels):
         model_bench.core_tables(data, schedule, VDD)
 
 
+@pytest.mark.parametrize("grid", [GRID_LEVELS, GRID_LEVELS[::-1]])
+def test_master_grid_from_the_core_run(grid):
+    data, schedule = core_run(SLAVE_LEVELS + MASTER_LEVELS + grid)
+    master_rows, _, grid_rows = model_bench.core_tables(data, schedule, VDD)
+    assert len(master_rows) == 3
+    table = model_bench.grid_table(grid_rows, master_rows)
+    # rows by tap, columns by width; VG is the mean over each row, and each width the DP width
+    # of the VREFH row with the same input width, not the grid's own narrower DP
+    assert table["vg_v"] == pytest.approx([1.705, 2.045], abs=1e-6)
+    assert table["pw_ps"] == pytest.approx([110.0, 200.0], abs=0.2)
+    assert table["vout_v"] == [pytest.approx([0.7, 1.1], rel=1e-3), pytest.approx([0.9, 1.6], rel=1e-3)]
+    # phases against the master output at 208.3 ps (170 degrees)
+    assert table["phase_deg"] == [pytest.approx([0.0, -30.0], abs=0.05), pytest.approx([5.0, -20.0], abs=0.05)]
+
+
+@pytest.mark.parametrize("grid", [GRID_LEVELS[:3], GRID_LEVELS[:2], GRID_LEVELS + GRID_LEVELS[:1]])
+def test_master_grid_with_a_missing_or_repeated_cell_fails(grid):
+    data, schedule = core_run(SLAVE_LEVELS + MASTER_LEVELS + grid)
+    master_rows, _, grid_rows = model_bench.core_tables(data, schedule, VDD)
+    with pytest.raises(MeasureError, match="master grid"):
+        model_bench.grid_table(grid_rows, master_rows)
+
+
+def test_master_grid_without_its_width_at_vrefh_fails():
+    master = MASTER_LEVELS[:2] + [("master", 130.0, 2.45, 1.6, -178.0, 118.0)]
+    data, schedule = core_run(SLAVE_LEVELS + master + GRID_LEVELS)
+    master_rows, _, grid_rows = model_bench.core_tables(data, schedule, VDD)
+    with pytest.raises(MeasureError, match="input width 120"):
+        model_bench.grid_table(grid_rows, master_rows)
+
+
 def test_core_tables_missing_dp_fails():
     data, schedule = core_run(SLAVE_LEVELS + MASTER_LEVELS)
     del data["dp"]
@@ -158,10 +195,11 @@ SCALE = model_bench.BUFFER_CODE / 64
 
 
 def buffer_run(first=1.0, gain=0.97, offset=-0.012, tau=1e-9, dead=0.4e-9, delay=3e-9, slew=0.12e9,
-               tone_shift=0.0, follows=1.0):
+               tone_shift=0.0, follows=1.0, slew_down=0.09e9):
     """The buffer deck's VENV with a VG that lags each step with dead time and a first-order
-    lag, follows the tone after a delay and slews towards VREFH from 335 ns."""
-    time = np.arange(0, 360e-9 + 1e-12, 20e-12)
+    lag, follows the tone after a delay, slews up to VREFH from 335 ns and back down to the
+    tap from 360 ns."""
+    time = np.arange(0, 385e-9 + 1e-12, 20e-12)
     edges = [(30e-9, first, 0.8), (60e-9, 0.8, 0.45), (80e-9, 0.45, 0.2), (100e-9, 0.2, 0.05),
              (120e-9, 0.05, 0.6)]
     corners = [(0.0, first)]
@@ -176,8 +214,11 @@ def buffer_run(first=1.0, gain=0.97, offset=-0.012, tau=1e-9, dead=0.4e-9, delay
         vg += follows * gain * SCALE * (after - before) * (1 - np.exp(-late / tau))
     vg = np.where(time >= 130e-9, VB + offset + gain * SCALE
                   * (0.6 + 0.4 * np.sin(2 * np.pi * 10e6 * (time - 130e-9 - delay))), vg)
+    tap = vg.copy()
     start = np.interp(335e-9, time, vg)
     vg = np.where(time >= 335e-9, np.minimum(start + slew * (time - 335e-9), 2.45), vg)
+    top = np.interp(360e-9, time, vg)
+    vg = np.where(time >= 360e-9, np.maximum(top - slew_down * (time - 360e-9), tap), vg)
     return {"time": time, "vg": vg, "venv": VB + span + tone, "vbsrc": np.full_like(time, VB), "span": span}
 
 
@@ -191,7 +232,23 @@ def test_buffer_known_answer(first):
     assert figures["lead_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["tau_ns"] == pytest.approx(1.0, abs=0.01)
     assert figures["dead_ns"] == pytest.approx(0.4, abs=0.01)
-    assert figures["slew_v_per_ns"] == pytest.approx(0.12, rel=0.01)
+    assert figures["slew_up_v_per_ns"] == pytest.approx(0.12, rel=0.01)
+    assert figures["slew_down_v_per_ns"] == pytest.approx(0.09, rel=0.01)
+
+
+@pytest.mark.parametrize("up,down", [(0.3e9, 0.2e9), (0.2e9, 0.3e9)])
+def test_buffer_slews_up_and_down_apart(up, down):
+    figures = model_bench.buffer_response(buffer_run(slew=up, slew_down=down))
+    assert figures["slew_up_v_per_ns"] == pytest.approx(up * 1e-9, rel=0.01)
+    assert figures["slew_down_v_per_ns"] == pytest.approx(down * 1e-9, rel=0.01)
+
+
+def test_buffer_vg_that_never_falls_fails():
+    data = buffer_run()
+    late = data["time"] >= 360e-9
+    data["vg"][late] = np.interp(360e-9, data["time"], data["vg"])
+    with pytest.raises(MeasureError, match="does not fall"):
+        model_bench.buffer_response(data)
 
 
 @pytest.mark.parametrize("shift", [-2e-12, 0.0, 2e-12])
@@ -214,7 +271,7 @@ def test_buffer_other_lag_and_slew():
     assert figures["tau_ns"] == pytest.approx(2.0, abs=0.01)
     assert figures["dead_ns"] == pytest.approx(1.0, abs=0.01)
     assert figures["lead_ns"] == pytest.approx(1.5, abs=0.01)
-    assert figures["slew_v_per_ns"] == pytest.approx(0.3, rel=0.01)
+    assert figures["slew_up_v_per_ns"] == pytest.approx(0.3, rel=0.01)
 
 
 @pytest.mark.parametrize("follows", [0.0, 0.2])

@@ -113,3 +113,26 @@ def test_settle_holds_each_code_for_two_strobes(folder):
         assert code == trial["code"]
     assert info["t_stop_ns"] > trials[-1]["stop_ns"] - 3.33
     assert {info["lsb_codes"][0], info["lsb_codes"][1]} <= {t["code"] for t in trials}
+
+
+def test_model_core_grid_takes_vg_from_the_tap(folder):
+    text = (folder / "model_core.inc").read_text()
+    info = json.loads((folder / "model_core.json").read_text())
+    grid = [w for w in info["windows"] if w["mode"] == "master" and w["tap_v"] is not None]
+    assert sorted((w["tap_v"], w["amplitude"]) for w in grid) == sorted(
+        (tap, width) for tap in stimulus.MODEL_GRID_TAPS for width in stimulus.MODEL_GRID_WIDTHS)
+    taps = [w["tap_v"] for w in grid]
+    assert max(abs(b - a) for a, b in zip(taps, taps[1:])) <= 0.35 + 1e-9
+
+    def level(name, t):
+        points = [(time, value) for time, value in source_points(text, name) if time <= t]
+        return points[-1][1]
+
+    # the select is high in slave and grid windows, low in the master windows at VREFH, and the
+    # tap holds the window's own level while it is measured
+    for window in info["windows"]:
+        middle = (window["start_ns"] + window["stop_ns"]) / 2 * 1e-9
+        on_tap = window["mode"] == "slave" or window["tap_v"] is not None
+        assert level("vtapsel", middle) == ("{vdd}" if on_tap else "0")
+        if on_tap:
+            assert float(level("vtap", middle)) == pytest.approx(window["tap_v"])

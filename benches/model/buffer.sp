@@ -1,4 +1,4 @@
-huncasc model buffer: VENV-to-VG delay, small-step response and slew on the cascode gates
+huncasc model buffer: VENV-to-VG delay, small-step response and slews on the cascode gates
 * The DAC and buffer as in the top, VB from the whole-circuit replica, the cascode gates of the
 * core as the load with the switches held off.
 
@@ -21,8 +21,9 @@ vspan span_s vbsrc pwl(0 1.0 30n 1.0 30.05n 0.8 60n 0.8 60.05n 0.45 80n 0.45 80.
 vtone venv_s span_s sin(0 0.4 10meg 130n)
 rvenv venv_s venv 20
 
-* SLAVE high until 335 ns, then VREFH takes VG; CODE 48
-vslave slave_s 0 pwl(0 {vdd} 335n {vdd} 335.05n 0)
+* SLAVE high until 335 ns, so VREFH takes VG and it slews up, then high again from 360 ns for
+* the slew down to the tap; CODE 48
+vslave slave_s 0 pwl(0 {vdd} 335n {vdd} 335.05n 0 360n 0 360.05n {vdd})
 rslave slave_s slave 1k
 vcode5 code5_s 0 {vdd}
 rcode5 code5_s code5 1k
@@ -43,10 +44,10 @@ cwvg vg 0 50f
 .control
 save v(vg) v(venv) v(vbsrc) v(span_s)
 option klu
-tran 20p 360n 0 50p
+tran 20p 385n 0 50p
 
 let t_end = time[length(time)-1]
-if t_end < 359.9e-9
+if t_end < 384.9e-9
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end

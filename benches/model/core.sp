@@ -1,4 +1,4 @@
-huncasc model core: output amplitude and phase against pulse width (master) and VG (slave)
+huncasc model core: output amplitude and phase against pulse width (master) and VG (slave and master)
 * drv, core and match with the detector as the outputs' load. The bench drives SLAVE and VG, the
 * latter behind 50 ohm onto a copy of the buffer's 13 pF bypass, so that every level settles in
 * a nanosecond and the ripple meets about the buffer's impedance at RF. The buffer's own transfer
@@ -18,8 +18,9 @@ evb vbsrc 0 vbrep 0 1
 vhold hold_s 0 {vdd}
 rhold hold_s hold 500
 
-* VG: the tap in slave mode, VREFH in master mode, as the DAC's own mux selects
-bvg vg_s 0 v = v(slave_s) > {vdd/2} ? v(tap_s) : v(vrefh_s)
+* VG: the tap in slave mode, VREFH in master mode, as the DAC's own mux selects. The last master
+* widths take the tap too, for the output while VG slews up to VREFH.
+bvg vg_s 0 v = v(tapsel) > {vdd/2} ? v(tap_s) : v(vrefh_s)
 rvg vg_s vg 50
 xcb0 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb1 vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -17,7 +17,7 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
                                              │ VG                   │ OUTP,OUTN
  VENV,VB ─►┌───────────┐ VDAC ┌───────────┐  │                 ┌────▼────┐ VDET  ┌───────┐
  VREFH   ─►│ dac       ├─────►│ buf       ├──┘                 │ det     ├──────►│ cmp   ├─► CMP
-           │ R-string, │      │ Miller,   │                    │ Gilbert ├──────►│Strong-│◄─ CLK
+           │ R-string, │      │ Miller,   │                    │ diode   ├──────►│Strong-│◄─ CLK
            │ VG mux    │      │ VG bypass │                    │ hold    │ VHOLD │ ARM   │
            └─────▲─────┘      └───────────┘                    └────▲────┘       └───────┘
                  │ CODE[5:0], SLAVE                                 │ HOLD
@@ -115,7 +115,10 @@ whole resistance extraction at every corner (about 7 minutes a run), and the pea
 
 The tests of the measurement, stimulus, model, flow and plot scripts:
 
-    python3 -m pytest -q tests
+    make test
+
+Every make target installs the pinned Python packages of `requirements.txt` where they are
+missing, into the `python3` on the PATH (or `make PYTHON=...`), before its first use.
 
 The project needs the `signoff` command, which judges every row of the specification at every
 corner (`signoff run signoff/huncasc.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF
@@ -126,7 +129,7 @@ drawn core's current paths to the kit's electromigration limits, and the core_wi
 `signoff/core.toml` holds the on-resistance that the core's wiring adds. The other
 tools are ngspice with its d_cosim and Icarus Verilog, on the SKY130 PDK under `$PDK_ROOT`,
 Magic, Netgen and KLayout for the drawn core, the OpenROAD flow scripts under `$FLOW_HOME` with
-OpenROAD and Yosys for the logic, and Python 3 with NumPy, gdstk, matplotlib and pytest.
+OpenROAD and Yosys for the logic, and Python 3 with pip.
 
 ## Files
 
