@@ -76,12 +76,12 @@ Results
 -------
 
 These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of
-commit 91e9646, on 2026-12-22, with the verdict SIGNOFF PASS. The core was simulated from its
+commit fa1e059, on 2026-12-23, with the verdict SIGNOFF PASS. The core was simulated from its
 finger-merged extraction with each terminal group's resistance from the resistance extraction, and
 every other block from its schematic. The Status column is signoff's wording: it reads "on the
 schematic", while the run's notes list the cells simulated from schematics and the core is not
 among them. The EVM, average power and model rows are figures of the behavioural model, and its EVM
-is an estimate, not a measurement. The rows marked Recorded have no limit.
+is an estimate, not a measurement (Model, below). The rows marked Recorded have no limit.
 
 .. list-table::
    :header-rows: 1
@@ -96,43 +96,43 @@ is an estimate, not a measurement. The rows marked Recorded have no limit.
      - Status
    * - Peak differential output power into 50 ohm, extracted core
      - at least 12
-     - 12.664
+     - 12.763
      - dBm
      - ss_hot
-     - 12.664
-     - 13.941
+     - 12.763
+     - 14.101
      - met on the schematic
    * - Power-added efficiency at peak, extracted core
      - at least 20
-     - 22.896
+     - 22.917
      - %
      - ss_hot
-     - 22.896
-     - 27.244
+     - 22.917
+     - 27.631
      - met on the schematic
    * - Total DC power at peak, all supplies, typical
      - at most 100
-     - 88.245
+     - 88.998
      - mW
      - tt
-     - 88.245
-     - 88.245
+     - 88.998
+     - 88.998
      - met on the schematic
    * - Largest cascode drain-to-gate voltage at peak, extracted core
      - at most 5
-     - 3.5165
+     - 3.5638
      - V
      - ff_hot
-     - 2.3067
-     - 3.5165
+     - 2.3548
+     - 3.5638
      - met on the schematic
    * - Largest switch drain-source voltage at peak, extracted core
      - at most 1.98
-     - 1.8598
+     - 1.8169
      - V
      - ff_hot
-     - 1.5818
-     - 1.8598
+     - 1.5506
+     - 1.8169
      - met on the schematic
    * - AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes)
      - at least 1
@@ -144,11 +144,11 @@ is an estimate, not a measurement. The rows marked Recorded have no limit.
      - met on the schematic
    * - Output span of that monotonic AM-AM, peak over lowest amplitude
      - at least 30
-     - 31.765
+     - 32.678
      - dB
      - ss_cold
-     - 31.765
-     - 34.6
+     - 32.678
+     - 35.33
      - met on the schematic
    * - Calibration finished, from the release of reset
      - at most 150
@@ -160,43 +160,43 @@ is an estimate, not a measurement. The rows marked Recorded have no limit.
      - met on the schematic
    * - Output step across the mode boundary after calibration
      - at least -1, at most 1
-     - -0.17141
+     - -0.21146
      - dB
      - ss_hot
-     - -0.17141
-     - -0.0024605
+     - -0.21146
+     - -0.017522
      - met on the schematic
    * - The same step over a fixed-seed mismatch run, comparator and detector included
      - at least -1, at most 1
-     - -0.42026
+     - -0.26173
      - dB
-     - tt sample 2
-     - -0.42026
-     - 0.21758
+     - tt sample 1
+     - -0.26173
+     - 0.040596
      - met on the schematic
    * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
      - at most 3
-     - 1.0164
+     - 1.7142
      - %
-     - ss_cold
-     - 0.91431
-     - 1.0164
+     - ss_hot
+     - 1.4229
+     - 1.7142
      - met on the schematic
    * - Stretch: average output power with EVM under 5 %, on the model
      - at least 6
-     - 7.3941
+     - 7.2597
      - dBm
      - ss_hot
-     - 7.3941
-     - 8.6554
+     - 7.2597
+     - 8.6941
      - met on the schematic (stretch)
    * - Model AM-AM against the transistors at eight amplitudes
      - at most 0.5
-     - 0.25689
+     - 0.29572
      - dB
      - ss_hot
-     - 0.098555
-     - 0.25689
+     - 0.12107
+     - 0.29572
      - met on the schematic
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical
      - at least 1
@@ -216,11 +216,11 @@ is an estimate, not a measurement. The rows marked Recorded have no limit.
      - met on the schematic
    * - Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates
      - at least 45
-     - 58.966
+     - 58.751
      - deg
      - ff_hot
-     - 58.966
-     - 63.992
+     - 58.751
+     - 63.812
      - met on the schematic
    * - Failures of the calibration logic's self-checking bench
      - at most 0
@@ -280,82 +280,83 @@ is an estimate, not a measurement. The rows marked Recorded have no limit.
      - met
    * - Recorded: H2 of the differential output at peak, extracted core
      - no limit
-     - -52.419
+     - -50.109
      - dBc
      - tt
-     - -57.63
-     - -46.019
+     - -55.196
+     - -43.759
      - measured on the schematic (stretch)
    * - Recorded: H3 of the differential output at peak, extracted core
      - no limit
-     - -42.474
+     - -42.543
      - dBc
      - tt
-     - -44.461
-     - -39.231
+     - -44.028
+     - -39.599
      - measured on the schematic (stretch)
    * - Recorded: H3 power into the 50 ohm load at peak, extracted core
      - no limit
-     - -28.678
+     - -28.606
      - dBm
      - tt
-     - -31.539
-     - -25.29
+     - -31.036
+     - -25.497
      - measured on the schematic (stretch)
    * - Recorded: 4.8 GHz common mode on each output at peak, extracted core
      - no limit
-     - 0.47294
+     - 0.40596
      - V
      - tt
-     - 0.37835
-     - 0.57019
+     - 0.30673
+     - 0.51137
      - measured on the schematic (stretch)
    * - Recorded: that common mode against the larger output's fundamental, extracted core
      - no limit
-     - -4.2935
+     - -5.8275
      - dBc
      - tt
-     - -5.3696
-     - -2.8449
+     - -7.297
+     - -4.0293
      - measured on the schematic (stretch)
    * - Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core
      - at most 5
-     - 3.8051
+     - 3.9002
      - V
      - ff_hot
-     - 2.6494
-     - 3.8051
+     - 2.7448
+     - 3.9002
      - met on the schematic
    * - Largest switch drain-source voltage in the first 2 ns of a burst, extracted core
      - at most 1.98
-     - 1.8904
+     - 1.8463
      - V
      - ff_hot
-     - 1.6105
-     - 1.8904
+     - 1.5716
+     - 1.8463
      - met on the schematic
    * - Worst wiring section of the drawn core, current over the kit's electromigration limit at peak
      - at most 1
-     - 0.6283
+     - 0.51949
      -
-     - ff_hot
-     - 0.5875
-     - 0.6283
+     - ss_cold
+     - 0.49383
+     - 0.51949
      - met on the schematic
-
-At the typical corner the found code is 51 and the step -0.13 dB. Over the eight mismatch samples
-the code is 50 to 53 and the step -0.42 to +0.22 dB. The first 2 ns of the peak run, from rest,
-reach 1.89 V of switch drain-source voltage and 3.81 V of cascode drain-to-gate voltage at ff_hot,
-held by rows of our own. The model's AM-AM lies within 0.26 dB of the transistors at every corner,
-and its EVM with predistortion is 0.91 to 1.22 %. Without predistortion the replay gives 12 to 14 %,
-and with predistortion but no VENV lead 2.6 to 3.4 %.
+At the typical corner the found code is 52 and the step -0.02 dB. Over the eight mismatch samples
+the code is 50 to 52 and the step -0.26 to +0.04 dB. The first 2 ns of the peak run, from rest,
+reach 1.85 V of switch drain-source voltage and 3.90 V of cascode drain-to-gate voltage at ff_hot,
+held by rows of our own. The model's AM-AM lies within 0.30 dB of the transistors at every corner,
+and its EVM with predistortion, replayed on the model corrected to the transistors at the found
+code and one LSB either side, is 1.42 to 1.71 % (0.87 to 1.30 % through the model's exact inverse).
+Without predistortion the replay gives 12.6 to 14.4 %, and with predistortion but no VENV lead 2.6
+to 3.3 %.
 
 The core's own configuration, ``signoff/core.toml``, judges the drawn core alone: DRC in KLayout and
-Magic, LVS, and its switch and cascode on-resistance on signoff's resistance extraction, 20.1 to
-26.9 ohm. That misses the 25 ohm of our own row at ss_hot and stands in the pending list. About
-1 ohm of it is the drawn wiring, which a second row holds to 23.6 ohm, and 4.2 ohm is the
-extraction's resistance from each finger's source and drain to its metal stripe. The whole-circuit
-benches simulate that resistance too (Layout, below), so every row above includes it.
+Magic, LVS, and its switch and cascode on-resistance on signoff's resistance extraction, 17.9 to
+24.6 ohm against 25 ohm. About 0.3 ohm of it is the drawn wiring, which a second row holds to 22.8
+ohm, and about 2.8 ohm the extraction's resistance from each finger's source and drain to its metal
+stripe. The whole-circuit benches simulate that resistance too (Layout, below), so every row above
+includes it. It ended SIGNOFF PASS in the same CI run.
 
 Harmonics and common mode
 -------------------------
@@ -364,19 +365,19 @@ The two class-E halves switch half an RF period apart, each into one output. The
 are in antiphase like the fundamental and appear between OUTP and OUTN, while their even harmonics
 are in phase and appear as a common mode on both pins. The 50 ohm differential load carries no
 common-mode current, and the 20 fF of pad a side hardly any, so nothing terminates the 4.8 GHz
-common mode. It stands on each output at 0.38 to 0.57 V, only 2.8 to 5.4 dB below that output's
-fundamental, while H2 of the differential output is at least 46 dB below the carrier.
+common mode. It stands on each output at 0.31 to 0.51 V, only 4.0 to 7.3 dB below that output's
+fundamental, while H2 of the differential output is at least 43 dB below the carrier.
 
 =======  =========  =========  =========  ===============  ===============
 Corner   H2         H3         H3         2f0 common mode  2f0 common mode
 =======  =========  =========  =========  ===============  ===============
-tt       -52.4 dBc  -42.5 dBc  -28.7 dBm  0.473 V          -4.3 dBc
-ss_cold  -57.6 dBc  -44.5 dBc  -31.0 dBm  0.402 V          -5.4 dBc
-ss_hot   -56.3 dBc  -44.2 dBc  -31.5 dBm  0.378 V          -5.1 dBc
-ff_hot   -46.0 dBc  -39.2 dBc  -25.3 dBm  0.570 V          -2.8 dBc
+tt       -50.1 dBc  -42.5 dBc  -28.6 dBm  0.406 V          -5.8 dBc
+ss_cold  -55.2 dBc  -44.0 dBc  -30.4 dBm  0.328 V          -7.3 dBc
+ss_hot   -54.3 dBc  -43.8 dBc  -31.0 dBm  0.307 V          -7.0 dBc
+ff_hot   -43.8 dBc  -39.6 dBc  -25.5 dBm  0.511 V          -4.0 dBc
 =======  =========  =========  =========  ===============  ===============
 
-These come from the peak bench of the CI run on commit 91e9646, over the same 16 RF cycles before
+These come from the peak bench of the CI run on commit fa1e059, over the same 16 RF cycles before
 24 ns as the output power row, and CI records them as rows with no limit. H2 and H3 are those of
 OUTP - OUTN against its fundamental, and H3 in dBm is its power into the 50 ohm load. The common
 mode is the 4.8 GHz amplitude of (OUTP + OUTN) / 2, and in dBc it is compared with the larger of
@@ -384,14 +385,17 @@ the two outputs' fundamentals.
 
 The balun and output filter that follow OUTP and OUTN must handle two things. The balun must
 reject the 4.8 GHz common mode, which is nearly as large as the fundamental on each pin. The filter
-must reject H3, which leaves the IP 39.2 dB below the carrier (-25.3 dBm) at ff_hot, and H2, which
-is 46.0 dB below it there.
+must reject H3, which leaves the IP 39.6 dB below the carrier (-25.5 dBm) at ff_hot, and H2, which
+is 43.8 dB below it there. With the diode detector the common
+mode is 0.06 V lower at ff_hot than with the Gilbert detector on the same drawing, so its
+couplers load it a little more.
 
 A load that does not reject the common mode shows what is at stake. In the split-load case the
 50 ohm is split into 25 ohm from each output to ground. The differential signal sees the same
 50 ohm, but the common mode now has 12.5 ohm to ground. ``make split`` runs it outside CI as the
 peak bench with its differential resistor opened and the two 25 ohm resistors added (bench
-peak_split of ``benches/split/huncasc_split.toml``, at ff_hot and tt, on commit 43e8fb5).
+peak_split of ``benches/split/huncasc_split.toml``, at ff_hot and tt, on commit 43e8fb5, with the
+first rewired drawing and the Gilbert detector; it was not run again).
 
 ======================================  ==============  ==============  ==============  ==============
 Figure                                  ff_hot, 50 ohm  ff_hot, split   tt, 50 ohm      tt, split
@@ -414,7 +418,7 @@ at 4.8 GHz, together with the filter's loss there, sets how much of it reaches t
 
 The specification's limits on the cascode drain-to-gate voltage (5.0 V) and the switch
 drain-source voltage (1.98 V) are held over the first 2 ns of a burst as well, by rows of our
-own. At ff_hot the switch drain reaches 1.89 V there, against 1.86 V over the last 16 cycles.
+own. At ff_hot the switch drain reaches 1.85 V there, against 1.82 V over the last 16 cycles.
 
 Curves
 ------
@@ -566,7 +570,7 @@ cell, and the p inverters' sources into a second one. Their ends are the pins, s
 be connected on both sides of the cell. The switch drains reach the cascode sources on met4 plates.
 XN leaves on a met4 neck and XP on a met5 bus, both at the top edge, and VG on a met3 strap at the
 left side. The tap rings carry body current only. The em bench holds every strap and via array on
-those paths to the kit's limits at every corner, with the worst at 0.63 of its limit (ff_hot).
+those paths to the kit's limits at every corner, with the worst at 0.52 of its limit (ss_cold, ff_hot).
 
 Every bench that holds the core simulates its finger-merged extraction, with one resistor in front
 of each merged terminal taken from signoff's resistance extraction. That netlist gives the whole

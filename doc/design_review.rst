@@ -11,8 +11,8 @@ extracted core) was read by one fresh reviewer with only the specification and t
 added DR-12 to DR-15. Once the specification stood, the drawn core was read with the peak runs'
 currents and the changed plan by a fresh reviewer, which added DR-16 to DR-23: the core's wiring,
 the diode detector with its slope and its common-mode reading, and the run's CPU time. Every fix
-below is in the design except DR-23's tightened limit, which the table explains; no limit of the
-specification was eased.
+below is in the design except DR-21's CPU time and DR-23's tightened limit, which the table
+explains; no limit of the specification was eased.
 
 Severity says what the fault would have blocked. The last column names the test or run that covers
 the case, and the figures it gave are in the design notes.
@@ -130,7 +130,8 @@ the case, and the figures it gave are in the design notes.
      - The detector squares OUTP - OUTN in a Gilbert cell fed by 5 % MIM couplers. Each pair sees
        the common mode on both gates alike, its tail current is set by a cascode over a resistor,
        and a replica node feeds the tail's charging current, so the current split does not
-       follow the common mode. A differential output stage drives VDET.
+       follow the common mode. A differential output stage drives VDET. The diode detector of
+       DR-18 has since replaced it, with the same cases.
      - det deck with a 0.5 V 4.8 GHz common-mode tone at four phases and the master's tone
        against the slave's, within a quarter LSB at every corner; system deck's found code
        against the codesweep crossing
@@ -211,8 +212,10 @@ the case, and the figures it gave are in the design notes.
    * - DR-21
      - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes.
      - CI on a two-core machine
-     - The run was brought to 114 to 121 CPU-minutes by the earlier work (selected-stream
-       drive, the reduced extraction); each addition is timed on the deck logs of a CI run.
+     - The earlier work brought the run to 114 to 121 CPU-minutes (selected-stream drive,
+       the reduced extraction). The CI run on commit fa1e059, with the diode detector, the
+       buffer probe, the model's new windows and the larger resistance extraction, read 149.3,
+       so the fix is not yet in place.
      - the CPU-minutes by deck that CI prints
    * - DR-22
      - The current-density check left out VG and the rings. The cascodes' gate capacitance
@@ -333,8 +336,9 @@ are in the design notes (core wiring).
      - Met3 and met4 straps over the source trunks, via arrays sized from the currents with 1.5
        to spare, met5 straps whose ends are the pins at both sides of the cell. The rings carry
        body current only.
-     - em bench (worst path 0.63 of the kit's limit at ff_hot); core_ron_wiring; the wiring's
-       resistance alone costs 0.11 to 0.12 dB of peak at tt and ss_hot
+     - em bench (worst path 0.52 of the kit's limit, ss_cold and ff_hot); core_ron_wiring;
+       the wiring's resistance alone cost 0.11 to 0.12 dB of peak at tt and ss_hot on the
+       first rewired drawing
    * - R2
      - XP and XN trunks, the switch-drain risers and the met1 drain stripes over their limits
        (DR-17).
@@ -435,8 +439,9 @@ code sweep at every corner. The figures are in the design notes (detector, whole
        moved up by 2.0 to 3.5 codes. The code sweep's master output at A_b also lies 0.05 to
        0.18 dB below the system deck's, whose pulse streams come from the stimulus, and that
        is 0.3 to 1.0 code. In the system deck's own terms, the slave output at the found code
-       lies 0.02 to 0.21 dB below the master output at every corner, within one LSB below, as
-       a truncating search leaves it. So the search is right, and no change was made.
+       lies 0.02 to 0.21 dB below the master output at every corner, as a truncating search
+       leaves it: within one LSB at three corners and 1.2 LSB at ss_hot (0.173 dB per LSB).
+       No change was made to the search.
      - system deck's step_db, and the code sweep, at every corner (design notes, whole circuit)
    * - R3
      - MODE is obeyed only from the first falling CLK edge after DONE, which the Ports table
@@ -476,12 +481,12 @@ had no headroom. The figures are in the design notes (block figures, model, whol
    * - R2
      - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes (DR-21).
      - CI on a two-core machine
-     - The earlier work brought the run to 114 to 121 CPU-minutes on an idle machine (CI runs
-       on commits d63ce7c and 35af473): each long deck drives only the selected stream during
-       calibration, and the core is simulated from the reduced extraction. This work's
-       additions, the probe's copy of the buffer and the model's slew windows and three-code
-       replay, are timed by deck in CI.
-     - CPU-minutes by deck in CI (design notes, whole circuit)
+     - Not met. The earlier work had brought the run to 114 to 121 CPU-minutes on an idle
+       machine (CI runs on commits d63ce7c and 35af473). With the diode detector, the
+       probe, the model's slew windows and three-code replay, and core_ron on the larger
+       resistance extraction of the two-column stripes, the CI run on commit fa1e059 read
+       149.3 CPU-minutes. No deck was shortened yet; the design notes list the next steps.
+     - CPU-minutes by deck in CI, before and after (design notes, whole circuit)
    * - R3
      - The EVM row replayed the model through its own exact inverse at its own code, so the
        boundary step, the code's spread and the model's error never reached it.

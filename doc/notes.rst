@@ -334,8 +334,9 @@ The core's supply pins sat on its tap rings
 Doubled switch stripes broke met2 spacing
    The first rewiring doubled the switch's stripes on met2 as well as the cascode's, which gave
    84 via1 and 336 met2 spacing errors. The switch's 5 um fingers leave only 0.3 um between its
-   drain and source buses, so there is nowhere to double a stripe. Its met1 stripes alone carry
-   0.62 of their limit at ff_hot, and only the cascode's stripes are doubled.
+   drain and source buses, so there is nowhere to double a stripe. Its 0.26 um met1 stripes
+   alone carried 0.62 of their limit at ff_hot, and only the cascode's stripes are doubled. The
+   switch's stripes are 0.59 um wide on met1 now, with two contact columns.
 
 VDD islands overlapped the riser landings
    The met4 islands over the p inverters' source trunk ran into the VDD risers' own via3
@@ -426,10 +427,21 @@ output node is the slow pole), and the VHOLD peak (2.0 to 4.1 mV against 2 mV, t
 kickback through the hold switch, which the Gilbert detector's deck also showed at 3.2 mV). The
 settle deck's two strobes a trial show what the slow settling leaves: at tt the residual between
 a trial's two strobes is 0.10 LSB at most. Wake-up from SLEEP falling to VDET within 1 % takes 57
-to 120 ns, set by the pre-stage's gate bias; asleep the detector draws 1.2 uA at most. A second
-round on the detector (the gate bias kept alive while asleep, charge-balancing dummies on the
-gates, a switched tail) was under way and is not in this design. Each run of the det deck takes
-15 to 19 minutes on one thread.
+to 120 ns, set by the pre-stage's gate bias; asleep the detector draws 1.2 uA at most. Each run
+of the det deck takes 15 to 19 minutes on one thread.
+
+A second round, not in this design, kept the gate-bias replica on while asleep (about 19 uA),
+stopped the pair with switches under its tail and a header over its loads, took the pair's channel
+charge back at wake-up with dummies on the gates, and started the mirrors with kick capacitors. On
+the full deck it woke to within 1 mV in 23.8 to 27.1 ns, and in 32.9 ns at ss_hot, with every
+common-mode move at 0.234 LSB or less. Its switches and kick capacitors, driven from the sleep
+signal's shared inverters, carried the 4.8 GHz tone onto the mirrors and raised the strobe ripple
+from 0.15 to 1.4 to 2.9 mV; inverters of their own brought it back to 0.15 mV at tt in a short
+deck, which was not run at the other corners. The slope, the level and the settling were not
+changed in that round. Short decks at ss_hot showed that the envelope capacitors settle with about
+1.6 ns themselves: 3 by 3 um capacitors gave 6.8 ns, and a DC amplifier with a third of the load at
+three times the current gave 8.1 ns at 19.8 mV/dB. About four times the bridge current with a
+quarter of the envelope capacitance is the estimate for 2 ns, at a cost in slope.
 
 The first cut of the diode detector went through these attempts, each in a short scratch deck:
 
@@ -596,27 +608,35 @@ the three. The correction is interpolated in log A between the points of each mo
 outside them, so it may jump at A_b as the transistors' step does. The old figure, the model
 played through its own exact inverse, is still printed as evm_ideal_table_pct.
 
-The figures of the CI run on commit 91e9646 are below, and the run on commit c0b49ea gave the
-same. The AM-AM error is the largest of the eight levels, model less transistors, and the step
-is the model's own prediction at its code. The EVM is an estimate; its difference between two seeds of the 128-symbol frame was 0.03 to 0.04 %.
+The figures of the CI run on commit fa1e059 are below. The AM-AM error is the largest of the eight
+levels, model less transistors, and the step is the model's own prediction at its code. The EVM
+columns are the replay on the corrected model at the transistor run's code less one LSB, at that
+code and one LSB above it (the row takes the worst), the old replay through the model's exact
+inverse, and the replays without the table and without the lead. Every EVM is an estimate; the
+difference between two seeds of the 128-symbol frame was 0.01 to 0.04 %.
 
-========  ===========  ==========  ==========  =======  =========  ========  =========
-Corner    code, model  AM-AM       model step  EVM (%)  EVM, no    EVM, no   P at 5 %
-          / circuit    error (dB)  (dB)                 table (%)  lead (%)  EVM (dBm)
-========  ===========  ==========  ==========  =======  =========  ========  =========
-tt        51 / 51      -0.17       -0.10       0.97     13.3       2.61      8.53
-ss_cold   46 / 46      +0.23       -0.13       1.02     12.5       2.82      8.16
-ss_hot    58 / 57      +0.26       -0.04       0.91     13.8       3.40      7.39
-ff_hot    58 / 58      -0.10       -0.02       1.22     14.2       2.72      8.66
-========  ===========  ==========  ==========  =======  =========  ========  =========
+========  ===========  ==========  ==========  ==================  =========  =========  ========  =========
+Corner    code, model  AM-AM       model step  EVM at code -1, 0,  EVM, exact EVM, no    EVM, no   P at 5 %
+          / circuit    error (dB)  (dB)        +1 (%)              table (%)  table (%)  lead (%)  EVM (dBm)
+========  ===========  ==========  ==========  ==================  =========  =========  ========  =========
+tt        51 / 52      0.17        -0.15       0.92, 1.07, 1.43    0.95       13.5       2.59      8.36
+ss_cold   46 / 46      0.27        -0.12       1.42, 1.00, 0.93    0.96       12.6       2.78      8.17
+ss_hot    58 / 57      0.30        -0.10       1.71, 1.26, 0.93    0.87       14.1       3.34      7.26
+ff_hot    58 / 58      0.12        -0.04       1.59, 1.27, 1.25    1.30       14.4       2.76      8.69
+========  ===========  ==========  ==========  ==================  =========  =========  ========  =========
+
+The EVM row's figure is thus 1.42 % at ss_cold and 1.71 % at ss_hot against 1.02 % and 0.91 % in
+the CI run on commit 91e9646, where the replay ran through the model's exact inverse. The average
+output power at the row's drive was 4.52, 3.22, 2.26 and 3.97 dBm at the four corners.
 
 The buffer's lead (the 10 MHz tone's delay) was 1.87, 1.96, 2.50 and 1.83 ns, its small-step dead
-time 1.32 to 1.67 ns and lag 0.90 to 1.25 ns, and its slew 0.27 to 0.33 V/ns. The detector's
-output noise from .noise was 0.70 to 1.08 mV rms, and the comparator's offset was zero within the
-ramp's 0.13 mV resolution at every corner, since the corners carry no mismatch. Over 2000 searches
-with that noise the model's worst step was -0.41 dB (ff_hot). With the buffer's Miller capacitors
-drawn ten times too large (the planted fault) the lead grew to 7.1 to 8.2 ns, the transistor run
-calibrated to code 31, and the model's EVM rose to 3.85 % at ss_cold and 3.39 % at ss_hot.
+time 1.33 to 1.68 ns and lag 0.90 to 1.25 ns, and its slew 0.27 to 0.33 V/ns rising and 0.19 to
+0.21 V/ns falling. The detector's output noise from .noise was 0.96 to 1.38 mV rms, and the
+comparator's offset was zero within the ramp's resolution at every corner, since the corners carry
+no mismatch. Over 2000 searches with that noise the model's worst step was -0.27 dB (ss_hot). With
+the buffer's Miller capacitors drawn ten times too large (the planted fault) the transistor run
+calibrated to code 15 at ss_cold in a run outside CI, and the model's EVM rose to 35.8 %, with the
+model's AM-AM 6.7 dB off the transistors'.
 
 Logic
 -----
@@ -657,14 +677,14 @@ match (pa)  3.45 V, 1.68 V              3.44 V, 1.54 V              3.92 V, 1.67
 dac         2.52 ns, monotonic          2.60 ns, monotonic          2.41 ns, monotonic
 buf         57.0 deg, 101.6 MHz         55.6 deg, 98.3 MHz          64.6 deg, 145.1 MHz
             (closed-loop probe)         (closed-loop probe)         (closed-loop probe)
-det         tone 0.185 LSB, window      tone 0.21 LSB, window       tone 0.268 LSB, window
-            0.97 to 1.03 V              0.96 to 1.04 V              1.13 to 1.22 V
+det         not run with the diode      not run with the diode      tone 0.23 LSB, window
+            detector                    detector                    0.95 to 1.24 V
 cmp         1 mV in 0.61 ns at 0.8 V    1 mV in 0.86 ns at 0.8 V    1 mV in 0.52 ns at 0.8 V
 ==========  ==========================  ==========================  ==========================
 
-The det deck's LSB at ff_hot_low and ss_rc_low takes ss_hot's dB per LSB, since it picks the
-corner by temperature and supply; with each crossing's own code sweep (0.206 and 0.228 dB per LSB,
-crossings at codes 54.5 and 53.7, and 44.7 at ff_rc_high) the moves above are 0.185 and 0.21 LSB.
+The Gilbert detector read 0.185, 0.21 and 0.268 LSB at the three crossings. The diode detector
+reads 0.229 LSB at ff_rc_high with the earlier code sweep's 0.2085 dB per LSB, and 0.226 LSB with
+this drawing's (0.211 dB per LSB, crossing at code 47.9).
 The buffer and det figures are from the current buffer and detector; the others are from the
 extracted core before the buffer was recompensated, which they do not contain.
 
@@ -681,54 +701,67 @@ the crossings, and the settle deck's two strobes a trial absorb it at the specif
 Whole circuit
 -------------
 
-These figures come from the CI run on commit 91e9646, with the core simulated from its
-finger-merged extraction with each terminal group's resistance (core wiring, below). The run on
-commit c0b49ea, with the same circuits and benches, gave the same figures. Against the earlier capacitance-only extraction the
-peak is 0.74 to 0.77 dB lower and the calibration finds one or two codes higher.
+These figures come from the CI run on commit fa1e059, with the core simulated from its reduced
+resistance extraction (core wiring, below) and the diode detector.
 
 Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
-after a CLK edge, the slowest case), with CAL_SAT low. The found code and the step were:
+after a CLK edge, the slowest case), with CAL_SAT low. The found code against the code sweep's
+crossing on the same extraction (block figures), with the master and slave outputs at A_b that the
+system deck measures after the calibration:
 
-========  ==========  =========  ===========
-Corner    found code  step (dB)  AM-AM span
-                                 (dB)
-========  ==========  =========  ===========
-tt        51          -0.13      34.0
-ss_cold   46          -0.08      31.8
-ss_hot    57          -0.17      32.6
-ff_hot    58          -0.00      34.6
-========  ==========  =========  ===========
+========  ==========  ========  =============  =============  =========  ===========  ===========
+Corner    found code  crossing  master at A_b  code sweep's   step (dB)  step (LSB)   AM-AM span
+                                (dBm)          master (dBm)                           (dB)
+========  ==========  ========  =============  =============  =========  ===========  ===========
+tt        52          51.5      10.97          10.88          -0.02      -0.08        34.7
+ss_cold   46          45.6      10.61          10.55          -0.05      -0.21        32.7
+ss_hot    57          57.6      10.02          9.97           -0.21      -1.22        33.8
+ff_hot    58          57.3      10.30          10.11          -0.02      -0.10        35.3
+========  ==========  ========  =============  =============  =========  ===========  ===========
 
-The code sweep's crossings (48.5, 43.6, 55.5 and 53.8 in the block figures above) were taken on
-the capacitance-only extraction and were not run again. In the eight mismatch samples at tt the
-code was 50 to 53 and the step -0.42 to +0.22 dB. The AM-AM span fell by 2.4 dB at ss_cold, to
-31.8 dB against the specification's 30, because the peak fell while the slave floor did not.
+The search truncates, so the slave output at the found code should lie within one LSB below the
+master output. In the system deck's own terms it does at three corners and lies 1.2 LSB below at
+ss_hot, where the step is -0.21 dB. Against the code sweep's crossing the found code lies up to
+0.7 code above, because the code sweep's master output at A_b is 0.05 to 0.18 dB below the system
+deck's (its pulse streams come from ideal-edged sources, the system deck's from the stimulus), which
+is 0.3 to 1.0 code. The ff_hot code of 56 against a crossing at 53.8, seen before, compared a code
+found on the reduced resistance extraction with a crossing taken on the capacitance-only one. In the
+eight mismatch samples at tt the code was 50 to 52 and the step -0.26 to +0.04 dB.
 
-Peak (on the reduced extraction): 12.66 to 13.94 dBm, PAE 22.9 to 27.2 %, 88.2 mW at tt, cascode
-drain-to-gate 3.52 V and switch drain-source 1.86 V at ff_hot. The peak run's first 2 ns from rest
-reach 3.81 V and 1.89 V at ff_hot, now held by rows of our own. DC power at ff_hot is 99.7 mW,
-which no row bounds.
+Peak (on the reduced extraction): 12.76 to 14.10 dBm, PAE 22.9 to 27.6 %, 89.0 mW at tt, cascode
+drain-to-gate 3.56 V and switch drain-source 1.82 V at ff_hot. The peak run's first 2 ns from rest
+reach 3.90 V and 1.85 V at ff_hot. DC power at ff_hot is 99.8 mW, which no row bounds. The peak
+deck holds reset, so the detector is awake in it; after a calibration it sleeps, and its 0.8 to
+1.45 mW leave the supply.
 
-CPU time (DR-9, DR-14): in the CI run on commit 91e9646 the huncasc decks' logs add up to 109.1
-CPU-minutes over 62 runs: system 50.1 (12 runs of 226 to 271 s), amam 23.3 (4 runs of 322 to
-393 s), model 20.4 (4 corners; its transistor run took up to 291 s), peak 3.5 (49 to 54 s), buffer
-0.9, em 0.3, and the faults 10.8. The core's configuration added 8.3 CPU-minutes, nearly all of it
-core_ron on the resistance extraction (118 to 128 s a corner); core_wiring simulates the reduced
-netlist in under a second. The logic bench takes about a second and the flow bench about 1.5
-CPU-minutes, neither counted by the logs. The whole CI run took 23.6 minutes on 8 cores, and a
-last one on commit d63ce7c gave the same figures in 22.6 minutes and 114.1 CPU-minutes.
+CPU time (DR-9, DR-14, DR-21), from the decks' logs, in CPU-minutes. Before is the CI run on commit
+91e9646, after the CI run on commit fa1e059, both on an idle 8-core machine:
 
-The earlier CI run on commit c0b49ea, on the same machine, with nothing else running that we
-started, took 40 minutes and 202 CPU-minutes: 166.6 for huncasc, every deck about 1.5 times as
-long as above (system 363 to 410 s, amam 503 to 563 s), and 35.1 for the core, whose first
-core_wiring simulated the whole extraction with its terminal resistors set to 0.1 mohm (276 to
-512 s a corner). The machine's speed thus moved by half between two runs of the same decks, so a
-single run's CPU-minutes can't show a change of a few percent. On the deck times of the faster run
-the whole CI stands near 120 CPU-minutes; on the slower one near 170, against the 150 aimed at.
-Earlier runs on commits 8191420, 935a6c1 and f6b941c took 156.2, 157.7 and 135.5 CPU-minutes.
-Driving only the selected stream during calibration saved about 5 % of a system run; ngspice's
-device bypass saved 12 % more at tt but froze the buffer at ss_cold and is not used (see the
-failures above).
+=====================================  ======  =====  ============================================
+Deck                                   before  after  what changed
+=====================================  ======  =====  ============================================
+system (12 runs)                       50.1    55.5   diode detector; 268 to 301 s a run
+amam (4)                               23.3    25.6   diode detector; 352 to 426 s
+model (4 corners)                      20.4    28.1   VG-slew windows (40 ns more in the core deck),
+                                                      both slews, three-code replay
+peak (4)                               3.5     3.8
+buffer (4)                             0.9     1.3    the probe's copy of the buffer
+em (4)                                 0.3     0.3
+faults                                 10.8    17.6   buf_miller_large now calibrates to code 15
+                                                      and its model runs longer
+core: core_ron on the resistance       8.3     16.9   two-column stripes and via blocks, 243 to
+extraction, and core_wiring                           263 s a corner against 118 to 128 s
+total                                  117.4   149.3
+=====================================  ======  =====  ============================================
+
+The run is thus at 149 CPU-minutes, over the 130 aimed at, and each deck of the whole circuit is 10
+to 40 % slower. Part of that may be the machine: the same decks have read 1.5 times apart in two
+runs on this machine. The core's resistance extraction grew with the blocks of cuts and the second
+contact columns, and core_ron on it now takes twice as long. The next steps are a system deck
+that stops once its last figure is measured, a core deck on the resistance extraction that stops
+once the on-resistance has settled, and the model fault at one corner's model run. The logic bench
+takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by the logs. The
+whole CI run took 33.9 minutes on 8 cores.
 
 Core wiring
 -----------
@@ -749,26 +782,29 @@ each drain voltage for the junction current that the tap rings carry. At every s
 layout script lists beside the GDS it reads the strap's width or the via array's cuts from the
 GDS, and compares them with the average and RMS currents. Where a section's current can't be
 measured at a port, the check takes a bound. The switch-drain plates are charged with the cascode
-drain current, and the gate straps with twice VDD's mean square. In the CI run on commit 91e9646
-the worst section stood at 0.60, 0.61, 0.59 and 0.63 of the kit's limit at tt, ss_cold, ss_hot and
-ff_hot. At ff_hot the currents were 16.6 mA average and 25.4 mA RMS in each drain, 37.5 mA average
-in VSS, 15.1 mA RMS in VG and 2.0 mA RMS of junction current a half, and the worst path of each
-kind:
+drain current, and the gate straps with twice VDD's mean square. In the CI run on commit fa1e059
+the worst section stood at 0.50, 0.52, 0.49 and 0.52 of the kit's limit at tt, ss_cold, ss_hot and
+ff_hot (0.60 to 0.63 on the first rewired drawing, before the via blocks and the 12 um VSS strap).
+At ff_hot the currents were 17.2 mA average and 26.0 mA RMS in each drain, 38.7 mA average in VSS,
+15.1 mA RMS in VG and 2.0 mA RMS of junction current a half, and the worst path of each kind:
 
 ===================================  =====
 Path                                 ratio
 ===================================  =====
-via4 under the VSS strap             0.63
-switch stripes at their buses        0.61
-gate straps and risers               0.45
+VSS via3 and via4 under the strap    0.52
+gate straps and risers               0.47
+switch and cascode stripes           0.45
+XP and XN                            0.42
 VG strap and vias                    0.42
-switch-to-cascode plates and vias    0.41
-XP and XN                            0.41
 cascode ring                         0.40
-switch sources' vias                 0.37
-VSS pins and strap                   0.37
+switch-to-cascode plates and vias    0.23
+switch sources' vias                 0.19
+VSS pins and strap                   0.16
 VDD vias and pins                    0.10
 ===================================  =====
+
+The via blocks leave out one cut between blocks, about a sixth of each array, and the check counts
+the cuts drawn.
 
 core_ron with capacitance only (``signoff sim signoff/core.toml core -D par=c``), on the
 resistance extraction (bench core), and with each terminal group's resistance taken from where its

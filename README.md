@@ -29,44 +29,40 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
 ## Results
 
 These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit
-91e9646, on 2026-12-22, on an idle 8-core machine. The whole CI run took 23.6 minutes, and its
-decks' logs add up to 117 CPU-minutes (109.1 for huncasc and 8.3 for the core). The verdict on
-huncasc was SIGNOFF PASS, with every row met and the three planted faults caught. The drawn core's
-own configuration, `signoff/core.toml`, ended SIGNOFF OPEN: DRC in KLayout and Magic, LVS,
-extraction, the wiring's row core_ron_wiring and the layout fault passed, and core_ron on the
-resistance extraction misses its 25 ohm at ss_hot (26.9 ohm), as signoff/pending says. Every bench
-that holds the core simulated its finger-merged extraction with each terminal group's resistance
-from the resistance extraction, and every other block from its schematic. The Status column is
-signoff's own wording: it reads "on the schematic" because the other blocks are schematics, while
-its notes of the run list the cells simulated from schematics, and the core is not among them. The
-EVM, average power and model rows come from the behavioural model, whose EVM is an estimate. The
-rows marked Recorded have no limit. An earlier CI run on commit c0b49ea, with the same circuits
-and huncasc benches, gave the same figures in 40 minutes. Its decks' logs added up to 202
-CPU-minutes: 166.6 for huncasc, each deck about 1.5 times as long as in the later run on the same
-machine, and 35.1 for the core, whose first core_wiring bench simulated the whole resistance
-extraction. That run ended SIGNOFF FAIL on huncasc, because its harmonic figures were goals, which
-see only rows. They are rows with no limit now. A last run on commit d63ce7c, which removed an
-unused import and an unused binding and leaves the drawing unchanged, gave the same figures and
-verdicts in 22.6 minutes and 114 CPU-minutes.
+fa1e059, on 2026-12-23, on an idle 8-core machine. The whole CI run took 33.9 minutes, and its
+decks' logs add up to 149.3 CPU-minutes (132.3 for huncasc and 17.0 for the core), over the 130
+aimed at (design notes, whole circuit). The verdict on huncasc was SIGNOFF PASS, with every row
+met and the three planted faults caught, and the drawn core's own configuration, `signoff/core.toml`,
+also ended SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, core_ron on the resistance
+extraction (24.6 ohm at ss_hot against 25), the wiring's row core_ron_wiring and the layout fault.
+Every bench that holds the core simulated its finger-merged extraction with each terminal group's
+resistance from the resistance extraction, and every other block from its schematic, the diode
+detector among them. The Status column is signoff's own wording: it reads "on the schematic"
+because the other blocks are schematics, while its notes of the run list the cells simulated from
+schematics, and the core is not among them. The EVM, average power and model rows come from the
+behavioural model, whose EVM is an estimate: it replays the model's own predistortion table on the
+model corrected to the transistor run, at its code and one LSB either side. The rows marked
+Recorded have no limit. The pending list holds the diode detector, whose common-mode cases are met
+but whose slope at ss_hot, level, settling and wake-up miss the plan's figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak differential output power into 50 ohm, extracted core | at least 12 | 12.664 | dBm | ss_hot | 12.664 | 13.941 | met on the schematic |
-| Power-added efficiency at peak, extracted core | at least 20 | 22.896 | % | ss_hot | 22.896 | 27.244 | met on the schematic |
-| Total DC power at peak, all supplies, typical | at most 100 | 88.245 | mW | tt | 88.245 | 88.245 | met on the schematic |
-| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 3.5165 | V | ff_hot | 2.3067 | 3.5165 | met on the schematic |
-| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.8598 | V | ff_hot | 1.5818 | 1.8598 | met on the schematic |
+| Peak differential output power into 50 ohm, extracted core | at least 12 | 12.763 | dBm | ss_hot | 12.763 | 14.101 | met on the schematic |
+| Power-added efficiency at peak, extracted core | at least 20 | 22.917 | % | ss_hot | 22.917 | 27.631 | met on the schematic |
+| Total DC power at peak, all supplies, typical | at most 100 | 88.998 | mW | tt | 88.998 | 88.998 | met on the schematic |
+| Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 3.5638 | V | ff_hot | 2.3548 | 3.5638 | met on the schematic |
+| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.8169 | V | ff_hot | 1.5506 | 1.8169 | met on the schematic |
 | AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 31.765 | dB | ss_cold | 31.765 | 34.6 | met on the schematic |
+| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 32.678 | dB | ss_cold | 32.678 | 35.33 | met on the schematic |
 | Calibration finished, from the release of reset | at most 150 | 133.16 | ns | tt | 133.16 | 133.16 | met on the schematic |
-| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.17141 | dB | ss_hot | -0.17141 | -0.0024605 | met on the schematic |
-| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.42026 | dB | tt sample 2 | -0.42026 | 0.21758 | met on the schematic |
-| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.0164 | % | ss_cold | 0.91431 | 1.0164 | met on the schematic |
-| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 7.3941 | dBm | ss_hot | 7.3941 | 8.6554 | met on the schematic (stretch) |
-| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.25689 | dB | ss_hot | 0.098555 | 0.25689 | met on the schematic |
+| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.21146 | dB | ss_hot | -0.21146 | -0.017522 | met on the schematic |
+| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.26173 | dB | tt sample 1 | -0.26173 | 0.040596 | met on the schematic |
+| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.7142 | % | ss_hot | 1.4229 | 1.7142 | met on the schematic |
+| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 7.2597 | dBm | ss_hot | 7.2597 | 8.6941 | met on the schematic (stretch) |
+| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.29572 | dB | ss_hot | 0.12107 | 0.29572 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 58.966 | deg | ff_hot | 58.966 | 63.992 | met on the schematic |
+| Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 58.751 | deg | ff_hot | 58.751 | 63.812 | met on the schematic |
 | Failures of the calibration logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations left by the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -74,14 +70,14 @@ verdicts in 22.6 minutes and 114 CPU-minutes.
 | Worst hold slack, slow corner, 5 % derate | at least 0 | 0.5204 | ns | tt | 0.5204 | 0.5204 | met |
 | Worst setup slack, fast corner, 5 % derate | at least 0 | 0.9228 | ns | tt | 0.9228 | 0.9228 | met |
 | Worst hold slack, fast corner, 5 % derate | at least 0 | 0.1232 | ns | tt | 0.1232 | 0.1232 | met |
-| Recorded: H2 of the differential output at peak, extracted core | no limit | -52.419 | dBc | tt | -57.63 | -46.019 | measured on the schematic (stretch) |
-| Recorded: H3 of the differential output at peak, extracted core | no limit | -42.474 | dBc | tt | -44.461 | -39.231 | measured on the schematic (stretch) |
-| Recorded: H3 power into the 50 ohm load at peak, extracted core | no limit | -28.678 | dBm | tt | -31.539 | -25.29 | measured on the schematic (stretch) |
-| Recorded: 4.8 GHz common mode on each output at peak, extracted core | no limit | 0.47294 | V | tt | 0.37835 | 0.57019 | measured on the schematic (stretch) |
-| Recorded: that common mode against the larger output's fundamental, extracted core | no limit | -4.2935 | dBc | tt | -5.3696 | -2.8449 | measured on the schematic (stretch) |
-| Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core | at most 5 | 3.8051 | V | ff_hot | 2.6494 | 3.8051 | met on the schematic |
-| Largest switch drain-source voltage in the first 2 ns of a burst, extracted core | at most 1.98 | 1.8904 | V | ff_hot | 1.6105 | 1.8904 | met on the schematic |
-| Worst wiring section of the drawn core, current over the kit's electromigration limit at peak | at most 1 | 0.6283 |  | ff_hot | 0.5875 | 0.6283 | met on the schematic |
+| Recorded: H2 of the differential output at peak, extracted core | no limit | -50.109 | dBc | tt | -55.196 | -43.759 | measured on the schematic (stretch) |
+| Recorded: H3 of the differential output at peak, extracted core | no limit | -42.543 | dBc | tt | -44.028 | -39.599 | measured on the schematic (stretch) |
+| Recorded: H3 power into the 50 ohm load at peak, extracted core | no limit | -28.606 | dBm | tt | -31.036 | -25.497 | measured on the schematic (stretch) |
+| Recorded: 4.8 GHz common mode on each output at peak, extracted core | no limit | 0.40596 | V | tt | 0.30673 | 0.51137 | measured on the schematic (stretch) |
+| Recorded: that common mode against the larger output's fundamental, extracted core | no limit | -5.8275 | dBc | tt | -7.297 | -4.0293 | measured on the schematic (stretch) |
+| Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core | at most 5 | 3.9002 | V | ff_hot | 2.7448 | 3.9002 | met on the schematic |
+| Largest switch drain-source voltage in the first 2 ns of a burst, extracted core | at most 1.98 | 1.8463 | V | ff_hot | 1.5716 | 1.8463 | met on the schematic |
+| Worst wiring section of the drawn core, current over the kit's electromigration limit at peak | at most 1 | 0.51949 |  | ss_cold | 0.49383 | 0.51949 | met on the schematic |
 
 ## Running it
 
