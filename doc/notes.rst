@@ -361,6 +361,17 @@ core_ron missed at ss_hot on the resistance extraction
    column for their capacitance at X. core_ron now reads 24.6 ohm at ss_hot (second attempt),
    and the cell grew from 73.0 to 88.0 um in width.
 
+Wider switch units shorted the gate risers
+   With the two-column stripes the switch's B units grew from 9.1 to 16.2 um, so the GP riser at
+   x = 14.85 landed on an N unit, and widening the P gate strap to reach it shorted GP to GN (LVS:
+   seven nfet_01v8 in the layout against six). The riser now stands over the A units at
+   x = 25.5, and the cell edge moved from 36.5 to 44.0 um for the wider cascode row.
+
+The comparator deck's asleep copy doubled the kickback
+   The copy of the comparator that measures the supply asleep first shared the input network of
+   the clocked one, and its sampling switches read as 2.33 mV of kickback against 1.18. It has
+   its own 1 kohm and 1.8 pF inputs now.
+
 Block figures
 -------------
 
