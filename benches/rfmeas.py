@@ -175,10 +175,12 @@ def split_load(common):
     return 10 * math.log10(common ** 2 / SPLIT_SIDE / 1e-3)
 
 
-def levels(data, schedule):
+def levels(data, schedule, names=None):
     f0 = schedule["f_rf_hz"]
     result = {}
     for window in schedule["windows"]:
+        if names is not None and window["name"] not in names:
+            continue
         start = window["start_ns"] * 1e-9
         result[window["name"]] = dbm(fundamental(data, "vout", start, f0, schedule["cycles"]))
     return result
@@ -216,11 +218,21 @@ def calibration(data, schedule):
 
 
 def system(data, schedule):
+    """A mismatch sample's run stops after the step's two levels, which are all it measures; the
+    deck says which run it made in its mismatch column."""
+    flags = np.unique(column(data, "mismatch"))
+    if flags.size != 1 or flags[0] not in (0.0, 1.0):
+        raise MeasureError(f"the mismatch column holds {flags[:4]}, not one 0 or 1")
+    sample = flags[0] == 1.0
+    if sample and "mismatch_windows" not in schedule:
+        raise MeasureError("a mismatch sample, but the schedule names no mismatch windows")
     figures = calibration(data, schedule)
-    level = levels(data, schedule)
+    level = levels(data, schedule, schedule["mismatch_windows"] if sample else None)
     for name, value in level.items():
         figures[f"p_{name}_dbm"] = value
     figures["step_db"] = level["ab_slave"] - level["ab_master"]
+    if sample:
+        return figures
     falls = (level["a1_master"] > max(level["ab_master"], level["ab_slave"])
              and min(level["ab_master"], level["ab_slave"]) > level["ab4_slave"] > level["ab16_slave"])
     figures["ok"] = 1.0 if figures["done"] and not figures["cal_sat"] and falls else 0.0
@@ -357,6 +369,9 @@ def main(argv):
     except MeasureError as error:
         print(f"rfmeas: {error}", file=sys.stderr)
         return 1
+    if argv[1] == "system" and "ok" not in figures:
+        print("rfmeas: a mismatch sample, so only the boundary step's two levels are measured",
+              file=sys.stderr)
     for name, value in figures.items():
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")

@@ -44,7 +44,7 @@ def envelope_offset(amplitude):
 class Schedule:
     """Segments of constant amplitude and mode after a calibration at A_b."""
 
-    def __init__(self, name, clk_divide, segments):
+    def __init__(self, name, clk_divide, segments, mismatch_last=None):
         self.name = name
         self.clk_period = clk_divide * T_RF
         self.t_done = self.falling_edge_after(RELEASE, 10)
@@ -54,6 +54,14 @@ class Schedule:
             self.segments.append((label, amplitude, mode, t, t + length))
             t += length
         self.t_stop = t
+        # a mismatch sample may stop after this segment
+        self.mismatch_last = mismatch_last
+        self.t_stop_mismatch = None
+        if mismatch_last is not None:
+            names = [segment[0] for segment in self.segments]
+            if mismatch_last not in names:
+                raise ValueError(f"{name}: no segment {mismatch_last}")
+            self.t_stop_mismatch = self.segments[names.index(mismatch_last)][4]
 
     def falling_edge_after(self, t, count):
         first_fall = CLK_FIRST_FALL + CLK_EDGE / 2
@@ -182,6 +190,8 @@ def write(schedule, folder):
     text.append(pwl("venvofs", "venv_s", "vbsrc", staircase_points(envelope, sched.t_stop, 100e-12), False))
     text.append(f"renv venv_s venv {R_ENV:g}")
     text.append(f".param t_stop={sched.t_stop * 1e9:.4f}n")
+    if sched.t_stop_mismatch is not None:
+        text.append(f".param t_stop_mismatch={sched.t_stop_mismatch * 1e9:.4f}n")
     (folder / f"{sched.name}.inc").write_text("\n".join(text) + "\n")
 
     info = {
@@ -194,6 +204,10 @@ def write(schedule, folder):
         "clk_period_ns": sched.clk_period * 1e9,
         "windows": sched.windows(),
     }
+    if sched.mismatch_last is not None:
+        names = [window["name"] for window in info["windows"]]
+        info["mismatch_windows"] = names[:names.index(sched.mismatch_last) + 1]
+        info["t_stop_mismatch_ns"] = sched.t_stop_mismatch * 1e9
     (folder / f"{sched.name}.json").write_text(json.dumps(info, indent=1) + "\n")
 
 
@@ -415,14 +429,16 @@ def amam_schedule(name, count):
 
 
 def schedules():
-    # The slave levels come straight after calibration, so VG moves to VREFH only once.
+    # Both levels of the boundary step come straight after calibration, so a mismatch sample, on
+    # which only the step is judged, stops there. VG slews up to VREFH for the master level and
+    # back down for the slave ones, and each level waits for the buffer's settling tail as well.
     system = Schedule("system", 32, [
         ("ab_slave", A_B, 1, 10e-9),
-        ("ab4_slave", A_B / 4, 1, 13e-9),
+        ("ab_master", A_B, 0, 20e-9),
+        ("a1_master", 1.0, 0, 11e-9),
+        ("ab4_slave", A_B / 4, 1, 22e-9),
         ("ab16_slave", A_B / 16, 1, 13e-9),
-        ("a1_master", 1.0, 0, 14e-9),
-        ("ab_master", A_B, 0, 11e-9),
-    ])
+    ], mismatch_last="ab_master")
 
     # the amam bench's twelve amplitudes, and the eight of the model's comparison
     amam = amam_schedule("amam", 12)

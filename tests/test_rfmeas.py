@@ -215,11 +215,14 @@ def test_missing_column_fails(tmp_path):
         rfmeas.measure("peak", tmp_path, tmp_path)
 
 
-def schedule(windows):
-    return {"f_rf_hz": F0, "cycles": 16, "windows": windows}
+def schedule(windows, mismatch_windows=None):
+    info = {"f_rf_hz": F0, "cycles": 16, "windows": windows}
+    if mismatch_windows is not None:
+        info["mismatch_windows"] = mismatch_windows
+    return info
 
 
-def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
+def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False, mismatch=0.0):
     """Output amplitude piecewise constant over windows of 10 ns from 110 ns on."""
     time = np.arange(0, 110e-9 + 10e-9 * len(amplitudes), 5e-12)
     envelope = np.zeros_like(time)
@@ -243,6 +246,7 @@ def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
         "clk": np.where(clk_phase < 3.333e-9, vdd, 0.0),
         "vdet": 1.0 + 5e6 * time + 0.011 * np.sin(2 * np.pi * F0 * time),
         "vhold": 0.99 + 5e6 * time,
+        "mismatch": np.full_like(time, mismatch),
     }
     for bit in range(6):
         columns[f"code{bit}"] = np.full_like(time, vdd if (code >> bit) & 1 else 0.0)
@@ -251,13 +255,21 @@ def staircase(tmp_path, amplitudes, done_at=100e-9, code=45, sat=False):
 
 
 def system_levels(ab_master=0.5, ab_slave=0.5):
-    return [("ab_slave", ab_slave), ("ab4_slave", 0.15), ("ab16_slave", 0.04),
-            ("a1_master", 1.0), ("ab_master", ab_master)]
+    return [("ab_slave", ab_slave), ("ab_master", ab_master), ("a1_master", 1.0),
+            ("ab4_slave", 0.15), ("ab16_slave", 0.04)]
 
 
-def run_system(tmp_path, windows):
-    (tmp_path / "system.json").write_text(json.dumps(schedule(windows)))
+def run_system(tmp_path, windows, mismatch_windows=("ab_slave", "ab_master")):
+    info = schedule(windows, list(mismatch_windows) if mismatch_windows else None)
+    (tmp_path / "system.json").write_text(json.dumps(info))
     return rfmeas.measure("system", tmp_path, tmp_path)
+
+
+def cut_run(tmp_path, stop):
+    """The run in rf.txt as if the transient had stopped at stop."""
+    data = rfmeas.read_wrdata(tmp_path / "rf.txt")
+    keep = data["time"] <= stop
+    write(tmp_path, {name: values[keep] for name, values in data.items()})
 
 
 def test_system_known_answer(tmp_path):
@@ -279,7 +291,7 @@ def test_system_step_sign_follows_the_slave(tmp_path):
 
 def test_system_staircase_that_rises_is_not_ok(tmp_path):
     levels = system_levels()
-    levels[2] = ("ab16_slave", 0.2)
+    levels[-1] = ("ab16_slave", 0.2)
     windows = staircase(tmp_path, levels)
     assert run_system(tmp_path, windows)["ok"] == 0.0
 
@@ -294,6 +306,57 @@ def test_system_without_done_is_not_ok(tmp_path):
     windows = staircase(tmp_path, system_levels(), done_at=1.0)
     figures = run_system(tmp_path, windows)
     assert figures["ok"] == 0.0 and math.isnan(figures["t_cal_ns"])
+
+
+@pytest.mark.parametrize("ab_master,ab_slave,step", [(0.5, 0.5 * 10 ** (0.3 / 20), 0.3),
+                                                      (0.5 * 10 ** (0.3 / 20), 0.5, -0.3)])
+def test_system_mismatch_sample_measures_the_step_alone(tmp_path, ab_master, ab_slave, step):
+    # the run stops after the master level at A_b, 130 ns here; the later windows are not read
+    windows = staircase(tmp_path, system_levels(ab_master, ab_slave), mismatch=1.0)
+    cut_run(tmp_path, 130e-9)
+    figures = run_system(tmp_path, windows)
+    assert figures["step_db"] == pytest.approx(step, abs=0.01)
+    assert figures["code"] == 45
+    assert "ok" not in figures and "p_a1_master_dbm" not in figures
+
+
+def test_system_mismatch_sample_that_stops_before_the_master_level_fails(tmp_path):
+    windows = staircase(tmp_path, system_levels(), mismatch=1.0)
+    cut_run(tmp_path, 125e-9)
+    with pytest.raises(rfmeas.MeasureError, match="outside"):
+        run_system(tmp_path, windows)
+
+
+def test_system_corner_run_cut_short_fails(tmp_path):
+    # without the mismatch flag every window is measured, so a short run cannot pass as a sample
+    windows = staircase(tmp_path, system_levels())
+    cut_run(tmp_path, 130e-9)
+    with pytest.raises(rfmeas.MeasureError, match="outside"):
+        run_system(tmp_path, windows)
+
+
+def test_system_mismatch_sample_without_its_windows_fails(tmp_path):
+    windows = staircase(tmp_path, system_levels(), mismatch=1.0)
+    with pytest.raises(rfmeas.MeasureError, match="no mismatch windows"):
+        run_system(tmp_path, windows, mismatch_windows=None)
+
+
+def test_system_without_mismatch_column_fails(tmp_path):
+    windows = staircase(tmp_path, system_levels())
+    data = rfmeas.read_wrdata(tmp_path / "rf.txt")
+    del data["mismatch"]
+    write(tmp_path, data)
+    with pytest.raises(rfmeas.MeasureError, match="mismatch"):
+        run_system(tmp_path, windows)
+
+
+def test_system_garbled_mismatch_column_fails(tmp_path):
+    windows = staircase(tmp_path, system_levels())
+    data = rfmeas.read_wrdata(tmp_path / "rf.txt")
+    data["mismatch"][::2] = 1.0
+    write(tmp_path, data)
+    with pytest.raises(rfmeas.MeasureError, match="mismatch column"):
+        run_system(tmp_path, windows)
 
 
 def test_system_missing_schedule_fails(tmp_path):

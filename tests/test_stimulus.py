@@ -66,7 +66,22 @@ def test_calibration_ends_inside_the_limit(folder):
     info = json.loads((folder / "system.json").read_text())
     assert info["done_expected_ns"] - info["release_ns"] <= 133.34
     assert info["windows"][0]["start_ns"] > info["done_expected_ns"]
-    assert info["t_stop_ns"] <= 200.0
+    assert info["t_stop_ns"] <= 215.0
+
+
+def test_mismatch_sample_stops_after_the_step(folder):
+    text = (folder / "system.inc").read_text()
+    info = json.loads((folder / "system.json").read_text())
+    stops = {window["name"]: window["stop_ns"] for window in info["windows"]}
+    assert info["mismatch_windows"] == ["ab_slave", "ab_master"]
+    assert info["t_stop_mismatch_ns"] == pytest.approx(max(stops["ab_slave"], stops["ab_master"]))
+    assert info["t_stop_mismatch_ns"] <= 170.0
+    assert f".param t_stop_mismatch={info['t_stop_mismatch_ns']:.4f}n" in text
+
+
+def test_unknown_mismatch_segment_fails():
+    with pytest.raises(ValueError, match="no segment"):
+        stimulus.Schedule("bad", 32, [("ab_slave", 0.5, 1, 10e-9)], mismatch_last="ab_master")
 
 
 def test_amam_spans_twelve_log_spaced_amplitudes(folder):
