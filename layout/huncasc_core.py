@@ -129,6 +129,12 @@ class Drawing:
             self.rect(M1, x0, y0, x1, y1)
 
 
+def unit_width(fingers, length, stripes=(STRIPE, STRIPE)):
+    """Diffusion width of a unit: the fingers and, between and around them, source and drain stripes."""
+    source, drain = stripes
+    return fingers * length + (fingers // 2 + 1) * source + fingers // 2 * drain
+
+
 class Unit:
     """An even number of fingers with the source at both ends and the drains inside.
 
@@ -208,9 +214,8 @@ class Row:
     """Four units A B B A about x = 0, a field-poly dummy at each end, and a tap ring."""
 
     def __init__(self, draw, y0, fingers, width, length, gap, kind, double=False, stripes=(STRIPE, STRIPE)):
-        source, drain = stripes
-        unit_width = fingers * length + (fingers // 2 + 1) * source + fingers // 2 * drain
-        starts = [-2 * unit_width - 1.5 * gap, -unit_width - 0.5 * gap, 0.5 * gap, unit_width + 1.5 * gap]
+        extent = unit_width(fingers, length, stripes)
+        starts = [-2 * extent - 1.5 * gap, -extent - 0.5 * gap, 0.5 * gap, extent + 1.5 * gap]
         self.double = double
         self.units = [Unit(draw, snap(x), y0, fingers, width, length, double=double, stripes=stripes)
                       for x in starts]
@@ -380,11 +385,10 @@ def draw_core():
 
     # bleeders in the free corners under the switch row, P mirrored to the left
     fingers, width, length = BLEEDER
-    unit_width = fingers * (length + STRIPE) + STRIPE
     x1 = rows["cascode"].x1
     y1 = snap(rows["switch"].outer[1] - ROW_SPACING["n"] - 0.41 - 1.6)
     bleeders = {half: Bleeder(draw, snap(x), snap(y1 - width), fingers, width, length)
-                for half, x in (("P", -x1), ("N", x1 - unit_width))}
+                for half, x in (("P", -x1), ("N", x1 - unit_width(fingers, length)))}
     route(draw, rows, bleeders)
     return draw
 
