@@ -6,43 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rfmeas import MeasureError, read_table  # noqa: E402
+
 SIDES = ("out", "in")
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_ac(path):
-    """Complex columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header = lines[0].split()
-    if not header or header[0] != "frequency":
-        raise MeasureError(f"{path}: first line is not a header starting with 'frequency'")
-
-    # each complex vector takes two columns under the same name
+    """Complex columns of an .ac run's wrdata file, each vector in a real and an imaginary column
+    under the same name."""
+    header, data = read_table(path, "frequency")
     names = header[1::2]
     if len(header) % 2 != 1 or header[1::2] != header[2::2]:
         raise MeasureError(f"{path}: header is not frequency and pairs of real and imaginary columns")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency is not positive and rising")

@@ -19,15 +19,19 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale):
+    """Header and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames,
+    whose first column is the scale (time or frequency)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().split("\n")
+    text = path.read_text()
+    if not text.strip():
+        raise MeasureError(f"{path}: empty")
+    lines = text.split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: first line is not a header starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -44,6 +48,12 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return names, data
+
+
+def read_wrdata(path):
+    """Columns of a transient's wrdata file."""
+    names, data = read_table(path, "time")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return {name: data[:, i] for i, name in enumerate(names)}

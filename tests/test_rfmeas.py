@@ -207,6 +207,12 @@ def test_short_line_fails(tmp_path):
         rfmeas.measure("peak", tmp_path, tmp_path)
 
 
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "rf.txt").write_text("\n")
+    with pytest.raises(rfmeas.MeasureError, match="empty"):
+        rfmeas.measure("peak", tmp_path, tmp_path)
+
+
 def test_missing_column_fails(tmp_path):
     columns = peak_columns()
     del columns["pin"]
