@@ -120,7 +120,7 @@ xcmonly clk vdd cmcase cm={cmmaster} ph=0 amp=0
 .csparam tstopc={tstop} vddc={vdd} twakec={twake}
 
 .control
-save v(vdet) v(vhold) v(outp) v(outn) v(outpref) v(outnref) v(tsense)
+save v(vdet) v(vhold) v(outp) v(outn) v(outpref) v(outnref) v(tsense) xdut.vu xdut.vlr
 save xcmref.vdet xcmm0.vdet xcmm90.vdet xcmm180.vdet xcmm270.vdet
 save xcms0.vdet xcms90.vdet xcms180.vdet xcms270.vdet
 save xcmref.xd.op xcmref.xd.on xcmref.xd.gp xcmref.xd.gn
@@ -190,6 +190,23 @@ if slope_mv_db <= 0
   quit 1
 end
 let lsb_mv = slope_mv_db*db_per_lsb
+
+* slope across the envelope nodes (VU - VLR), and the DC gain from there to VDET
+let envlo = bad
+let envhi = bad
+let envdiff = xdut.vu - xdut.vlr
+meas tran envlo avg envdiff from=$&ta0 to=$&tb0
+meas tran envhi avg envdiff from=$&ta2 to=$&tb2
+if envlo < -1 or envhi < -1
+  echo "error: envelope measures failed"
+  quit 1
+end
+let env_slope_mv_db = 1e3*(envhi - envlo)/6
+if env_slope_mv_db <= 0
+  echo "error: envelope slope is not positive"
+  quit 1
+end
+let dc_gain = slope_mv_db/env_slope_mv_db
 
 * ripple at A_b over five RF periods
 let vpp = bad
@@ -438,6 +455,7 @@ end
 print vdet_lo_v vdet_ab_v vdet_hi_v slope_mv_db db_per_lsb lsb_mv ripple_mv strobe_ripple_mv settle_ns
 print vhold_v hold_offset_mv droop_mv vhold_peak_mv loss_db cm_worst_lsb ms_worst_lsb
 print strobe_ripple_master_mv strobe_ripple_slave_mv prestage_gain prestage_cm_ratio
+print env_slope_mv_db dc_gain
 print bias_ua supply_mw sleep_ua wake_ns
 .endc
 .end

@@ -71,14 +71,14 @@ cwon on VSS 5f
 * effect and both bridges follow one law.
 xmu1 vu vu op op sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ 3 uA, near weak inversion
 xmu2 vu vu on on sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
-xcu vu VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 54 fF, about 0.35 ns with 6 uA
+xcu vu VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 20 fF, enough against the 4.8 GHz ripple with the DC amplifier's pole
 xmbu vu nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=6.38 ps=6.38  $ 6 uA
 cwvu vu VSS 3f
 
 * lower bridge
 xml1 op op vl vl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
 xml2 on on vl vl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
-xcl vl VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ as the upper one
+xcl vl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ as the upper one
 xmbl vl pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 ad=2.09 as=2.09 pd=15.0 ps=15.0  $ bridge 6 uA and drops 12 uA
 cwvl vl VSS 3f
 
@@ -94,20 +94,40 @@ cwvlr vlr VSS 3f
 * DC amplifier. The degeneration keeps the pair linear over the whole envelope difference
 * (about 0.25 V at A_b + 3 dB), and a sink takes most of the standing current out of XA, so the
 * gain of about 2 does not come with a large pedestal. XA rises with the amplitude.
+*
+* XA's load is part poly and part a long nfet held in triode by VDD. The envelope difference
+* follows the pre-stage gm, and its slope falls by about 1.6 to 1 from ff_rc_high to ss_hot. The
+* channel's resistance rises with temperature, with the slow corner's threshold and with a low
+* VDD, so the DC gain moves the other way and keeps the slope spread near 1.25 to 1.
 xmta ta pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=26.32  $ 60 uA
 xrsa ta sa VSS sky130_fd_pr__res_high_po w=0.35 l=3.6  $ 3.9 kohm
 xrsb ta sb VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
-xma xa vlr sa sa sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.53 pd=31.16 ps=32.32  $ wide for gm, so the degeneration sets the gain
-xmb xb vu sb sb sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.53 pd=31.16 ps=32.32
-xrla xa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47  $ 52 kohm
-xrlb xb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47
-xmka xa nb VSS VSS sky130_fd_pr__nfet_01v8 w=13.2 l=1 nf=2 ad=1.91 as=3.83 pd=13.8 ps=14.4  $ 33 uA
+xma xa vlr sa sa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0  $ gate capacitance on the envelope nodes against gm
+xmb xb vu sb sb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0
+xrla xa xl VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ 9.7 kohm, the fixed part of the load
+xmla xl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.9 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 20 kohm at tt, set on the slopes at ss_hot and ff_rc_high
+xrlb xb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47  $ 52 kohm
+xmka xa nb VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 nf=2 ad=2.26 as=4.52 pd=16.2 ps=16.8  $ 39 uA, centres VDET at A_b near 1.0 V
 xmkb xb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ 20 uA, keeps XB low enough for its device to stay saturated
 cwta ta VSS 3f
 cwsa sa VSS 2f
 cwsb sb VSS 2f
 cwxa xa VSS 3f
 cwxb xb VSS 3f
+cwxl xl VSS 2f
+
+* Follower drop cancel. A small pfet at the follower's current density feeds XA through a resistor
+* about as large as XA's load, with its gate at a fixed share of VDD. Its current falls by VSG over
+* that resistor, so XA falls by about as much as the follower's VSG rises. The follower's VSG
+* alone spreads by 0.2 V over the corners (0.51 V at ff_hot, 0.71 V at ss_cold).
+xmsc rc sl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrva rc vgc VSS sky130_fd_pr__res_high_po w=0.35 l=95  $ 93 kohm, 0.53 of VDD at vgc
+xrvb vgc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=106
+xrc rc sc VSS sky130_fd_pr__res_high_po w=0.35 l=29  $ 29 kohm, about XA's load
+xmc xa vgc sc sc sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ about 9 uA, the follower's density
+cwrc rc VSS 2f
+cwvgc vgc VSS 2f
+cwsc sc VSS 2f
 
 * output follower, 120 uA
 xmfs VDET pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=50.0 ps=54.0
