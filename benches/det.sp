@@ -421,33 +421,38 @@ if islp < -1
 end
 let sleep_ua = -1e6*islp
 
-* Wake-up: from SLEEP falling to the last one-period average of VDET outside 1 % of its final
-* level, the average over five RF periods before the end
+* Wake-up: from SLEEP falling to the last one-period average of VDET more than 1 mV (and more
+* than 1 %) from the average at the same point of the last clock period before the end. The
+* comparator kicks VDET by several mV at every clock edge, so the settled level is taken at the
+* same phase of CLK, which leaves the kicks out.
 let tw1 = tstopc - 0.2n
-let tw0 = tw1 - twin
-let vwfinal = bad
-meas tran vwfinal avg xwake.vdet from=$&tw0 to=$&tw1
-if vwfinal < -1
-  echo "error: wake-up final level measure failed"
-  quit 1
-end
 let wlast = twakec
+let wlast1pct = twakec
 let ta = twakec
-while ta < tw0 - tperiod
+while ta < tw1 - tperiodclk - tperiod
   let tb = ta + tperiod
+  let nref = floor((tw1 - tb)/tperiodclk)
+  let tra = ta + nref*tperiodclk
+  let trb = tb + nref*tperiodclk
   let vwin = bad
+  let vwref = bad
   meas tran vwin avg xwake.vdet from=$&ta to=$&tb
-  if vwin < -1
+  meas tran vwref avg xwake.vdet from=$&tra to=$&trb
+  if vwin < -1 or vwref < -1
     echo "error: wake-up measure failed"
     quit 1
   end
-  if abs(vwin - vwfinal) > 0.01*vwfinal
+  if abs(vwin - vwref) > 1e-3
     let wlast = tb
+  end
+  if abs(vwin - vwref) > 0.01*vwref
+    let wlast1pct = tb
   end
   let ta = ta + tperiod
 end
 let wake_ns = 1e9*(wlast - twakec)
-if wlast > tw0 - 5n
+let wake_1pct_ns = 1e9*(wlast1pct - twakec)
+if wlast > tw1 - tperiodclk - 5n
   echo "error: VDET did not settle after SLEEP fell"
   quit 1
 end
@@ -456,6 +461,6 @@ print vdet_lo_v vdet_ab_v vdet_hi_v slope_mv_db db_per_lsb lsb_mv ripple_mv stro
 print vhold_v hold_offset_mv droop_mv vhold_peak_mv loss_db cm_worst_lsb ms_worst_lsb
 print strobe_ripple_master_mv strobe_ripple_slave_mv prestage_gain prestage_cm_ratio
 print env_slope_mv_db dc_gain
-print bias_ua supply_mw sleep_ua wake_ns
+print bias_ua supply_mw sleep_ua wake_ns wake_1pct_ns
 .endc
 .end

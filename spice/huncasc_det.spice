@@ -10,9 +10,21 @@ xms2p sl slb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 cwsl sl VSS 3f
 cwslb slb VSS 3f
 
+* Kicks and gate dummies on inverters of their own. On SL and SLB they carried the 4.8 GHz
+* common mode, which the dummies and tail switches pick up, onto nb and pb.
+xmkn1n kn sl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn1p kn sl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkp1n kp slb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp1p kp slb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqd1n sld slb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqd1p sld slb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwkn kn VSS 2f
+cwkp kp VSS 2f
+cwsld sld VSS 2f
+
 * current reference, 20 uA at tt
 xmsr rs sl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrref rs nb VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 47 kohm for VDD less one VGS
+xrref rs nb VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 44 kohm for VDD less one VGS
 xmnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ low overdrive, so the 0.2 V sinks stay saturated
 xmnbo nb sl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp pb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
@@ -23,13 +35,17 @@ xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cwnb nb VSS 5f
 cwpb pb VSS 5f
 
+* Start-up kicks. As SLEEP falls, KN lifts nb and KP pulls pb down by about their working
+* swing, so the reference does not slew them from its own 20 uA.
+xckn kn nb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3  $ set on the wake-up transient at tt and ss_hot
+xckp pb kp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ as the one on nb
+
 * Gate bias of the pre-stage: an eighth-width replica of one pair device over sixteen times the
-* tail resistance, so the tail sits where the replica's source does.
-xmsg rg sl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrgb rg vg0 VSS sky130_fd_pr__res_high_po w=0.35 l=34.5  $ 38 kohm, 19 uA
+* tail resistance, so the tail sits where the replica's source does. It stays on while asleep,
+* because vg0 and the gates behind their 10 kohm feeds settle with a time constant of about 10 ns.
+xrgb VDD vg0 VSS sky130_fd_pr__res_high_po w=0.35 l=34.5  $ 35 kohm, 19 uA
 xmrep vg0 vg0 vs0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrrep vs0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19  $ 16 times RT2 in parallel with RT + RCM
-xmvgo vg0 sl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvg0 vg0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cwvg0 vg0 VSS 5f
 cwvs0 vs0 VSS 3f
@@ -37,12 +53,18 @@ cwvs0 vs0 VSS 3f
 * Couplers, about 0.1 of each output at the gates
 xccp OUTP gp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xccn OUTN gn sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcsp gp VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcsn gn VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcsp gp VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2  $ less the wake-up dummy's 10 fF
+xcsn gn VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 xrgp vg0 gp VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ 10 kohm, far above the gate's 250 ohm at 2.4 GHz
 xrgn vg0 gn VSS sky130_fd_pr__res_high_po w=0.35 l=9
 cwgp gp VSS 3f
 cwgn gn VSS 3f
+
+* Wake-up charge for the gates. Asleep the pair's channels are full with the outputs and tail at
+* VSS, and they hand charge back to the gates as the pair starts, which the 10 kohm feeds would
+* need some 30 ns to drain. Each dummy's channel fills as SLD falls and takes that charge.
+xmqp sld gp sld VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.0 ps=12.0  $ set on the wake-up transient
+xmqn sld gn sld VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.0 ps=12.0
 
 * Common-mode replica. Both outputs meet on one MIM node, and the tail returns partly to it
 * through RT, so that the tail current stays put while the 4.8 GHz common mode moves the source
@@ -53,17 +75,24 @@ xcrp OUTP cm sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xcrn OUTN cm sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xcrs cm VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ set at tt for no move at 90 and 270 degrees
 xcx cm s sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ set at tt for no move at 0 and 180 degrees
-xrcm cm VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.4 kohm, far above the node's 160 ohm at 4.8 GHz
+xrcm cm tcm VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.5 kohm, far above the node's 160 ohm at 4.8 GHz
 cwcm cm VSS 5f
 
 * pre-stage, 150 uA a side
 xm1 op gp s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=18.32  $ gain about 3 into the bridges at 2.4 GHz
 xm2 on gn s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=18.32
-xrt s cm VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.4 kohm
-xrt2 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.4  $ 1.8 kohm
+xrt s cm VSS sky130_fd_pr__res_high_po w=1.41 l=9.8  $ 2.5 kohm
+xrt2 s t2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.4  $ 2.0 kohm
 cws s VSS 2f
-xrlp VDD op VSS sky130_fd_pr__res_high_po w=0.69 l=12  $ 5.3 kohm, outputs near 1.0 V
-xrln VDD on VSS sky130_fd_pr__res_high_po w=0.69 l=12
+
+* Tail switches and load header. Asleep the pair carries no current while its gates stay
+* biased, and its outputs fall to one drop above the clamped VU.
+xmt2 t2 slb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0  $ about 25 ohm against 2.0 kohm
+xmtcm tcm slb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.0 ps=12.0
+xrlp vddp op VSS sky130_fd_pr__res_high_po w=0.69 l=12  $ 6.2 kohm, outputs near 1.0 V
+xrln vddp on VSS sky130_fd_pr__res_high_po w=0.69 l=12
+xmhd vddp sl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=43.16 ps=46.32  $ about 10 mV at 300 uA
+cwvddp vddp VSS 5f
 cwop op VSS 5f
 cwon on VSS 5f
 
@@ -74,6 +103,10 @@ xmu2 vu vu on on sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=
 xcu vu VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 20 fF, enough against the 4.8 GHz ripple with the DC amplifier's pole
 xmbu vu nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=6.38 ps=6.38  $ 6 uA
 cwvu vu VSS 3f
+
+* VU rests at VSS while asleep, so the diodes lift it at once on wake-up. From VDD its 6 uA sink
+* alone takes over 20 ns to bring it down.
+xmvuc vu sl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * lower bridge
 xml1 op op vl vl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
@@ -100,13 +133,13 @@ cwvlr vlr VSS 3f
 * channel's resistance rises with temperature, with the slow corner's threshold and with a low
 * VDD, so the DC gain moves the other way and keeps the slope spread near 1.25 to 1.
 xmta ta pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=26.32  $ 60 uA
-xrsa ta sa VSS sky130_fd_pr__res_high_po w=0.35 l=3.6  $ 3.9 kohm
+xrsa ta sa VSS sky130_fd_pr__res_high_po w=0.35 l=3.6  $ 4.5 kohm
 xrsb ta sb VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
 xma xa vlr sa sa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0  $ gate capacitance on the envelope nodes against gm
 xmb xb vu sb sb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=22.0 ps=24.0
-xrla xa xl VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ 9.7 kohm, the fixed part of the load
+xrla xa xl VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ 9.9 kohm, the fixed part of the load
 xmla xl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.9 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 20 kohm at tt, set on the slopes at ss_hot and ff_rc_high
-xrlb xb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47  $ 52 kohm
+xrlb xb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47  $ 48 kohm
 xmka xa nb VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 nf=2 ad=2.26 as=4.52 pd=16.2 ps=16.8  $ 39 uA, centres VDET at A_b near 1.0 V
 xmkb xb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16  $ 20 uA, keeps XB low enough for its device to stay saturated
 cwta ta VSS 3f
@@ -121,9 +154,9 @@ cwxl xl VSS 2f
 * that resistor, so XA falls by about as much as the follower's VSG rises. The follower's VSG
 * alone spreads by 0.2 V over the corners (0.51 V at ff_hot, 0.71 V at ss_cold).
 xmsc rc sl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrva rc vgc VSS sky130_fd_pr__res_high_po w=0.35 l=95  $ 93 kohm, 0.53 of VDD at vgc
+xrva rc vgc VSS sky130_fd_pr__res_high_po w=0.35 l=95  $ 95 kohm, 0.53 of VDD at vgc
 xrvb vgc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=106
-xrc rc sc VSS sky130_fd_pr__res_high_po w=0.35 l=29  $ 29 kohm, about XA's load
+xrc rc sc VSS sky130_fd_pr__res_high_po w=0.35 l=29  $ 30 kohm, about XA's load
 xmc xa vgc sc sc sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ about 9 uA, the follower's density
 cwrc rc VSS 2f
 cwvgc vgc VSS 2f
