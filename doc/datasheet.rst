@@ -21,7 +21,8 @@ search ended at code 0 or 63. SLAVE, HOLD, DONE, CAL_SAT and CODE each come from
 own. After DONE, SLAVE = slave_q OR (DONE AND MODE), and slave_q falls one CLK cycle after DONE, so
 that only one input of that gate changes on any edge and MODE reaches SLAVE through gates only,
 aligned with the pulse streams. A low MODE is therefore obeyed only from the first falling CLK edge
-after DONE rises. While DONE is high the detector's bias and the comparator's clock are off, and both wake when RST_N falls.
+after DONE rises. While DONE is high the detector's currents, all but its gate-bias replica (16 to
+28 uA), and the comparator's clock are off, and both wake when RST_N falls.
 
 The baseband keeps A = A_b during reset and calibration, with both pulse streams running and
 VENV = VB + 1.0 V. In slave mode it sets VENV = VB + (A / A_b) 1.0 V and leads VENV by the VENV-to-VG
@@ -483,35 +484,46 @@ Detector
 --------
 
 The detector taps OUTP and OUTN through MIM couplers of about 0.1 and amplifies their difference in
-a resistively loaded pair (gain 2.8 to 3.8 at 2.4 GHz). The pair's tail is split between VSS and a
+a resistively loaded pair (gain 2.7 to 3.7 at 2.4 GHz). The pair's tail is split between VSS and a
 node that carries the outputs' common mode, so the 4.8 GHz common-mode tone of each output (about
 half the differential fundamental) moves the tail's both ends together and does not modulate the
 pair's gain. The pair passes 0.03 to 0.05 of the tone into its differential output. Its outputs
 drive a balanced bridge of diode-connected PMOS devices: one pair charges an upper envelope
 capacitor with the larger output, the other a lower one with the smaller. Their difference holds
 the envelope twice, and any product odd in the common mode enters both alike and cancels. Two
-replica drops bring the lower envelope to the upper one's level, a degenerated PMOS pair amplifies
-the difference, and a PMOS follower drives VDET and, through the hold switch, the 1.8 pF hold
-capacitor. The offset of the chain is common to the live and the held reading.
+replica drops bring the lower envelope to the upper one's level, and a degenerated PMOS pair
+amplifies the difference. Its load holds a triode nfet, whose resistance rises where the
+envelope's slope falls (hot, slow, low VDD), and a replica of the follower's drop feeds it, so
+that the slope and the level of VDET hold over the corners. A PMOS follower drives VDET and,
+through the hold switch, the 1.8 pF hold capacitor. The offset of the chain is common to the live
+and the held reading. While DONE is high the detector sleeps with its gate bias kept, and it wakes
+within about 21 ns.
 
 ================================  ====================  =====================
 Figure (det deck)                 worst                 at
 ================================  ====================  =====================
-slope at A_b                      27.9 mV/dB            ss_hot (42.1 at tt)
-common-mode tone, four phases     0.23 LSB              ff_rc_high
-master's tone against slave's     0.07 LSB              ff_rc_high
-pre-stage common-mode ratio       0.046                 ff_rc_high
-settling to 1 %                   8.0 ns                ss_cold, ss_hot
-droop before a strobe             0.63 mV               ff_hot
+slope at A_b                      32.2 mV/dB            ff_hot_low (33.0 at
+                                                        ss_hot, 40.8 at tt)
+VDET over A_b +- 3 dB             0.870 to 1.162 V      ff_hot_low, tt
+common-mode tone, four phases     0.23 LSB              ss_hot
+master's tone against slave's     0.06 LSB              ss_hot
+pre-stage common-mode ratio       0.048                 ff_rc_high
+settling to 1 %                   7.8 ns                ss_hot
+droop before a strobe             0.93 mV               ff_hot
+kick on VHOLD while evaluating    5.2 mV                ff_hot
 output loss                       0.0013 dB             ss_cold, ss_hot
-supply power                      1.45 mW               ff_hot
-wake-up to 1 %                    120 ns                ff_hot
+supply power                      1.47 mW               ff_hot
+current asleep                    27.5 uA               ff_hot
+wake-up to 1 mV                   20.8 ns               ss_hot
 ================================  ====================  =====================
 
-The figures come from the det deck's runs named in the design notes (block figures). The slope at
-ss_hot, the level at A_b + 3 dB at the cold corners, the settling and the wake-up miss the plan's
-figures and stand in the pending list. After a calibration the detector sleeps, so a new
-calibration needs RST_N low for longer than the wake-up.
+The figures come from the det deck's runs at the four corners and the three crossings named in the
+design notes (block figures). The settling, the comparator's kick on VHOLD and the DC gain (1.3 to
+2.1, with the pre-stage's gain ahead of the bridge) miss the plan's figures and stand in the
+pending list. At ss_hot a trial's two strobes still differ by 0.72 LSB after a 16-code step. After a
+calibration the detector sleeps. It wakes as RST_N falls and is settled within 21 ns, while the
+hold switch opens about 30 ns after RST_N rises, so the wake-up adds nothing to the length of
+reset.
 
 Stability
 ---------
@@ -545,8 +557,9 @@ buf           folded native-NMOS input, class-AB Miller output, 13 pF VG bypass,
               IBIAS flows
 det           diode envelope detector: 0.1 MIM couplers, a resistively loaded pair on a split
               tail, a balanced bridge of diode-connected PMOS onto upper and lower envelope
-              capacitors, a DC amplifier and a follower, and a low-threshold hold switch onto
-              1.8 pF; asleep while DONE is high
+              capacitors, a DC amplifier with a temperature-tracking load and a follower-drop
+              replica, a follower, and a low-threshold hold switch onto 1.8 pF; asleep with its
+              gate bias kept while DONE is high
 cmp           StrongARM on nfet_01v8_lvt inputs with sampling capacitors and a NAND latch; its
               tail clock held low while DONE is high
 ctrl          SystemVerilog, synchroniser, search and mode gating, run in ngspice through Icarus

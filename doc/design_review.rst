@@ -425,11 +425,16 @@ code sweep at every corner. The figures are in the design notes (detector, whole
        loaded pair whose 4.8 GHz common-mode-to-differential ratio is 0.03 to 0.05, a tail split
        between VSS and a common-mode replica node, a balanced bridge of diode-connected PMOS
        devices onto an upper and a lower envelope capacitor, replica drops, a degenerated DC
-       amplifier and a follower into the hold switch. The Gilbert squarer is gone. The slope
-       (27.9 mV/dB at ss_hot), the level at A_b + 3 dB at ss_cold and ff_rc_high, the settling
-       and the wake-up miss the plan's figures, so diode_detector stays pending (first attempt).
-     - det deck at every corner and at ff_rc_high (common-mode moves 0.23 LSB at most); system
-       deck at every corner and over 8 mismatch seeds; settle deck
+       amplifier and a follower into the hold switch. The Gilbert squarer is gone. In four
+       rounds the slope (32.2 mV/dB at least), the level window (0.870 to 1.162 V) and the
+       wake-up (21 ns to 1 mV) came within the plan's figures, the DC amplifier's load tracking
+       the envelope's slope over temperature and corner and a replica taking out the follower's
+       drop. The settling (4.5 to 7.8 ns against 2 ns, so 0.72 LSB between a trial's two strobes
+       at ss_hot), the comparator's kick on VHOLD (up to 5.2 mV while it evaluates) and the DC
+       gain (1.3 to 2.1 against 10 to 15) are not met, and diode_detector stays pending with
+       them after three recorded attempts on the settling.
+     - det deck at every corner and at the three crossings (common-mode moves 0.23 LSB at
+       most); system deck at every corner and over 8 mismatch seeds; settle deck at every corner
    * - R2
      - ff_hot found code 56 against a code-sweep crossing at 53.8, 2.2 codes above it, while a
        truncating search should stop within one LSB below.

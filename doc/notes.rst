@@ -290,6 +290,19 @@ Device bypass froze the buffer at ss_cold
    it woke at about 30 ns, and the search ended at code 31 in place of 44 (model deck, ss_cold).
    The same deck without bypass holds VG at 2.452 V from the start. Bypass is not used anywhere.
 
+A larger time-step cap made the system deck slower
+   With the transient's largest step at 8 ps in place of 4 ps, the system deck at tt took 61300
+   time points against 66990 but 328 s against 286 s in the same conditions, with the step 0.004
+   dB apart, since the larger steps cost more Newton iterations and rejected points. The cap
+   stays at 4 ps.
+
+The system deck's reordered levels had not settled
+   With the step's two levels moved to the front, a 14 ns master level and a 17 ns slave level at
+   A_b/4 left VG still slewing at tt: the master output read 0.085 dB low and A_b/4 1 dB high. The
+   output climbs for about 8 ns after VG starts up towards VREFH and falls for over 10 ns on the
+   way back down. The levels are now 20 ns and 22 ns, and every corner's step lies within 0.002
+   dB of the earlier order's.
+
 The detector deck stopped at the first envelope step
    With the envelope stepping in 50 ps under a 2.4 GHz tone, the model's detector deck stopped
    with "timestep too small" at the second level at tt. The envelope now steps in 200 ps, which
@@ -398,63 +411,76 @@ higher.
 The floor is the slave output at code 0 below the master output at A_b.
 
 Detector (DR-18 to DR-20), the diode detector, 0.5 V a side at A_b through 25 ohm a side into the
-PA's load, from ``signoff sim signoff/huncasc.toml det`` and, for ff_rc_high, ``signoff sim
+PA's load, from ``signoff sim signoff/huncasc.toml det`` and, for the three crossings, ``signoff sim
 benches/crossing/huncasc_crossing.toml det``. VDET is read at A_b - 3 dB, A_b and A_b + 3 dB. The
 LSB is the deck's slope times the code sweep's dB per LSB, and the moves are the largest over the
 four phases of a 0.5 V common-mode tone at 4.8 GHz (tone), and between the master's tone (0.50 V)
-and the slave's (0.37 V) at each phase (modes). These runs took the dB per LSB of the first drawing's
-code sweep; the code sweep on the drawing with two-column stripes gives 0.211, 0.215, 0.173, 0.187
-and 0.211 dB per LSB, which scales the moves by 1.05, 1.21, 1.18, 1.12 and 0.99 (the last two
-columns):
+and the slave's (0.37 V) at each phase (modes). The deck picks the dB per LSB by temperature and
+supply, so ff_hot_low and ss_rc_low take ss_hot's 0.173, since no code sweep was run at those two
+crossings. The envelope column is the slope across the two envelope nodes ahead of the DC
+amplifier, and the DC gain is the rest of the slope:
 
-==========  =====================  =====  ==========  ===========  ======  ===========  ===========
-Corner      VDET (V)               mV/dB  tone (LSB)  modes (LSB)  settle  tone, scaled modes,
-                                                                   (ns)    (LSB)        scaled
-==========  =====================  =====  ==========  ===========  ======  ===========  ===========
-tt          0.898 / 1.000 / 1.150  42.1   0.049       0.015        6.9     0.051        0.016
-ss_cold     1.019 / 1.132 / 1.265  41.1   0.078       0.024        8.0     0.094        0.029
-ss_hot      0.841 / 0.904 / 1.008  27.9   0.143       0.041        8.0     0.168        0.048
-ff_hot      0.811 / 0.880 / 0.999  31.3   0.161       0.043        5.4     0.180        0.048
-ff_rc_high  0.950 / 1.077 / 1.238  48.0   0.229       0.067        7.0     0.226        0.066
-==========  =====================  =====  ==========  ===========  ======  ===========  ===========
+==========  =====================  =====  ========  =======  ==========  ===========  ======
+Corner      VDET (V)               mV/dB  envelope  DC gain  tone (LSB)  modes (LSB)  settle
+                                          (mV/dB)                                     (ns)
+==========  =====================  =====  ========  =======  ==========  ===========  ======
+tt          0.917 / 1.013 / 1.162  40.8   24.4      1.67     0.043       0.012        5.9
+ss_cold     0.940 / 1.032 / 1.157  36.2   22.5      1.61     0.145       0.041        6.8
+ss_hot      0.883 / 0.959 / 1.081  33.0   17.5      1.89     0.225       0.061        7.8
+ff_hot      0.945 / 1.022 / 1.147  33.6   20.6      1.63     0.188       0.050        5.7
+ff_rc_high  0.911 / 0.999 / 1.121  35.0   27.7      1.26     0.193       0.055        4.5
+ff_hot_low  0.870 / 0.944 / 1.063  32.2   18.5      1.74     0.175       0.047        6.4
+ss_rc_low   0.910 / 0.996 / 1.160  41.8   19.9      2.10     0.222       0.058        7.1
+==========  =====================  =====  ========  =======  ==========  ===========  ======
 
-==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
-Corner      droop   hold offset  VHOLD peak   strobe ripple      pre-stage  loss    supply       wake-up
-            (mV)    (mV)         (mV)         master/slave (mV)  cm ratio   (dB)    (mW)         (ns)
-==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
-tt          0.35    0.15         2.92         0.21 / 0.19        0.034     0.0010  1.08         57.5
-ss_cold     0.12    -1.83        2.12         0.14 / 0.12        0.033     0.0013  0.80         70.8
-ss_hot      0.18    -0.83        2.02         0.11 / 0.09        0.037     0.0013  0.83         71.7
-ff_hot      0.63    0.92         4.14         0.20 / 0.18        0.041     0.0008  1.45         120.4
-ff_rc_high  0.54    0.36         3.31         0.23 / 0.20        0.046     0.0013  1.11         70.8
-==========  ======  ===========  ===========  =================  ========  ======  ===========  =======
+==========  ======  ===========  ===========  =================  ========  ======  ======  =======  ==========
+Corner      droop   hold offset  VHOLD peak   strobe ripple      pre-stage  loss    supply  asleep   wake-up to
+            (mV)    (mV)         (mV)         master/slave (mV)  cm ratio   (dB)    (mW)    (uA)     1 mV (ns)
+==========  ======  ===========  ===========  =================  ========  ======  ======  =======  ==========
+tt          0.34    0.43         3.03         0.29 / 0.26        0.035     0.0011  1.11    19.7     18.3
+ss_cold     0.05    -0.19        1.59         0.21 / 0.18        0.033     0.0013  0.83    15.6     18.3
+ss_hot      0.19    -0.02        2.30         0.15 / 0.12        0.038     0.0013  0.85    15.7     20.8
+ff_hot      0.93    1.28         5.21         0.31 / 0.28        0.044     0.0008  1.47    27.5     17.9
+ff_rc_high  0.47    0.21         2.95         0.27 / 0.24        0.048     0.0013  1.14    19.1     17.9
+ff_hot_low  0.70    1.08         4.52         0.29 / 0.25        0.046     0.0008  1.14    23.7     17.9
+ss_rc_low   0.15    0.37         3.04         0.23 / 0.20        0.026     0.0009  1.09    20.5     18.3
+==========  ======  ===========  ===========  =================  ========  ======  ======  =======  ==========
 
-Every common-mode move is within the quarter LSB, the Gilbert squarer's worst of 0.268 LSB at
-ff_rc_high among them, and the strobe ripple is alike in both modes. Four figures of the plan's
-det row are not met, and the diode_detector row stays in the pending list with them: the slope at
-ss_hot (27.9 mV/dB against 30), the level at A_b + 3 dB at ss_cold and ff_rc_high (1.265 V and
-1.238 V against 1.2 V), the settling (5.4 to 8.0 ns against 2 ns, where the DC amplifier's 52 kohm
-output node is the slow pole), and the VHOLD peak (2.0 to 4.1 mV against 2 mV, the comparator's
-kickback through the hold switch, which the Gilbert detector's deck also showed at 3.2 mV). The
-settle deck's two strobes a trial show what the slow settling leaves: at tt the residual between
-a trial's two strobes is 0.10 LSB at most. Wake-up from SLEEP falling to VDET within 1 % takes 57
-to 120 ns, set by the pre-stage's gate bias; asleep the detector draws 1.2 uA at most. Each run
-of the det deck takes 15 to 19 minutes on one thread.
+Every common-mode move is within the quarter LSB at every corner and crossing, and the strobe
+ripple is alike in both modes. The slope (32.2 mV/dB at least) and the level window (0.870 to
+1.162 V against 1.0 +- 0.2 V) are met everywhere, and so is the wake-up, 17.9 to 20.8 ns from
+SLEEP falling to VDET within 1 mV of its level at the same CLK phase (the comparator kicks VDET at
+every edge). SLEEP falls with RST_N, and the hold switch opens about 30 ns after RST_N rises. Three figures of the plan's det
+row are not met, and the diode_detector row stays in the pending list with them:
 
-A second round, not in this design, kept the gate-bias replica on while asleep (about 19 uA),
-stopped the pair with switches under its tail and a header over its loads, took the pair's channel
-charge back at wake-up with dummies on the gates, and started the mirrors with kick capacitors. On
-the full deck it woke to within 1 mV in 23.8 to 27.1 ns, and in 32.9 ns at ss_hot, with every
-common-mode move at 0.234 LSB or less. Its switches and kick capacitors, driven from the sleep
-signal's shared inverters, carried the 4.8 GHz tone onto the mirrors and raised the strobe ripple
-from 0.15 to 1.4 to 2.9 mV; inverters of their own brought it back to 0.15 mV at tt in a short
-deck, which was not run at the other corners. The slope, the level and the settling were not
-changed in that round. Short decks at ss_hot showed that the envelope capacitors settle with about
-1.6 ns themselves: 3 by 3 um capacitors gave 6.8 ns, and a DC amplifier with a third of the load at
-three times the current gave 8.1 ns at 19.8 mV/dB. About four times the bridge current with a
-quarter of the envelope capacitance is the estimate for 2 ns, at a cost in slope.
+- Settling to 1 % takes 4.5 to 7.8 ns against 2 ns. The envelope nodes come within 1 % in about 5
+  ns at ss_hot, XA follows with a time constant of about 1.2 ns (30 to 40 kohm on about 40 fF),
+  and VDET follows XA through the follower into the comparator's sampling capacitors. The settle
+  deck (two strobes a trial, below) shows what is left at a strobe.
+- The comparator's kick on VHOLD peaks at 1.6 to 5.2 mV against 2 mV while the comparator
+  evaluates. At the strobes VHOLD lies within 0.93 mV of its held value at every corner (droop).
+  The hold switch and the comparator are those of the first cut.
+- The DC amplifier's gain is 1.26 to 2.10, with the pre-stage's 2.7 to 3.7 ahead of the bridge,
+  where the plan names a DC gain of 10 to 15. The bridge works nearer a peak detector than a
+  square law at these levels (its envelope slope follows the pre-stage's gain almost linearly),
+  which is where the slope comes from.
 
-The first cut of the diode detector went through these attempts, each in a short scratch deck:
+Asleep the detector draws 15.6 to 27.5 uA, most of it the pre-stage's gate-bias replica, which
+stays on because its node and the gates behind their 10 kohm feeds settle with a time constant of
+about 10 ns. Each run of the det deck takes 20 to 25 minutes on one thread beside six others.
+
+The settle deck holds each trial code for two strobes, and the residual is the difference between
+them in LSB, the largest over the six search trials (``signoff sim signoff/huncasc.toml settle``):
+0.02 LSB at tt, 0.29 at ss_cold, 0.72 at ss_hot and 0.05 at ff_hot, against a quarter LSB. The
+first cut's detector gave 0.92 LSB at ss_hot in the same deck. The residual grows with the step
+(0.72 LSB after the 16-code step, 0.25 after the 2-code one), so at ss_hot a decision can go wrong
+only where the crossing lies within that residual of the trial code, and the found code then lies
+below the crossing by at most the residual more than truncation leaves it.
+
+The detector took four rounds. The first cut met the common-mode cases, loss, droop and power. It
+missed the slope at ss_hot (27.9 mV/dB), the level at A_b + 3 dB at ss_cold and ff_rc_high (1.265
+and 1.238 V), the settling (5.4 to 8.0 ns) and the wake-up (57 to 120 ns to 1 %). Its attempts,
+each in a short scratch deck:
 
 - Bridge devices of W 2 um at 10 uA sat in moderate inversion and rectified a fifth of what an
   exponential diode would; W 8 um at 3 uA rectifies about half.
@@ -462,12 +488,51 @@ The first cut of the diode detector went through these attempts, each in a short
   pfet_01v8_lvt.
 - An undegenerated DC pair reached a gain of only 1.2, and one that mirrored half of one side's
   current into the other reached 2.8 but clipped at A_b + 3 dB. The degenerated pair with
-  pedestal sinks replaced both, at a gain of about 2, the rest of the slope coming from the
-  pre-stage's gain of 2.8 to 3.8 ahead of the bridge.
+  pedestal sinks replaced both.
 - The tail returned to the common-mode node alone left 2 mV at 0 and 180 degrees (0.4 LSB), the
   source junctions' charging current. A 75 ohm replica resistor cancelled it at tt only (0.34 to
   0.62 LSB at the other corners). The tail split between VSS and the replica node, with 8 fF from
   that node to the sources, replaced it.
+
+The second round brought the wake-up to 23.8 to 32.9 ns to 1 mV, but its switches and kick
+capacitors, on the sleep signal's shared inverters, carried the 4.8 GHz tone onto the mirrors
+and raised the strobe ripple from 0.15 mV to 1.4 to 2.9 mV. Envelope capacitors of 3 by 3 um
+gave 6.8 ns of settling at ss_hot, and a DC amplifier with a third of the load at three times the
+current gave 8.1 ns at 19.8 mV/dB. That round was not kept.
+
+The third round split the slope into its factors. The envelope slope followed the pre-stage's
+gain, 2.76 at ss_hot to 3.77 at ff_rc_high, and the first cut's DC gain made the spread worse,
+since its pair's 1/gm (about 6 kohm) was larger than its 4.5 kohm of degeneration, so the gain
+fell where gm fell. Most of the level's spread came from the follower's VSG (0.51 V at ff_hot,
+0.71 V at ss_cold). Two changes were kept: XA's load is 9.9 kohm of poly in series with a long
+nfet_01v8 held in triode by VDD, whose resistance rises with temperature, at the slow corner and at
+low VDD, where the envelope slope is low, so the DC gain now runs the other way; and a small
+pfet at the follower's current density feeds XA through 30 kohm with its gate at 0.53 of VDD, so
+XA falls by about as much as the follower's VSG rises. VDET at A_b now spans 0.94 to 1.03 V
+against 0.88 to 1.13 V. The envelope capacitors went to 3 by 3 um and the DC pair to W 20 um.
+Its other attempts, in short decks at ss_hot unless named:
+
+- All nb mirrors three times as wide (a third of the overdrive): 27.1 mV/dB at ss_hot, the spread
+  unchanged.
+- XA's load returned one follower VSG below a divider through a diode-connected pfet: the
+  replica's current pulled the divider down and the levels moved by 0.03 V only.
+- XA's load referred to the pre-stage's output common mode through two 100 kohm taps: the taps'
+  capacitance cut the envelope slope by 9 % and the levels spread by 0.2 V.
+- Four times the bridge current with 2.5 by 2.5 um envelope capacitors: 15.0 mV/dB and 7.0 ns;
+  twice the current, 23.1 mV/dB and 5.5 ns.
+- Bridge devices twice as wide at twice the current: the upper diodes' wells on the pre-stage's
+  outputs cut its gain from 2.76 to 1.82 and the slope to 12.5 mV/dB.
+- A follower twice as wide at twice the current: 7.5 ns, since its gate adds to XA.
+- Twice the bridge current with twice the DC tail and a lower load: 6.8 ns at ss_hot and 4.8 ns at
+  tt, but 26.2 mV/dB at ff_hot and 1.71 mW there.
+
+A faster XA at this gain needs a proportionally larger transconductance, and the lvt PMOS pair
+reaches a gm/ID of only about 4.5 per volt here, so 0.3 ns at XA would take a tail of about 300
+uA or more, over the 2 mW at ff_hot. We expect 2 ns to need another DC amplifier, for example an
+nfet pair on level-shifted envelopes. The fourth round ported the second round's power-down with
+an inverter of its own for the kick capacitors and one for the gate dummies, and left the strobe
+ripple and every third-round figure as they were, the tone's move at ss_hot aside (0.162 to 0.225
+LSB, inside the quarter LSB). The sleep circuits are listed in the block's comments.
 
 Comparator (DR-3), decision time after CLK rises for 1 mV at a common mode of 0.8 V and 1.2 V, and
 its supply power clocked at 75 MHz and asleep (SLEEP high, the tail clock held low), from
