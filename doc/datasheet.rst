@@ -77,7 +77,7 @@ Results
 -------
 
 These figures come from ``signoff run signoff/huncasc.toml`` in the CI script on a clean clone of
-commit fa1e059, on 2026-12-23, with the verdict SIGNOFF PASS. The core was simulated from its
+commit f2dfcc0, on 2026-12-23, with the verdict SIGNOFF PASS. The core was simulated from its
 finger-merged extraction with each terminal group's resistance from the resistance extraction, and
 every other block from its schematic. The Status column is signoff's wording: it reads "on the
 schematic", while the run's notes list the cells simulated from schematics and the core is not
@@ -105,19 +105,19 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - met on the schematic
    * - Power-added efficiency at peak, extracted core
      - at least 20
-     - 22.917
+     - 22.911
      - %
      - ss_hot
-     - 22.917
-     - 27.631
+     - 22.911
+     - 27.622
      - met on the schematic
    * - Total DC power at peak, all supplies, typical
      - at most 100
-     - 88.998
+     - 89.027
      - mW
      - tt
-     - 88.998
-     - 88.998
+     - 89.027
+     - 89.027
      - met on the schematic
    * - Largest cascode drain-to-gate voltage at peak, extracted core
      - at most 5
@@ -129,11 +129,11 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - met on the schematic
    * - Largest switch drain-source voltage at peak, extracted core
      - at most 1.98
-     - 1.8169
+     - 1.817
      - V
      - ff_hot
      - 1.5506
-     - 1.8169
+     - 1.817
      - met on the schematic
    * - AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes)
      - at least 1
@@ -145,11 +145,11 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - met on the schematic
    * - Output span of that monotonic AM-AM, peak over lowest amplitude
      - at least 30
-     - 32.678
+     - 32.677
      - dB
      - ss_cold
-     - 32.678
-     - 35.33
+     - 32.677
+     - 35.331
      - met on the schematic
    * - Calibration finished, from the release of reset
      - at most 150
@@ -161,43 +161,43 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - met on the schematic
    * - Output step across the mode boundary after calibration
      - at least -1, at most 1
-     - -0.21146
+     - -0.21308
      - dB
      - ss_hot
-     - -0.21146
-     - -0.017522
+     - -0.21308
+     - -0.018475
      - met on the schematic
    * - The same step over a fixed-seed mismatch run, comparator and detector included
      - at least -1, at most 1
-     - -0.26173
+     - -0.36167
      - dB
-     - tt sample 1
-     - -0.26173
-     - 0.040596
+     - tt sample 3
+     - -0.36167
+     - -0.04417
      - met on the schematic
    * - EVM with predistortion, 64-QAM OFDM, on the model (an estimate)
      - at most 3
-     - 1.7142
+     - 1.7143
      - %
      - ss_hot
      - 1.4229
-     - 1.7142
+     - 1.7143
      - met on the schematic
    * - Stretch: average output power with EVM under 5 %, on the model
      - at least 6
-     - 7.2597
+     - 7.2598
      - dBm
      - ss_hot
-     - 7.2597
-     - 8.6941
+     - 7.2598
+     - 8.6943
      - met on the schematic (stretch)
    * - Model AM-AM against the transistors at eight amplitudes
      - at most 0.5
-     - 0.29572
+     - 0.29533
      - dB
      - ss_hot
-     - 0.12107
-     - 0.29572
+     - 0.12091
+     - 0.29533
      - met on the schematic
    * - Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical
      - at least 1
@@ -281,11 +281,11 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - met
    * - Recorded: H2 of the differential output at peak, extracted core
      - no limit
-     - -50.109
+     - -50.108
      - dBc
      - tt
-     - -55.196
-     - -43.759
+     - -55.195
+     - -43.758
      - measured on the schematic (stretch)
    * - Recorded: H3 of the differential output at peak, extracted core
      - no limit
@@ -305,26 +305,26 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - measured on the schematic (stretch)
    * - Recorded: 4.8 GHz common mode on each output at peak, extracted core
      - no limit
-     - 0.40596
+     - 0.40591
      - V
      - tt
-     - 0.30673
-     - 0.51137
+     - 0.30665
+     - 0.51134
      - measured on the schematic (stretch)
    * - Recorded: that common mode against the larger output's fundamental, extracted core
      - no limit
-     - -5.8275
+     - -5.8286
      - dBc
      - tt
-     - -7.297
-     - -4.0293
+     - -7.2989
+     - -4.0299
      - measured on the schematic (stretch)
    * - Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core
      - at most 5
      - 3.9002
      - V
      - ff_hot
-     - 2.7448
+     - 2.7449
      - 3.9002
      - met on the schematic
    * - Largest switch drain-source voltage in the first 2 ns of a burst, extracted core
@@ -344,7 +344,8 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - 0.51949
      - met on the schematic
 At the typical corner the found code is 52 and the step -0.02 dB. Over the eight mismatch samples
-the code is 50 to 52 and the step -0.26 to +0.04 dB. The first 2 ns of the peak run, from rest,
+the code is 50 to 52 and the step -0.36 to -0.04 dB, which at one sample lies outside the 0.3 dB
+aimed at. The first 2 ns of the peak run, from rest,
 reach 1.85 V of switch drain-source voltage and 3.90 V of cascode drain-to-gate voltage at ff_hot,
 held by rows of our own. The model's AM-AM lies within 0.30 dB of the transistors at every corner,
 and its EVM with predistortion, replayed on the model corrected to the transistors at the found

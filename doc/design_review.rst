@@ -213,9 +213,9 @@ the case, and the figures it gave are in the design notes.
      - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes.
      - CI on a two-core machine
      - The earlier work brought the run to 114 to 121 CPU-minutes (selected-stream drive,
-       the reduced extraction). The CI run on commit fa1e059, with the diode detector, the
-       buffer probe, the model's new windows and the larger resistance extraction, read 149.3,
-       so the fix is not yet in place.
+       the reduced extraction). Mismatch samples that stop after the step and a shorter
+       core_ron run followed. The CI run on commit f2dfcc0 read 148.0 on a slower machine
+       (128.8 and 149.3 for one design in two earlier runs), so the fix is not yet in place.
      - the CPU-minutes by deck that CI prints
    * - DR-22
      - The current-density check left out VG and the rings. The cascodes' gate capacitance
@@ -486,11 +486,13 @@ had no headroom. The figures are in the design notes (block figures, model, whol
    * - R2
      - The run took 169 CPU-minutes against the 150 that two cores give in 120 minutes (DR-21).
      - CI on a two-core machine
-     - Not met. The earlier work had brought the run to 114 to 121 CPU-minutes on an idle
-       machine (CI runs on commits d63ce7c and 35af473). With the diode detector, the
-       probe, the model's slew windows and three-code replay, and core_ron on the larger
-       resistance extraction of the two-column stripes, the CI run on commit fa1e059 read
-       149.3 CPU-minutes. No deck was shortened yet; the design notes list the next steps.
+     - Not met. The system deck measures the step's two levels first and a mismatch sample stops
+       after them (164.8 ns against 195.8), and core_ron is read in the fifth cycle of a 2.25 ns
+       run in place of the ninth of 4 ns, both with the same figures to 0.002 dB and 0.5 mohm.
+       The CI run on commit f2dfcc0 read 148.0 CPU-minutes on a machine whose unchanged buffer
+       deck ran 15 % slower than in the run on fa1e059 (149.3) and 36 % slower than in the run
+       on 58df322 (128.8, the same decks as fa1e059); scaled by it, about 109 to 129. A larger
+       time-step cap made the deck slower. cpu_budget stays pending.
      - CPU-minutes by deck in CI, before and after (design notes, whole circuit)
    * - R3
      - The EVM row replayed the model through its own exact inverse at its own code, so the

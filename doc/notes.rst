@@ -684,7 +684,8 @@ the three. The correction is interpolated in log A between the points of each mo
 outside them, so it may jump at A_b as the transistors' step does. The old figure, the model
 played through its own exact inverse, is still printed as evm_ideal_table_pct.
 
-The figures of the CI run on commit fa1e059 are below. The AM-AM error is the largest of the eight
+The figures of the CI run on commit f2dfcc0 are below, the same as in the run on commit fa1e059
+but for the detector's noise. The AM-AM error is the largest of the eight
 levels, model less transistors, and the step is the model's own prediction at its code. The EVM
 columns are the replay on the corrected model at the transistor run's code less one LSB, at that
 code and one LSB above it (the row takes the worst), the old replay through the model's exact
@@ -707,9 +708,10 @@ output power at the row's drive was 4.52, 3.22, 2.26 and 3.97 dBm at the four co
 
 The buffer's lead (the 10 MHz tone's delay) was 1.87, 1.96, 2.50 and 1.83 ns, its small-step dead
 time 1.33 to 1.68 ns and lag 0.90 to 1.25 ns, and its slew 0.27 to 0.33 V/ns rising and 0.19 to
-0.21 V/ns falling. The detector's output noise from .noise was 0.96 to 1.38 mV rms, and the
+0.21 V/ns falling. The detector's output noise from .noise was 0.63 to 2.03 mV rms (0.96 to 1.38
+with the first cut), and the
 comparator's offset was zero within the ramp's resolution at every corner, since the corners carry
-no mismatch. Over 2000 searches with that noise the model's worst step was -0.27 dB (ss_hot). With
+no mismatch. Over 2000 searches with that noise the model's worst step was -0.43 dB (ff_hot). With
 the buffer's Miller capacitors drawn ten times too large (the planted fault) the transistor run
 calibrated to code 15 at ss_cold in a run outside CI, and the model's EVM rose to 35.8 %, with the
 model's AM-AM 6.7 dB off the transistors'.
@@ -777,8 +779,8 @@ the crossings, and the settle deck's two strobes a trial absorb it at the specif
 Whole circuit
 -------------
 
-These figures come from the CI run on commit fa1e059, with the core simulated from its reduced
-resistance extraction (core wiring, below) and the diode detector.
+These figures come from the CI run on commit f2dfcc0, with the core simulated from its reduced
+resistance extraction (core wiring, below) and the diode detector of the fourth round.
 
 Calibration: DONE rose 133.2 ns after the release of reset at every corner (the release falls just
 after a CLK edge, the slowest case), with CAL_SAT low. The found code against the code sweep's
@@ -792,7 +794,7 @@ Corner    found code  crossing  master at A_b  code sweep's   step (dB)  step (L
 tt        52          51.5      10.97          10.88          -0.02      -0.08        34.7
 ss_cold   46          45.6      10.61          10.55          -0.05      -0.21        32.7
 ss_hot    57          57.6      10.02          9.97           -0.21      -1.22        33.8
-ff_hot    58          57.3      10.30          10.11          -0.02      -0.10        35.3
+ff_hot    58          57.3      10.29          10.11          -0.02      -0.10        35.3
 ========  ==========  ========  =============  =============  =========  ===========  ===========
 
 The search truncates, so the slave output at the found code should lie within one LSB below the
@@ -802,42 +804,55 @@ ss_hot, where the step is -0.21 dB. Against the code sweep's crossing the found 
 deck's (its pulse streams come from ideal-edged sources, the system deck's from the stimulus), which
 is 0.3 to 1.0 code. The ff_hot code of 56 against a crossing at 53.8, seen before, compared a code
 found on the reduced resistance extraction with a crossing taken on the capacitance-only one. In the
-eight mismatch samples at tt the code was 50 to 52 and the step -0.26 to +0.04 dB.
+eight mismatch samples at tt the code was 50 to 52 and the step -0.36 to -0.04 dB, against -0.26 to
++0.04 dB with the first cut's detector. Sample 3 found code 50, 1.5 codes below tt's crossing, and
+its -0.36 dB lies outside the 0.3 dB aimed at (the limit is 1 dB). This was not looked into
+further, and it stands in the pending list. The system deck now measures the step's two levels
+first, straight after calibration, and a mismatch sample stops there, since only the step is
+judged on it; the master level waits 20 ns for VG's slew up to VREFH, and the step at each corner
+lies within 0.002 dB of the earlier order's.
 
 Peak (on the reduced extraction): 12.76 to 14.10 dBm, PAE 22.9 to 27.6 %, 89.0 mW at tt, cascode
 drain-to-gate 3.56 V and switch drain-source 1.82 V at ff_hot. The peak run's first 2 ns from rest
 reach 3.90 V and 1.85 V at ff_hot. DC power at ff_hot is 99.8 mW, which no row bounds. The peak
-deck holds reset, so the detector is awake in it; after a calibration it sleeps, and its 0.8 to
-1.45 mW leave the supply.
+deck holds reset, so the detector is awake in it; after a calibration it sleeps, and all but 16 to
+28 uA of its 0.83 to 1.47 mW leave the supply.
 
-CPU time (DR-9, DR-14, DR-21), from the decks' logs, in CPU-minutes. Before is the CI run on commit
-91e9646, after the CI run on commit fa1e059, both on an idle 8-core machine:
+CPU time (DR-9, DR-14, DR-21), from the decks' logs, in CPU-minutes, in three CI runs on an 8-core
+machine with nothing else running: commit fa1e059 (the design before this work), commit 58df322
+(the same design and decks, documents only) and commit f2dfcc0 (after):
 
-=====================================  ======  =====  ============================================
-Deck                                   before  after  what changed
-=====================================  ======  =====  ============================================
-system (12 runs)                       50.1    55.5   diode detector; 268 to 301 s a run
-amam (4)                               23.3    25.6   diode detector; 352 to 426 s
-model (4 corners)                      20.4    28.1   VG-slew windows (40 ns more in the core deck),
-                                                      both slews, three-code replay
-peak (4)                               3.5     3.8
-buffer (4)                             0.9     1.3    the probe's copy of the buffer
-em (4)                                 0.3     0.3
-faults                                 10.8    17.6   buf_miller_large now calibrates to code 15
-                                                      and its model runs longer
-core: core_ron on the resistance       8.3     16.9   two-column stripes and via blocks, 243 to
-extraction, and core_wiring                           263 s a corner against 118 to 128 s
-total                                  117.4   149.3
-=====================================  ======  =====  ============================================
+=====================================  =======  =======  =======  ==========================================
+Deck                                   fa1e059  58df322  f2dfcc0  what changed
+=====================================  =======  =======  =======  ==========================================
+system (4 corners, 8 samples)          55.5     50.7     56.0     the step's two levels first; a sample
+                                                                  stops after them (164.8 ns against
+                                                                  195.8); a corner runs to 210.8 ns
+amam (4)                               25.6     24.0     30.0     the fourth-round detector
+model (4 corners)                      28.1     22.6     31.0     the fourth-round detector
+peak (4)                               3.8      3.2      4.5      the fourth-round detector
+buffer (4)                             1.3      1.1      1.5      nothing
+em (4)                                 0.3      0.3      0.3      nothing
+faults                                 17.6     11.5     15.5     as the model and buffer decks
+core: core_ron on the resistance       16.9     15.3     9.2      read in the fifth cycle, the run stopped
+extraction, and core_wiring                                       at 2.25 ns in place of 4 ns
+total                                  149.3    128.8    148.0
+=====================================  =======  =======  =======  ==========================================
 
-The run is thus at 149 CPU-minutes, over the 130 aimed at, and each deck of the whole circuit is 10
-to 40 % slower. Part of that may be the machine: the same decks have read 1.5 times apart in two
-runs on this machine. The core's resistance extraction grew with the blocks of cuts and the second
-contact columns, and core_ron on it now takes twice as long. The next steps are a system deck
-that stops once its last figure is measured, a core deck on the resistance extraction that stops
-once the on-resistance has settled, and the model fault at one corner's model run. The logic bench
+The run on commit f2dfcc0 read 148.0 CPU-minutes, over the 130 aimed at, and the cpu_budget row
+stays in the pending list. The machine's own speed moves these figures more than the changes do.
+The runs on fa1e059 and 58df322 had the same decks and read 149.3 and 128.8, and the buffer deck,
+which did not change, read 1.3, 1.1 and 1.5 CPU-minutes in the three runs. Scaled by the buffer
+deck, the last run would read about 129 CPU-minutes on the machine of the fa1e059 run and about 109
+on that of the 58df322 run, an estimate from four short runs. Two changes cut time at the same
+speed: core_ron's four runs take 131 to 144 s each against 225 to 238 s in the 58df322 run, and a
+mismatch sample simulates 164.8 ns in place of 195.8. The detector of the fourth round has 18 more devices, resistors and
+capacitors than the first cut, which every whole-circuit deck carries. Two things did not help
+and were not kept: a larger time-step cap (failure notes), and shorter amam levels, since levels 2
+ns shorter than now read up to 0.2 dB off at ss_hot in the CI run's own waveforms. The faults
+cannot be cut to one corner: signoff runs a fault's row at the row's corners. The logic bench
 takes about a second and the flow bench about 1.5 CPU-minutes, neither counted by the logs. The
-whole CI run took 33.9 minutes on 8 cores.
+whole CI run took 32.8 minutes on 8 cores.
 
 Core wiring
 -----------

@@ -29,37 +29,41 @@ through the PA's own envelope detector and comparator sets a, so that the two mo
 ## Results
 
 These figures come from `signoff run signoff/huncasc.toml` in `.ci/run` on a clean clone of commit
-fa1e059, on 2026-12-23, on an idle 8-core machine. The whole CI run took 33.9 minutes, and its
-decks' logs add up to 149.3 CPU-minutes (132.3 for huncasc and 17.0 for the core), over the 130
-aimed at (design notes, whole circuit). The verdict on huncasc was SIGNOFF PASS, with every row
-met and the three planted faults caught, and the drawn core's own configuration, `signoff/core.toml`,
-also ended SIGNOFF PASS: DRC in KLayout and Magic, LVS, extraction, core_ron on the resistance
-extraction (24.6 ohm at ss_hot against 25), the wiring's row core_ron_wiring and the layout fault.
-Every bench that holds the core simulated its finger-merged extraction with each terminal group's
-resistance from the resistance extraction, and every other block from its schematic, the diode
-detector among them. The Status column is signoff's own wording: it reads "on the schematic"
-because the other blocks are schematics, while its notes of the run list the cells simulated from
-schematics, and the core is not among them. The EVM, average power and model rows come from the
-behavioural model, whose EVM is an estimate: it replays the model's own predistortion table on the
-model corrected to the transistor run, at its code and one LSB either side. The rows marked
-Recorded have no limit. The pending list holds the diode detector, whose common-mode cases are met
-but whose slope at ss_hot, level, settling and wake-up miss the plan's figures.
+f2dfcc0, on 2026-12-23, on an 8-core machine with nothing else running. The whole CI run took 32.8
+minutes, and its decks' logs add up to 148.0 CPU-minutes (138.8 for huncasc and 9.2 for the core),
+over the 130 aimed at. The buffer deck, which did not change, read 15 % slower than in the run on
+fa1e059 and 36 % slower than in the run on 58df322, so the machine itself was slower (design notes,
+whole circuit). The verdict on huncasc was
+SIGNOFF PASS, with every row met and the three planted faults caught, and the drawn core's own
+configuration, `signoff/core.toml`, also ended SIGNOFF PASS: DRC in KLayout and Magic, LVS,
+extraction, core_ron on the resistance extraction (24.6 ohm at ss_hot against 25), the wiring's row
+core_ron_wiring and the layout fault. Every bench that holds the core simulated its finger-merged
+extraction with each terminal group's resistance from the resistance extraction, and every other
+block from its schematic, the diode detector among them. The Status column is signoff's own
+wording: it reads "on the schematic" because the other blocks are schematics, while its notes of
+the run list the cells simulated from schematics, and the core is not among them. The EVM, average
+power and model rows come from the behavioural model, whose EVM is an estimate: it replays the
+model's own predistortion table on the model corrected to the transistor run, at its code and one
+LSB either side. The rows marked Recorded have no limit. The pending list holds the diode
+detector, whose common-mode cases, slope, level and wake-up are met but whose settling, kick on
+VHOLD and DC gain miss the plan's figures, the step over the mismatch seeds (-0.36 dB at one seed,
+against the 0.3 dB aimed at), and the CPU time.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Peak differential output power into 50 ohm, extracted core | at least 12 | 12.763 | dBm | ss_hot | 12.763 | 14.101 | met on the schematic |
-| Power-added efficiency at peak, extracted core | at least 20 | 22.917 | % | ss_hot | 22.917 | 27.631 | met on the schematic |
-| Total DC power at peak, all supplies, typical | at most 100 | 88.998 | mW | tt | 88.998 | 88.998 | met on the schematic |
+| Power-added efficiency at peak, extracted core | at least 20 | 22.911 | % | ss_hot | 22.911 | 27.622 | met on the schematic |
+| Total DC power at peak, all supplies, typical | at most 100 | 89.027 | mW | tt | 89.027 | 89.027 | met on the schematic |
 | Largest cascode drain-to-gate voltage at peak, extracted core | at most 5 | 3.5638 | V | ff_hot | 2.3548 | 3.5638 | met on the schematic |
-| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.8169 | V | ff_hot | 1.5506 | 1.8169 | met on the schematic |
+| Largest switch drain-source voltage at peak, extracted core | at most 1.98 | 1.817 | V | ff_hot | 1.5506 | 1.817 | met on the schematic |
 | AM-AM strictly rising over 12 log-spaced amplitudes after calibration (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 32.678 | dB | ss_cold | 32.678 | 35.33 | met on the schematic |
+| Output span of that monotonic AM-AM, peak over lowest amplitude | at least 30 | 32.677 | dB | ss_cold | 32.677 | 35.331 | met on the schematic |
 | Calibration finished, from the release of reset | at most 150 | 133.16 | ns | tt | 133.16 | 133.16 | met on the schematic |
-| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.21146 | dB | ss_hot | -0.21146 | -0.017522 | met on the schematic |
-| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.26173 | dB | tt sample 1 | -0.26173 | 0.040596 | met on the schematic |
-| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.7142 | % | ss_hot | 1.4229 | 1.7142 | met on the schematic |
-| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 7.2597 | dBm | ss_hot | 7.2597 | 8.6941 | met on the schematic (stretch) |
-| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.29572 | dB | ss_hot | 0.12107 | 0.29572 | met on the schematic |
+| Output step across the mode boundary after calibration | at least -1, at most 1 | -0.21308 | dB | ss_hot | -0.21308 | -0.018475 | met on the schematic |
+| The same step over a fixed-seed mismatch run, comparator and detector included | at least -1, at most 1 | -0.36167 | dB | tt sample 3 | -0.36167 | -0.04417 | met on the schematic |
+| EVM with predistortion, 64-QAM OFDM, on the model (an estimate) | at most 3 | 1.7143 | % | ss_hot | 1.4229 | 1.7143 | met on the schematic |
+| Stretch: average output power with EVM under 5 %, on the model | at least 6 | 7.2598 | dBm | ss_hot | 7.2598 | 8.6943 | met on the schematic (stretch) |
+| Model AM-AM against the transistors at eight amplitudes | at most 0.5 | 0.29533 | dB | ss_hot | 0.12091 | 0.29533 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes), typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit calibrates after reset, then amplifies in order (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Phase margin of the cascode-gate Miller buffer, unity gain, loaded by its cascode gates | at least 45 | 58.751 | deg | ff_hot | 58.751 | 63.812 | met on the schematic |
@@ -70,12 +74,12 @@ but whose slope at ss_hot, level, settling and wake-up miss the plan's figures.
 | Worst hold slack, slow corner, 5 % derate | at least 0 | 0.5204 | ns | tt | 0.5204 | 0.5204 | met |
 | Worst setup slack, fast corner, 5 % derate | at least 0 | 0.9228 | ns | tt | 0.9228 | 0.9228 | met |
 | Worst hold slack, fast corner, 5 % derate | at least 0 | 0.1232 | ns | tt | 0.1232 | 0.1232 | met |
-| Recorded: H2 of the differential output at peak, extracted core | no limit | -50.109 | dBc | tt | -55.196 | -43.759 | measured on the schematic (stretch) |
+| Recorded: H2 of the differential output at peak, extracted core | no limit | -50.108 | dBc | tt | -55.195 | -43.758 | measured on the schematic (stretch) |
 | Recorded: H3 of the differential output at peak, extracted core | no limit | -42.543 | dBc | tt | -44.028 | -39.599 | measured on the schematic (stretch) |
 | Recorded: H3 power into the 50 ohm load at peak, extracted core | no limit | -28.606 | dBm | tt | -31.036 | -25.497 | measured on the schematic (stretch) |
-| Recorded: 4.8 GHz common mode on each output at peak, extracted core | no limit | 0.40596 | V | tt | 0.30673 | 0.51137 | measured on the schematic (stretch) |
-| Recorded: that common mode against the larger output's fundamental, extracted core | no limit | -5.8275 | dBc | tt | -7.297 | -4.0293 | measured on the schematic (stretch) |
-| Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core | at most 5 | 3.9002 | V | ff_hot | 2.7448 | 3.9002 | met on the schematic |
+| Recorded: 4.8 GHz common mode on each output at peak, extracted core | no limit | 0.40591 | V | tt | 0.30665 | 0.51134 | measured on the schematic (stretch) |
+| Recorded: that common mode against the larger output's fundamental, extracted core | no limit | -5.8286 | dBc | tt | -7.2989 | -4.0299 | measured on the schematic (stretch) |
+| Largest cascode drain-to-gate voltage in the first 2 ns of a burst, extracted core | at most 5 | 3.9002 | V | ff_hot | 2.7449 | 3.9002 | met on the schematic |
 | Largest switch drain-source voltage in the first 2 ns of a burst, extracted core | at most 1.98 | 1.8463 | V | ff_hot | 1.5716 | 1.8463 | met on the schematic |
 | Worst wiring section of the drawn core, current over the kit's electromigration limit at peak | at most 1 | 0.51949 |  | ss_cold | 0.49383 | 0.51949 | met on the schematic |
 
