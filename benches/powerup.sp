@@ -10,10 +10,11 @@ vvdd vdd 0 pwl(0 0 120n 0 220n {vdd})
 vvdrain vdrain 0 pwl(0 0 120n 0 220n {vdrain})
 vvddh vddh 0 pwl(0 0 100n {vddh})
 
-* VREFH follows VDDH up to 2.45 V, and IBIAS comes last
+* VREFH follows VDDH up to 2.45 V, and IBIAS comes last, full from t_ibias
+.param t_ibias=240n
 vvrefh vrefh_s 0 pwl(0 0 {100n*2.45/vddh} 2.45)
 rvrefh vrefh_s vrefh 20
-ibias ibias 0 pwl(0 0 230n 0 240n 10u)
+ibias ibias 0 pwl(0 0 {t_ibias-10n} 0 {t_ibias} 10u)
 
 * VB trim, as in the whole-circuit fixture
 evb vbsrc 0 vbrep 0 1
@@ -33,9 +34,11 @@ vtab tab 0 {t_ab}
 vtrel trel 0 {t_release}
 vtabort tabort 0 {t_abort}
 vtstop tstop 0 {t_stop}
+vtibias tibias 0 {t_ibias}
 
 .control
 save xdut.vg vrefh xdut.xp xdut.xn xdut.xcore.sdp xdut.xcore.sdn xdut.slave trf tab trel tabort tstop
+save tibias
 * KLU runs the whole circuit about 20 % faster than the default solver
 option klu
 * 450 ns covers the stimulus's t_stop, which is checked below
@@ -45,6 +48,7 @@ let t_ab = v(tab)[0]
 let t_release = v(trel)[0]
 let t_abort = v(tabort)[0]
 let t_stop = v(tstop)[0]
+let t_ibias = v(tibias)[0]
 if t_stop > 450e-9
   echo "powerup: the stimulus runs past the transient"
   quit 1
@@ -62,7 +66,11 @@ let vds_p = v(xdut.xcore.sdp)
 let vds_n = v(xdut.xcore.sdn)
 let vds = vds_p + (vds_n - vds_p) * (vds_n gt vds_p)
 
-* supplies and bias only, before any pulse
+* supplies and bias only, before any pulse; VG is up once it lies within 10 mV of VREFH, and
+* vg_up_ns counts from IBIAS reaching its full 10 uA
+let vg_gap = v(xdut.vg) - v(vrefh)
+meas tran t_vg_up when vg_gap=-0.01 rise=1
+let vg_up_ns = (t_vg_up - t_ibias) * 1e9
 let before = time lt t_rf
 let vg_max_v = vecmax(v(xdut.vg) * before)
 let vg_over_vrefh_v = vecmax((v(xdut.vg) - v(vrefh)) * before)
@@ -98,7 +106,7 @@ end
 let slave_rise_ns = (t_slave_rise - t_release) * 1e9
 let slave_fall_ns = (t_slave_fall - t_abort) * 1e9
 
-print vg_max_v vg_over_vrefh_v vg_rf_start_v vdg_cas_start_v vds_sw_start_v vdg_cas_burst_v vds_sw_burst_v
+print vg_up_ns vg_max_v vg_over_vrefh_v vg_rf_start_v vdg_cas_start_v vds_sw_start_v vdg_cas_burst_v vds_sw_burst_v
 print vdg_cas_cal_v vds_sw_cal_v vg_over_vrefh_cal_v vdg_cas_max_v vds_sw_max_v
 print slave_rise_ns slave_fall_ns
 .endc

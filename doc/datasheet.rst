@@ -24,9 +24,15 @@ aligned with the pulse streams. A low MODE is therefore obeyed only from the fir
 after DONE rises. While DONE is high the detector's currents, all but its gate-bias replica (16 to
 28 uA), and the comparator's clock are off, and both wake when RST_N falls.
 
+Release RST_N only once VG has reached VREFH, 51 to 57 ns after IBIAS reaches its 10 uA at the
+four corners, with the other supplies up first (power-up deck, design notes). Released sooner, the
+calibration can fail, since the hold capacitor may then keep a master output taken with VG still
+below VREFH.
+
 The baseband keeps A = A_b during reset and calibration, with both pulse streams running and
 VENV = VB + 1.0 V. In slave mode it sets VENV = VB + (A / A_b) 1.0 V and leads VENV by the VENV-to-VG
-delay, 1.8 to 2.5 ns (buffer bench).
+delay, 1.8 to 2.5 ns (buffer bench). A VB trimmed once at room temperature and then held does not
+follow the threshold, and the AM-AM span then fails its row at 85 C.
 
 Ports
 -----
@@ -37,7 +43,10 @@ Port          Dir   Domain   Function
 PWM_P, PWM_N  in    VDD      master streams, PW = A T / 2, the N half half a period later
 PWS_P, PWS_N  in    VDD      slave streams at PW_s = 185 ps, the same pulse positions
 VENV          in    VDDH     envelope, VB + (A / A_b) 1.0 V below A_b, VB + 1.0 V above
-VB            in    VDDH     b, trimmed near the cascode threshold; sinks the string current
+VB            in    VDDH     b, from a diode-connected nfet_g5v0d10v5 (W 10 um, L 0.5 um)
+                             carrying 2 uA on the same die, so that it follows the
+                             cascode threshold with temperature (0.61 to 0.86 V over the
+                             corners, code sweep deck); sinks the string current
 VREFH         in    VDDH     cascode gate in master mode, 2.45 V
 IBIAS         in    VDDH     10 uA drawn out of the pin by a current sink
 CLK           in    VDD      75 MHz (f_RF / 32), high for 25 % of the period
@@ -53,6 +62,9 @@ VDRAIN        pwr            1.7 to 1.9 V, PA drains through the matching networ
 VDDH          pwr            3.0 to 3.6 V, DAC and cascode-gate buffer
 VSS           pwr            ground
 ============  ====  =======  ==========================================================
+
+PWM_P, PWM_N, PWS_P and PWS_N take full-swing pulses with 25 ps edges, as from the benches'
+100 ohm sources. A standard-cell buffer at the slow corners fails to pass the 104 ps pulse at A_b.
 
 Operating conditions
 --------------------
@@ -343,6 +355,7 @@ is an estimate, not a measurement (Model, below). The rows marked Recorded have 
      - 0.49383
      - 0.51949
      - met on the schematic
+
 At the typical corner the found code is 52 and the step -0.02 dB. Over the eight mismatch samples
 the code is 50 to 52 and the step -0.36 to -0.04 dB, which at one sample lies outside the 0.3 dB
 aimed at. The first 2 ns of the peak run, from rest,

@@ -521,3 +521,9 @@ had no headroom. The figures are in the design notes (block figures, model, whol
      - requirements.txt pins the packages; every make target installs what is missing into
        the python3 it runs, and the README's test command is make test, which .ci/run calls.
      - make test from a fresh virtual environment with none of the packages (346 tests passed)
+   * - R6
+     - The datasheet left open VB's source, the pulse streams' drive and the wait before
+       releasing RST_N.
+     - a user could not meet the rows
+     - The Ports table and Operation state each condition.
+     - code sweep and driver decks; power-up deck (vg_up_ns)

@@ -175,8 +175,8 @@ The switch drain idled at VDRAIN
    The peak deck now prints the first 2 ns as vds_sw_start_v and vdg_cas_start_v.
 
 The powerup deck's first burst ran before VG was up
-   IBIAS reaches the buffer at 230 to 240 ns, and the buffer takes about 40 ns to bring VG from
-   about 1.06 V to VREFH. The first version started the pulses at 240 ns, so its burst ran at
+   IBIAS reaches the buffer at 230 to 240 ns, and the buffer then took about 40 ns to bring VG
+   from about 1.06 V to VREFH. The first version started the pulses at 240 ns, so its burst ran at
    VG near 1.2 V and read 2.0 V of drain-to-gate stress. The pulses now start at 300 ns, and the
    deck prints VG over the nanosecond before them (2.458 to 2.466 V at every corner).
 
@@ -622,15 +622,19 @@ The ff_hot master figure misses the 100 mV budgeted (see the failures above).
 Power-up (DR-7, R9): VDDH first, then VDD and VDRAIN, IBIAS last, RF from rest at A = 1 once VG is
 up, a drop to A_b, a calibration started and cut short by a reset after its third decision:
 
-========  ===========  =============  =============  ============  =============
-Corner    VG over      first 2 ns     first 2 ns     whole run     VG over VREFH
-          VREFH (V)    vdg (V)        vds (V)        vds (V)       in cal. (V)
-========  ===========  =============  =============  ============  =============
-tt        0.010        4.31           1.63           1.63          0.087
-ss_cold   0.012        3.70           1.50           1.50          0.059
-ss_hot    0.005        3.23           1.60           1.60          0.054
-ff_hot    0.027        4.56           1.75           1.75          0.134
-========  ===========  =============  =============  ============  =============
+========  ===========  ===========  =============  =============  ============  =============
+Corner    VG up after  VG over      first 2 ns     first 2 ns     whole run     VG over VREFH
+          IBIAS (ns)   VREFH (V)    vdg (V)        vds (V)        vds (V)       in cal. (V)
+========  ===========  ===========  =============  =============  ============  =============
+tt        52.8         0.010        3.67           1.71           1.71          0.067
+ss_cold   55.1         0.012        3.15           1.57           1.57          0.047
+ss_hot    57.4         0.005        2.74           1.58           1.61          0.042
+ff_hot    51.1         0.027        3.89           1.85           1.85          0.107
+========  ===========  ===========  =============  =============  ============  =============
+
+VG up after IBIAS (vg_up_ns) counts from IBIAS reaching its 10 uA until VG lies within 10 mV of
+VREFH. The figures come from ``signoff sim signoff/huncasc.toml powerup --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0`` on the commit that added vg_up_ns to the deck.
 
 Every figure stays within 5.0 V, 1.98 V and VREFH + 0.2 V. The power-up deck starts from a
 transient operating point, so the idle switch drain has not drifted up as it does over a long
