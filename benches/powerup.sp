@@ -73,7 +73,7 @@ meas tran t_vg_up when vg_gap=-0.01 rise=1
 let vg_up_ns = (t_vg_up - t_ibias) * 1e9
 let before = time lt t_rf
 let vg_max_v = vecmax(v(xdut.vg) * before)
-let vg_over_vrefh_v = vecmax((v(xdut.vg) - v(vrefh)) * before)
+let vg_over_vrefh_v = vecmax(vg_gap * before)
 let last_ns = (time ge t_rf - 1e-9) * (time lt t_rf)
 let vg_rf_start_v = mean(v(xdut.vg) * last_ns) / mean(last_ns)
 
@@ -89,7 +89,7 @@ let vds_sw_burst_v = vecmax(vds * settled)
 let calibration = time ge t_release
 let vdg_cas_cal_v = vecmax(vdg * calibration)
 let vds_sw_cal_v = vecmax(vds * calibration)
-let vg_over_vrefh_cal_v = vecmax((v(xdut.vg) - v(vrefh)) * calibration)
+let vg_over_vrefh_cal_v = vecmax(vg_gap * calibration)
 
 * whole run
 let vdg_cas_max_v = vecmax(vdg)

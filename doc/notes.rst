@@ -634,7 +634,7 @@ ff_hot    51.1         0.027        3.89           1.85           1.85          
 
 VG up after IBIAS (vg_up_ns) counts from IBIAS reaching its 10 uA until VG lies within 10 mV of
 VREFH. The figures come from ``signoff sim signoff/huncasc.toml powerup --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`` on the commit that added vg_up_ns to the deck.
+tt,ss_cold,ss_hot,ff_hot --samples 0`` on commit 08ef9ed.
 
 Every figure stays within 5.0 V, 1.98 V and VREFH + 0.2 V. The power-up deck starts from a
 transient operating point, so the idle switch drain has not drifted up as it does over a long
